@@ -1,0 +1,406 @@
+Design review findings
+======================
+
+This page is exvalo's own record of the findings in "Design review of the
+architecture" (R1 to R15) and of the four cases in "Cases from a second review of the plan", which is a
+second reading of "exvalo architecture". Each row gives the failing
+case, its severity, the change made to the plan or the reason for none, and
+what covers the row in the project today. When you change a part that a
+row names, read the row first and keep its covering test or check passing.
+
+You read the last column as one of three things. A file under ``tests/`` is
+a unit test that runs with the other unit tests. A signoff check such as
+``lef`` or ``rebuilt`` runs in CI on every landing through
+``signoff run signoff/exvalo.toml``. "Not built yet" means that the part is
+still to come, and the key that follows is its row in ``signoff/pending``,
+which CI prints on every run. A row leaves ``signoff/pending`` once its test
+or check exists and passes.
+
+Severity for R1 to R15 is the one that the design review gave. The cases
+of the second review are rated on the same scale. A case is high where it makes timing
+wrong across the library or keeps CI from finishing, and medium where it
+makes one kind of figure wrong.
+
+
+What the first landing holds
+----------------------------
+
+The first landing holds the layout generator in ``exvalo/layout/``. It
+consists of ``template.toml`` and ``template.py`` with its consistency
+check, ``fold.py``, ``place.py``, ``route.py``, ``magic.py`` with the Magic
+runner, and ``lef.py``. Two cells are drawn, ``exvalo_inv_1`` and
+``exvalo_tap``, and ``tests/cases/nand2`` holds a NAND2 test case for the
+generator. The cell template is described in ``doc/template.rst``.
+
+CI runs these signoff checks on every landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Check
+     - What it judges here
+   * - ``drc``
+     - The kit's DRC deck runs on each cell's GDS, with the cell placed
+       between taps.
+   * - ``abutment``
+     - The cells are placed side by side in every pair and flip.
+   * - ``lvs``
+     - Each layout is compared with its SPICE netlist.
+   * - ``pex``
+     - Each layout gives the extracted netlist that the other checks
+       simulate.
+   * - ``lef``
+     - Each LEF is compared with its layout, including its size and the
+       site ``exvalo_site``.
+   * - ``original``
+     - No cell may equal a kit cell.
+   * - ``spec``
+     - The tap's bench stands in for logic and arcs.
+   * - ``rebuilt``
+     - Each committed LEF under ``lef/`` must equal the one just built
+       under ``build/lef/``.
+   * - ``lock``
+     - The limits file must equal its locked copy and be included.
+
+
+Findings R1 to R15
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered now
+   * - R1
+     - The synthesiser had one parser, one map and one output inverter per
+       cell. It could not express the two outputs S and CO of the full
+       adder, so a central cell had no way through synthesis.
+     - high
+     - ``--func`` is given once per output. Each output gets its own map,
+       cover, network, output inverter and proof, and one set of input
+       inverters serves all outputs of the cell.
+     - Not built yet. A unit test that synthesises and proves both outputs
+       of the full adder comes with the synthesiser.
+       Pending ``release1:synth``.
+   * - R2
+     - The full adder's merged first-level devices come to about 2.96 um
+       (nMOS) and 4.48 um (pMOS), and ``exvalo_inv_4`` needs 2.96 um, while
+       one finger fits at most 0.74 um or 1.19 um. The placer put each
+       device in a single column.
+     - high
+     - ``fold.py`` splits a wide device into the fewest equal fingers that
+       fit its band, one poly column each. The sizing study measures
+       folded devices, and W0 is chosen so that a merged device needs at
+       most two fingers.
+     - ``tests/test_fold.py`` folds devices just under and just over the
+       band width and checks that the total width is kept. The layout test
+       on ``exvalo_inv_4`` and on the full adder is not built yet, because
+       neither cell exists. Pending ``release1:cell:exvalo_inv_4`` and
+       ``release1:cell:exvalo_fa_1``.
+   * - R3
+     - f3 has the function of the kit's ``sg13g2_nand3b_1`` (8 devices) but
+       was to be compared with a composition of kit cells. Its CMOS twin
+       came to 12 devices, and the area comparison credited exvalo's lower
+       row while leaving out the tap.
+     - medium
+     - Each cell names its kit reference, with f3 against
+       ``sg13g2_nand3b_1``. The CMOS twin is built in both polarities and
+       the smaller is kept. Area is given in sites and in um^2 at each
+       library's row height, with the tap's share stated.
+     - Not built yet. A unit test that f3's twin has no more devices than
+       ``sg13g2_nand3b_1`` comes with the synthesiser, and the area table
+       comes with the comparison report. Pending ``release1:synth`` and
+       ``release1:comparison:report``.
+   * - R4
+     - The kit platform's own track file gives Metal1 and Metal2 pitches
+       swapped against the technology LEF. A pin on the 0.48 um column grid
+       then meets a Metal2 track in only one placement out of seven.
+     - medium
+     - The block's platform copy writes its own track file from
+       ``template.toml``.
+     - Not built yet. The track file is part of the block, and its check is
+       the routed block's DRC and LVS through signoff.
+       Pending ``release1:block``.
+   * - R5
+     - The sizing study's bound "ratio at most n" points the wrong way,
+       since a resistive model with internal node capacitance gives more
+       than n. A ratio halved by a bug would pass it.
+     - medium
+     - Each ratio is compared at one point with an Elmore estimate that
+       takes the internal node capacitance from ngspice's operating point,
+       and fails outside a factor of 2 either way. A study that finds no
+       ratio fails.
+     - Not built yet. The study's own test has a case just past the
+       tolerance on each side. Pending ``release1:sizing_study``.
+   * - R6
+     - Layout and characterisation wrote the tracked ``lef/`` and ``lib/``
+       files in place. The ``rebuilt`` check then compared each file with
+       itself, so a stale or faulted view passed.
+     - high
+     - Every generator writes under ``build/``, and the tracked copies are
+       updated by hand. ``[[rebuilt]]`` pairs each committed view with the
+       one just built.
+     - The ``rebuilt`` check runs in CI on every landing and compares
+       ``lef/`` with ``build/lef/``. The Liberty and Verilog pairs come
+       with characterisation, and fault three is not built yet. Pending
+       ``release1:characterisation`` and ``release1:fault:missing_twin``.
+   * - R7
+     - Fault three removed the twin nMOS of a 1 loop in f3. f3's complement
+       network is covered by two 0 loops and one pass loop and has no 1
+       loop, so the fault changed nothing.
+     - high
+     - Fault three rebuilds and characterises ``exvalo_and2_1``, whose
+       complement network has two 1 loops. The sizing study reports the
+       delay shift, and a shift under 1 % or 0.5 ps is listed as a miss.
+     - Not built yet. Pending ``release1:fault:missing_twin`` and
+       ``release1:sizing_study``.
+   * - R8
+     - Faults one and two stop ``exvalo synth`` at the proof, which signoff
+       counts as no catch. Leakage can also hold an unassigned square at its
+       last level, so an ngspice vector run may read the right value.
+     - medium
+     - Both faults are command faults on ``exvalo prove``, which names the
+       property that failed.
+     - Not built yet. Pending ``release1:fault:cover_unassigned_square``
+       and ``release1:fault:merge_different_controls``.
+   * - R9
+     - In xor2 with A rising and B high, the internal node charges from pin
+       B through a pass device. About 6 fJ per cycle comes from no supply
+       of the cell, so an energy metered at VDD alone is about half the
+       true one.
+     - medium
+     - Characterisation counts the energy from every input source that
+       delivers charge through a pass device. Where signoff's supply-only
+       figure falls outside its 1.35 factor, ``differs.energy`` gives the
+       reason, and one point is compared with the comparison bench.
+     - Not built yet. Cases 7.1 and 7.2 below change this fix.
+       Pending ``release1:characterisation``.
+   * - R10
+     - ``tapcell -distance D`` places a row's own taps 2D apart with the
+       first at D. Taking D as the pitch (about 39 um) leaves devices at the
+       row start about 38 um from a tie, which fails LU.b.
+     - medium
+     - D is 20 um less the tap width and a margin.
+     - ``doc/template.rst`` records D = 18 um. The real check is the
+       routed block's DRC with the kit's latch-up rules, which is not built
+       yet. Pending ``release1:block``.
+   * - R11
+     - Magic exits with status 0 after a Tcl error and writes no GDS. With
+       ``PDK_ROOT`` empty it loads its ``minimum`` technology and writes an
+       empty GDS, so a stale GDS could be signed off and fault four missed.
+     - medium
+     - The runner in ``magic.py`` deletes old outputs and fails when
+       ``magic``, ``PDK_ROOT`` or the rcfile is missing. It accepts a run
+       only when the log names the ihp-sg13g2 technology, the script's final
+       marker is printed and a new non-empty GDS exists.
+     - ``tests/test_magic.py`` runs with ``magic`` missing, with
+       ``PDK_ROOT`` unset and with a bad layer name. Fault four is not built
+       yet. Pending ``release1:fault:layout_swapped_inputs``.
+   * - R12
+     - The library needs about 37 tables per corner, 7,252 transients at
+       both corners before the flip-flop's constraints. At about eight times
+       an inverter's cost, the full adder alone could take 29 minutes per
+       corner against the 12 minutes then budgeted.
+     - high
+     - Characterisation is timed on the full adder first, with transient
+       windows sized per point and ended at settling. Its budget was raised
+       to 15 minutes, and the comparison study got its own 5 minutes.
+     - Not built yet. Case 7.4 below shows that the raised budget is still
+       short. Pending ``release1:characterisation``.
+   * - R13
+     - With 0.44 um rails, only five interior Metal1 tracks stay free and
+       contacts take most of them in a column. That leaves about two for a
+       full adder that needs at least five internal nets.
+     - high
+     - The template study counts free tracks for the full adder's netlist
+       and picks the rail width before the full adder is drawn. A 0.30 um
+       rail frees two more tracks, and the power grid follows the choice.
+     - The rails stay at the trial width of 0.44 um, and
+       ``tests/test_template.py`` checks that the template's values keep to
+       their rules. The track count is done when the full adder is drawn.
+       Pending ``release1:template:track_count`` and
+       ``release1:cell:exvalo_fa_1``.
+   * - R14
+     - In a trial network where the twin nMOS's gate came from an internal
+       inverter, the node rose about 3 ps (6 %) sooner without the twin.
+     - medium
+     - No change to the rule, because the synthesis rules require the twin.
+       The sizing study measures the twin's effect in ``exvalo_and2_1`` and
+       records in ``doc/sizing.rst`` where it helps.
+     - Not built yet. Pending ``release1:sizing_study``.
+   * - R15
+     - signoff's ``height_um`` figure is the GDS bounding box, 3.97 um for a
+       3.36 um cell because of the NWell and rail overhang. A locked spec
+       row on it could never pass.
+     - medium
+     - The locked limits hold only the kind, the kit and the corners. The
+       row height is held by the site in every LEF.
+     - The ``lef`` check holds the row height through the site in every CI
+       run.
+
+
+Cases from the second review
+----------------------------
+
+The second review raises four cases against the plan. None of the parts they touch
+(synthesiser, characterisation, flip-flop) is built yet. Each case below was
+reasoned from the plan's text and the figures given in the second review and in
+"exvalo architecture". Nothing was simulated or timed. The rule column says
+what the part must do when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 30 22 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Does it hold for the plan
+     - Rule when built
+     - Covered now
+   * - 7.1
+     - In ``exvalo_xor2_1`` with A held at 1 and B rising, the internal
+       node charges through pin A and so through the cell that drives A.
+       The B-to-X table is measured with ideal sources and holds only the
+       pass device, so static timing in a block is optimistic.
+     - high
+     - It holds. Section "Cell boundary" of "exvalo architecture" makes
+       complemented controls inside the cell but lets true pass literals
+       come straight from the pins, and the proof lists an input pin as a
+       source terminal. The driver's resistance is in series with the pass
+       device, and no Liberty arc carries it. The charge drawn from A's net
+       also makes that net dip, which A's other loads see. The size of the
+       error depends on the driver and on A's net and was not measured.
+     - Input pins of a logic cell drive only gates. Every pass literal,
+       true or complemented, comes from an inverter inside the cell, and
+       synthesis, proof and characterisation all work on those internal
+       literals.
+     - Not built yet. Pending
+       ``release1:review:driver_of_pass_input``.
+   * - 7.2
+     - A switching pass input's charge is counted in its pin capacitance
+       and again in the arc's internal energy. A power tool then reports
+       about 8.6 fJ per cycle where 4.3 fJ is drawn for 3 fF at 1.2 V.
+     - medium
+     - It holds. Section "Characterisation" of "exvalo architecture"
+       measures pin capacitance with the pass devices on, so it includes the
+       internal node behind them. The same section counts energy from every
+       input source that delivers charge through a pass device and
+       subtracts only leakage and the load's CV^2. A power tool adds the
+       pin's CV^2 of 3 fF times 1.44 V^2, or 4.32 fJ per cycle, to the
+       driver's net, and the table holds the same 4.32 fJ, which gives
+       8.64 fJ. This reasoning takes an input source's energy as its charge
+       times the supply voltage, as for VDD.
+     - Each arc's energy leaves out the switching pin's charge that its
+       Liberty capacitance already stands for, and keeps the charge from
+       static side inputs. One point is checked by comparing the table plus
+       the input net's CV^2 with the comparison bench. Under the rule of
+       case 7.1 no pin reaches a pass device, so no input source delivers
+       charge and the energy is metered at VDD alone.
+     - Not built yet. Pending
+       ``release1:review:energy_double_count``.
+   * - 7.3
+     - Setup and hold are found by bisection with no limit on clock-to-Q,
+       so the search converges on the edge of metastability. There the
+       clock-to-Q delay is far above its settled value, which the
+       clock-to-Q table holds.
+     - medium
+     - It holds. Section "Characterisation" of "exvalo architecture" gives
+       setup, hold and clock-to-Q by bisection with a fixed step count and
+       states no criterion other than capture. Static timing adds the table's
+       clock-to-Q to a setup taken where the real clock-to-Q is much
+       longer, so it is optimistic. signoff's ``arcs`` check expects the
+       cell to work at each setup and hold and to be disturbed 30 % short
+       of it. Its help does not say how it treats a late but correct
+       capture, so the first flip-flop run shows whether this rule passes
+       there or needs ``differs`` with its reason.
+     - Setup and hold are the data offsets at which Q still captures the
+       right value and clock-to-Q is 10 % above its value with data settled
+       long before the edge. The bisection and every simulation that checks
+       a constraint use this one criterion.
+     - Not built yet. Pending
+       ``release1:review:setup_hold_criterion``.
+   * - 7.4
+     - The full adder alone needs about twice the characterisation budget.
+       Its 18 tables at 12 s per inverter table and eight times an
+       inverter's cost take 1,728 s, or about 29 minutes per corner,
+       against 15 minutes for all cells.
+     - high
+     - It holds. The figures are those of "exvalo architecture", and the
+       two corners run in parallel, one per core, so a corner's time is the
+       wall time. Finding R12 raised the budget to 15 minutes, but the
+       plan gives no measured saving from shorter windows. Each of the three
+       inputs switching in each of the four states of the other two moves
+       S, and CO moves in two of those four, so 12 transient cases carry
+       all 18 tables. On a 5 by 5 grid that is 12 x 12 s x 8 x 25/49, or
+       about 588 s (10 minutes). That leaves about 5 minutes for the other
+       19 tables, the flip-flop's bisection, pin capacitance and leakage,
+       which must be timed as well.
+     - Characterisation simulates each input case once and measures every
+       output that it moves. The grid and windows are set from the full
+       adder's time measured on CI's two-core machine, so that the whole
+       library at both corners fits in 15 minutes, and CI's total time is
+       the check.
+     - Not built yet. Pending
+       ``release1:review:full_adder_budget``.
+
+
+Pending rows
+------------
+
+The rows below are the project's own keys in ``signoff/pending`` for what
+this page names as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Key
+     - Reason
+   * - ``release1:synth``
+     - The synthesiser with several outputs, its proof and the CMOS twin
+       are not built (R1, R3).
+   * - ``release1:cell:exvalo_inv_4``
+     - The cell is not drawn, so the layout test of folded fingers has no
+       cell (R2).
+   * - ``release1:cell:exvalo_fa_1``
+     - The cell is not drawn, so the folding test and the track count have
+       no cell (R2, R13).
+   * - ``release1:template:track_count``
+     - The free Metal1 tracks are counted and the rail width chosen when
+       the full adder is drawn (R13).
+   * - ``release1:sizing_study``
+     - The sizing study is not built (R5, R7, R14).
+   * - ``release1:characterisation``
+     - Characterisation is not built, so Liberty and Verilog have no
+       ``rebuilt`` pairs yet (R6, R9, R12).
+   * - ``release1:comparison:report``
+     - The comparison study and its report are not built (R3).
+   * - ``release1:block``
+     - The routed block with its own track file and tap distance is not
+       built (R4, R10).
+   * - ``release1:fault:cover_unassigned_square``
+     - Fault one needs the synthesiser and the proof (R8).
+   * - ``release1:fault:merge_different_controls``
+     - Fault two needs the synthesiser and the proof (R8).
+   * - ``release1:fault:missing_twin``
+     - Fault three needs synthesis and characterisation of
+       ``exvalo_and2_1`` (R6, R7).
+   * - ``release1:fault:layout_swapped_inputs``
+     - Fault four needs ``exvalo_f3_1`` (R11).
+   * - ``release1:review:driver_of_pass_input``
+     - Case 7.1 applies to the synthesiser and characterisation, which are
+       not built.
+   * - ``release1:review:energy_double_count``
+     - Case 7.2 applies to characterisation, which is not built.
+   * - ``release1:review:setup_hold_criterion``
+     - Case 7.3 applies to the flip-flop's characterisation, which is not
+       built.
+   * - ``release1:review:full_adder_budget``
+     - Case 7.4 applies to characterisation of the full adder, which is
+       not built.

@@ -1,0 +1,192 @@
+Cell template
+=============
+
+This page describes the row template that every exvalo cell is drawn on.
+You find each value once, in ``exvalo/layout/template.toml``. The layout
+generator, the LEF writer and the block's platform files read it from
+there, and ``exvalo/layout/template.py`` checks it against the kit's rule
+table (``sg13g2_tech_default.json`` of the kit's KLayout DRC deck) every time
+it is loaded. Rule names below are those of the kit's layout rules document
+(SG13G2 Layout Rules).
+
+Design
+------
+
+A cell is a whole number of 0.48 um sites wide and 3.36 um high. Metal1
+rails run along the bottom edge (VSS) and the top edge (VDD), centred on
+them, so that flipped rows share a rail. The nMOS devices sit in a band
+above the VSS rail and the pMOS devices in a band below the VDD rail. Gate
+contacts sit on one line in the gap between the bands. Cells carry no ties.
+The tap cell ``exvalo_tap`` holds the NWell and substrate ties, and every
+row gets taps from OpenROAD's ``tapcell``.
+
+.. list-table:: Template values
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Item
+     - Value (um)
+     - Governing rule and reason
+   * - Row height
+     - 3.36
+     - Eight Metal1 tracks of 0.42 um. Kept from the trial values.
+   * - Site
+     - ``exvalo_site``, 0.48 by 3.36, symmetry Y
+     - The block's Metal2 pitch, so pins on the column grid meet a Metal2
+       track. Kept.
+   * - Rails
+     - Metal1, 0.44 wide, centred on y = 0 and y = 3.36
+     - M1.b (0.18) from the nMOS contact strap to the VSS rail. Rails wider
+       than 0.30 um also bring M1.e (0.22 um beside a long run). Kept, see
+       the track count below.
+   * - nMOS band
+     - 0.33 to 1.07, widest finger 0.74
+     - The lowest contact starts at 0.40 (Cnt.c, 0.07), which leaves M1.b
+       (0.18) to the rail. Gate endcaps (Gat.c, 0.18) of two rows that share
+       VSS stay 0.30 apart (Gat.b, 0.18). Kept.
+   * - pMOS band
+     - 1.69 to 2.88, widest finger 1.19
+     - NW.c (0.31) from the NWell edge. The highest contact ends at 2.81,
+       0.33 from the VDD rail. The gate endcap ends at 3.06, 0.15 from the n
+       tie (Gat.d, 0.07). Kept.
+   * - NWell
+     - 1.38 to 3.75, 0.24 beyond each side
+     - NW.d (0.31) from the nMOS band, NW.c (0.31) around the pMOS band and
+       NW.e (0.24) above the n tie. The side overhang and the diffusion edge
+       margin together give NW.c at the cell's sides. Kept.
+   * - Gate contact line
+     - y = 1.38
+     - Cnt.e (0.14): the contact spans 1.30 to 1.46 and keeps 0.23 from both
+       bands. The poly pad is 0.30 square (Cnt.d, 0.07).
+   * - pSD band
+     - 1.39 to 3.18, full cell width
+     - Covers Magic's own pSD, which reaches pSD.i (0.30) around every pMOS
+       gate. Keeps pSD.d (0.18) from the nMOS band and pSD.d1 (0.03) from
+       the n tie. See the next section.
+   * - Edge margins
+     - diffusion 0.105, poly 0.09, Metal1 0.09
+     - Half of Act.b, Gat.b and M1.b, so two abutted cells keep the full
+       spacing.
+   * - Router lanes
+     - y = 0.48, 0.82, 1.38, 2.05, 2.39, 2.73
+     - On the contact rows of both bands and on the gate contact line, at
+       least M1.a plus M1.b (0.34) apart. The router draws no long
+       horizontal Metal1 closer than M1.e to a rail.
+   * - Metal2 tracks
+     - x = 0.24 + 0.48 k
+     - Every pin keeps a Via1 landing (0.29 by 0.21 of Metal1, V1.c and
+       V1.c1) centred on one of these.
+   * - Tap width
+     - 2 sites (0.96)
+     - Changed from one site, see the tap section.
+   * - Tap distance
+     - 18 (``tapcell -distance 18``)
+     - LU.a and LU.b (20) less the tap width and a margin, see below.
+
+How pSD stays continuous
+------------------------
+
+Magic cannot paint pSD. It grows pSD from ``pdiff`` when it writes GDS, so a
+cell whose pMOS diffusion stops short of its side edges leaves a gap to its
+neighbour's pSD that breaks pSD.b (0.31). exvalo adds a full-width pSD band
+(GDS layer 14/0) to every cell after Magic has written it, with the short
+KLayout script ``exvalo/layout/psd.py``. Bands of abutted cells meet edge to
+edge, so every row has one continuous pSD band. The other option, running
+the pMOS diffusion to within 0.18 um of both side edges, was not taken: it
+adds diffusion capacitance to every edge node and fixes the placement of
+the outer devices.
+
+Tap and ties
+------------
+
+``exvalo_tap`` is two sites wide. Its n tie (``nsd`` with ``nsc`` contacts)
+lies under the VDD rail from 3.21 to 3.51 and runs the full tap width, so
+abutted taps merge their ties. Its p tie (``psd`` with ``psc`` contacts)
+lies in the body from 0.33 to 0.83, inset 0.185 from each side edge, and a
+Metal1 strap joins its contacts to the VSS rail. Magic's ``ptap`` writes the
+SUBCUT layer, so the ties are drawn as ``psd`` and ``nsd``.
+
+The trial used a one-site tap. A contacted p tie needs 0.30 um of Activ
+(Cnt.a plus twice Cnt.c). Its pSD reaches 0.03 beyond the tie (pSD.c1), and
+the ties of two abutted taps must keep pSD.b (0.31) between their pSD. That
+needs an inset of at least 0.185 on each side, which leaves 0.11 um for the
+tie in one site. A first tap with a 0.105 um inset showed the fault:
+``signoff run signoff/exvalo.toml --only drc,abutment`` reported 17 pSD.b
+errors where two taps abut. With two sites and a 0.185 inset the tie is
+0.59 wide, two taps keep 0.31 of pSD space, and the tie keeps 0.29 from a
+neighbour's nMOS diffusion (Act.b, 0.21) and 0.26 of pSD space to it
+(pSD.d, 0.18).
+
+Tap distance
+------------
+
+LU.a and LU.b bound the distance from any diffusion to its tie by 20 um.
+OpenROAD's ``tapcell -distance D`` places the first tap of a row D from the
+row's start and the row's own taps 2D apart, and offsets neighbouring rows
+by D, so the taps form a checkerboard. A device then lies at most about D
+from a tie, either in its own row or in the row that shares its rail. exvalo
+sets D to 20 less the tap width (0.96) less a margin of 1.04, which gives
+D = 18. The template check fails when D plus the tap width exceeds LU.a or
+LU.b. The real judge is the routed block's DRC through signoff, whose deck
+includes the latch-up rules. The routed block is not built yet, so this
+value has not been run in a block; it stands in ``signoff/pending`` under
+``exvalo:routed``.
+
+Free Metal1 tracks
+------------------
+
+``exvalo/layout/tracks.py`` counts, for each site column of a cell, the
+block's Metal1 tracks (y = 0.42 k) on which a minimum-width wire across the
+column keeps M1.b and, beside the rails, M1.e.
+
+.. list-table:: Free Metal1 tracks per column
+   :header-rows: 1
+
+   * - Shapes counted
+     - Free tracks
+   * - 0.44 um rails alone
+     - 5 (y = 0.84, 1.26, 1.68, 2.10, 2.52)
+   * - 0.30 um rails alone
+     - 7 (y = 0.42 to 2.94)
+   * - exvalo_tap
+     - 5 in each of its 2 columns
+   * - exvalo_inv_1, routed
+     - 0 in each of its 3 columns
+   * - nand2 test case, routed
+     - 0 in each of its 4 columns
+
+Contact straps and gate pads take every track inside a logic cell, so the
+block routes over cells on Metal2 and above. The rail width stays at the
+trial's 0.44 um until the full adder's netlist is counted, as the design
+review's finding R13 asks. A wider choice of 0.30 um would give the cell
+router two more lanes.
+
+Cell widths
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Sites
+   * - exvalo_inv_1
+     - 1.44
+     - 3
+   * - exvalo_tap
+     - 0.96
+     - 2
+   * - nand2 (test case)
+     - 1.92
+     - 4
+
+Runs
+----
+
+Every figure on this page comes from ``make check`` on this landing: the
+layouts from ``exvalo layout``, the counts above from
+``exvalo.layout.tracks.free_tracks`` on the same layouts, and the drawn checks
+(drc, abutment, lvs, pex, lef, original) from
+``signoff run signoff/exvalo.toml``, whose report is
+``build/signoff/exvalo/report.json``. The nand2 test case is judged by
+``exvalo check nand2 --folder tests/cases --build build/cases --only drc,lvs``.

@@ -1,0 +1,3 @@
+"""exvalo: Dual Value Logic cells for IHP SG13G2"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,245 @@
+"""Cell layout from a netlist"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import netlist as netlist_reader
+from .fold import fold
+from .geometry import Rules, Shape, box, nm
+from .place import draw, place
+from .route import Occupancy, Terminal, route
+from .template import widest_finger
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class LayoutError(Exception):
+    """A cell that cannot be laid out, with the reason."""
+
+
+@dataclass
+class Port:
+    """One pin: its net, direction, use and Metal1 shapes."""
+    name: str
+    direction: str
+    use: str
+    shapes: list
+    label: Shape
+
+
+@dataclass
+class CellLayout:
+    """Every shape of a cell and its pins."""
+    name: str
+    width: float
+    height: float
+    shapes: list
+    ports: list
+    notes: list = field(default_factory=list)
+
+
+def rails(template, width):
+    """Draw the VSS and VDD rails across the cell."""
+    half = template["rails"]["width"] / 2
+    height = template["row"]["height"]
+    return [box("metal1", 0, -half, width, half, "VSS"),
+            box("metal1", 0, height - half, width, height + half, "VDD")]
+
+
+def nwell(template, width):
+    """Draw the NWell, wider than the cell on both sides."""
+    well = template["nwell"]
+    return [box("nwell", -well["side"], well["bottom"], width + well["side"], well["top"], "VDD")]
+
+
+def directions(cell, functions=None):
+    """Return each port's direction from PININFO or the cell's functions."""
+    result = {}
+    outputs = set()
+    for function in functions or []:
+        outputs.add(function.split("=")[0].strip())
+    for port in cell.ports:
+        if port in SUPPLIES:
+            result[port] = "inout"
+        elif port in cell.directions:
+            result[port] = cell.directions[port]
+        elif outputs:
+            result[port] = "output" if port in outputs else "input"
+        else:
+            raise LayoutError(f"{cell.path}: no direction for port {port}; add a *.PININFO line")
+    return result
+
+
+def contact_nets(cell, fingers):
+    """Return the nets that need a contact wherever they meet diffusion."""
+    count = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            count[net] = count.get(net, 0) + 1
+    gates = {finger.gate for finger in fingers}
+    return {net for net, n in count.items() if n != 2 or net in gates or net in cell.ports}
+
+
+def build(path, template, functions=None):
+    """Lay out one cell netlist: fold, place, draw, route and add the pins."""
+    cell = netlist_reader.read(path)
+    rules = template["rules"]
+    ways = directions(cell, functions)
+    missing = [s for s in SUPPLIES if s not in cell.ports]
+    if missing:
+        raise LayoutError(f"{path}: subcircuit {cell.name} lacks supply ports {', '.join(missing)}")
+    if not cell.devices:
+        raise LayoutError(f"{path}: subcircuit {cell.name} has no devices; the tap is drawn by build_tap")
+
+    # fold into fingers
+    fingers = []
+    least = rules["Cnt_a"] + 2 * rules["Cnt_c"]
+    for device in cell.devices:
+        body = "VDD" if device.kind == "p" else "VSS"
+        if device.body != body:
+            raise LayoutError(f"{path}:{device.line}: {device.name} body is {device.body}, not {body}")
+        if abs(device.l - rules["Gat_a"]) > 1e-6:
+            raise LayoutError(f"{path}:{device.line}: {device.name} length {device.l} um; the template "
+                              f"draws {rules['Gat_a']} um gates only")
+        for finger in fold(device, widest_finger(template, device.kind), template["grid"]["step"]):
+            if finger.width < least - 1e-9:
+                raise LayoutError(f"{path}:{device.line}: {device.name} finger {finger.width} um is narrower "
+                                  f"than a contacted diffusion ({least} um)")
+            fingers.append(finger)
+
+    # place and draw the devices
+    placement = place(fingers, template, contact_nets(cell, fingers))
+    width = placement.width
+    device_shapes, groups = draw(placement, template)
+    fixed = rails(template, width) + [s for s in device_shapes if s.layer in ("metal1", "poly")]
+
+    # collect the terminals, supplies joined through their rails
+    terminals = []
+    supply = {net: Terminal(net, [r for r in fixed[:2] if r.net == net]) for net in SUPPLIES}
+    for net, layer, x, shapes in groups:
+        tied = net in SUPPLIES and any(s.y1 <= 0 or s.y2 >= nm(template["row"]["height"]) for s in shapes)
+        if tied:
+            supply[net].shapes += shapes
+        else:
+            terminals.append(Terminal(net, shapes))
+    for net in SUPPLIES:
+        if any(t.net == net for t in terminals):
+            terminals.append(supply[net])
+
+    # route
+    lanes = placement.gate_x + placement.contact_x
+    pins = [p for p in cell.ports if p not in SUPPLIES]
+    routed = route(template, width, lanes, fixed, terminals, pins)
+    shapes = rails(template, width) + nwell(template, width) + device_shapes + routed.shapes
+    shapes = fix_min_area(shapes, template, width)
+
+    # pins
+    ports = []
+    for name in cell.ports:
+        if name in SUPPLIES:
+            rail = [s for s in shapes[:2] if s.net == name]
+            ports.append(Port(name, "inout", "power" if name == "VDD" else "ground", rail, rail[0]))
+            continue
+        metal = [s for s in shapes if s.layer == "metal1" and s.net == name]
+        ports.append(Port(name, ways[name], "signal", metal, routed.access[name]))
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports)
+
+
+def build_tap(path, template):
+    """Draw the tap: an n tie under the VDD rail and a p tie in the body."""
+    cell = netlist_reader.read(path)
+    if cell.devices:
+        raise LayoutError(f"{path}: the tap has devices; it holds ties only")
+    if sorted(cell.ports) != sorted(SUPPLIES):
+        raise LayoutError(f"{path}: the tap's ports must be VDD and VSS")
+    rules = template["rules"]
+    tap = template["tap"]
+    width = round(tap["width_sites"] * template["site"]["width"], 6)
+    edge = template["edge"]["diffusion"]
+    size, space, enclosure = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
+    shapes = rails(template, width) + nwell(template, width)
+
+    # n tie under the VDD rail, full width so that taps abut
+    shapes.append(box("nsd", 0, tap["ntie_bottom"], width, tap["ntie_top"], "VDD"))
+    shapes += contact_row("nsc", 0, width, (tap["ntie_bottom"] + tap["ntie_top"]) / 2, size, space,
+                          enclosure + edge, "VDD")
+
+    # p tie in the body, strapped down to the VSS rail
+    inset = tap["ptie_inset"]
+    shapes.append(box("psd", inset, tap["ptie_bottom"], width - inset, tap["ptie_top"], "VSS"))
+    y = tap["ptie_bottom"] + enclosure + size / 2
+    contacts = contact_row("psc", inset, width - inset, y, size, space, enclosure, "VSS")
+    shapes += contacts
+    left = min(c.x1 for c in contacts) / 1000 - rules["M1_c1"]
+    right = max(c.x2 for c in contacts) / 1000 + rules["M1_c1"]
+    shapes.append(box("metal1", left, 0, right, y + size / 2, "VSS"))
+
+    ports = [Port("VDD", "inout", "power", [shapes[1]], shapes[1]),
+             Port("VSS", "inout", "ground", [shapes[0]], shapes[0])]
+    ports.sort(key=lambda p: cell.ports.index(p.name))
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports)
+
+
+def contact_row(layer, low, high, y, size, space, enclosure, net):
+    """Place a centred row of contacts between two x limits."""
+    room = high - low - 2 * enclosure
+    count = int((room + space + 1e-9) // (size + space))
+    if count < 1:
+        raise LayoutError(f"no room for a {layer} contact between {low} and {high} um")
+    span = count * size + (count - 1) * space
+    start = round(low + (high - low - span) / 2, 3)
+    return [box(layer, start + i * (size + space), y - size / 2, start + i * (size + space) + size,
+                y + size / 2, net) for i in range(count)]
+
+
+def merged_area(shapes):
+    """Return the area in um^2 of each merged polygon of the shapes."""
+    region = db.Region()
+    for s in shapes:
+        region.insert(db.Box(s.x1, s.y1, s.x2, s.y2))
+    region.merge()
+    return [(polygon, polygon.area() / 1e6) for polygon in region.each()]
+
+
+def fix_min_area(shapes, template, width):
+    """Stretch Metal1 pieces under the kit's least area (M1.d) along their lane."""
+    rules = template["rules"]
+    least = rules["M1_d"]
+    checker = Rules(rules)
+    margin = nm(template["edge"]["metal1"])
+    result = list(shapes)
+    for net in sorted({s.net for s in shapes if s.layer == "metal1" and s.net not in SUPPLIES}):
+        own = [s for s in result if s.layer == "metal1" and s.net == net]
+        for polygon, area in merged_area(own):
+            if area >= least - 1e-9:
+                continue
+            pieces = [s for s in own if polygon.bbox().overlaps(db.Box(s.x1, s.y1, s.x2, s.y2))
+                      or polygon.bbox().touches(db.Box(s.x1, s.y1, s.x2, s.y2))]
+            grown = stretch(pieces, result, area, least, checker, margin, nm(width))
+            if grown is None:
+                raise LayoutError(f"Metal1 of net {net} is {area:.4f} um^2, under M1.d, and cannot be stretched")
+            result.append(grown)
+    return result
+
+
+def stretch(pieces, shapes, area, least, checker, margin, width):
+    """Find one extension of a piece, sideways or up and down, that brings it to the least area."""
+    occupancy = Occupancy(checker, [s for s in shapes if s.layer == "metal1" and s.width >= width])
+    occupancy.add(shapes)
+    need = (least - area) * 1e6
+    for piece in sorted(pieces, key=lambda s: (s.x1, s.y1)):
+        across = int(need / piece.height) + 10
+        across += (-across) % 5
+        along = int(need / piece.width) + 10
+        along += (-along) % 5
+        options = [Shape("metal1", piece.x2 - 5, piece.y1, piece.x2 + across, piece.y2, piece.net),
+                   Shape("metal1", piece.x1 - across, piece.y1, piece.x1 + 5, piece.y2, piece.net),
+                   Shape("metal1", piece.x1, piece.y2 - 5, piece.x2, piece.y2 + along, piece.net),
+                   Shape("metal1", piece.x1, piece.y1 - along, piece.x2, piece.y1 + 5, piece.net)]
+        for grown in options:
+            if grown.x1 < margin or grown.x2 > width - margin:
+                continue
+            if occupancy.clear([grown], pieces):
+                return grown
+    return None

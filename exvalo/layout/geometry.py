@@ -1,0 +1,121 @@
+"""Layout shapes and spacing"""
+
+import math
+from dataclasses import dataclass
+
+# conductors that the router and the spacing check know, by Magic layer name
+CONDUCTORS = ("poly", "metal1", "metal2")
+
+
+def nm(value):
+    """Turn a length in um into whole nanometres."""
+    return int(round(value * 1000))
+
+
+def um(value):
+    """Turn whole nanometres into um."""
+    return value / 1000
+
+
+@dataclass(frozen=True)
+class Shape:
+    """One rectangle on one Magic layer, in nanometres, with its net."""
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+    net: str = ""
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def moved(self, dx, dy):
+        """Return the shape shifted by dx, dy."""
+        return Shape(self.layer, self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy, self.net)
+
+    def touches(self, other):
+        """Tell whether two rectangles overlap or share an edge."""
+        return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
+
+
+def box(layer, x1, y1, x2, y2, net=""):
+    """Make a shape from um coordinates."""
+    return Shape(layer, nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)), net)
+
+
+def centred(layer, x, y, width, height, net=""):
+    """Make a shape of a given size centred on a point in um."""
+    return box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+
+
+def gaps(a, b):
+    """Return the x and y gaps between two rectangles (negative when they overlap)."""
+    return max(a.x1 - b.x2, b.x1 - a.x2), max(a.y1 - b.y2, b.y1 - a.y2)
+
+
+def distance(a, b):
+    """Return the Euclidean distance between two rectangles, 0 when they touch."""
+    gx, gy = gaps(a, b)
+    if gx <= 0 and gy <= 0:
+        return 0.0
+    if gx <= 0:
+        return float(gy)
+    if gy <= 0:
+        return float(gx)
+    return math.hypot(gx, gy)
+
+
+def parallel_run(a, b):
+    """Return the length over which two rectangles face each other."""
+    gx, gy = gaps(a, b)
+    if gx > 0 and gy <= 0:
+        return min(a.y2, b.y2) - max(a.y1, b.y1)
+    if gy > 0 and gx <= 0:
+        return min(a.x2, b.x2) - max(a.x1, b.x1)
+    return 0
+
+
+class Rules:
+    """Spacing between shapes of one layer, from the kit's rule table."""
+
+    def __init__(self, rules):
+        self.space = {
+            "poly": nm(rules["Gat_b"]),
+            "metal1": nm(rules["M1_b"]),
+            "metal2": nm(rules["Mn_b"]),
+            "contact": nm(rules["Cnt_b"]),
+            "via1": nm(rules["V1_b"]),
+        }
+        self.wide = {
+            "metal1": (nm(rules["M1_e_w"]), nm(rules["M1_e_cr"]), nm(rules["M1_e"])),
+        }
+
+    def required(self, a, b):
+        """Return the least space between two shapes of one layer."""
+        need = self.space[a.layer]
+        if a.layer in self.wide:
+            wide_width, run, wide_space = self.wide[a.layer]
+            is_wide = min(a.width, a.height) > wide_width or min(b.width, b.height) > wide_width
+            if is_wide and parallel_run(a, b) > run:
+                need = max(need, wide_space)
+        return need
+
+    def conflict(self, a, b):
+        """Tell whether two shapes of one layer break spacing.
+
+        Shapes of one net must touch or keep full spacing, so that no notch
+        is left between them.
+        """
+        if a.layer != b.layer:
+            return False
+        if a.touches(b) and a.net == b.net and a.net:
+            return False
+        if a.touches(b):
+            return True
+        return distance(a, b) < self.required(a, b) - 1e-6

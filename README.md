@@ -1,0 +1,88 @@
+# exvalo
+
+exvalo is a small low-energy arithmetic cell library for IHP SG13G2 at 1.2 V,
+built from Dual Value Logic (DVL) pass-transistor cells. It synthesises each
+cell at transistor level from its Boolean functions, lays it out by writing a
+Magic Tcl script, characterises it with ngspice, and ships LEF, Liberty and
+Verilog views for people building adders and XOR-heavy datapaths. Every cell
+uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
+3.36 um row template.
+
+This landing holds the cell template, the layout generator and the first two
+cells. The synthesiser, characterisation and the routed block follow; what is
+not built yet is listed in `signoff/pending`.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| exvalo_inv_1 | Y = !A | laid out, drawn checks pass |
+| exvalo_tap | NWell tie to VDD, substrate tie to VSS | laid out, drawn checks pass |
+
+`cells/library.toml` lists every cell of release 1, with the ones not built
+yet marked `built = false`.
+
+## Tools you need
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Magic 8.3 | painting layouts and writing GDS |
+| KLayout and its Python module `klayout` | the pSD band step and the kit's DRC, through signoff |
+| Netgen, ngspice | LVS and simulation, through signoff |
+| Python 3.11 with `pytest` | the package and its tests |
+| IHP SG13G2 under `PDK_ROOT` | rules, Magic technology and device models |
+
+`.ci/run` installs the Python packages into `build/venv` and any missing
+Debian package, then runs the test command below. It names no folder outside
+the repository and works with an empty `HOME`.
+
+## Set-up
+
+Build the library:
+
+    make
+
+Run the tests:
+
+    make check
+
+`make` lays out every built cell into `build/` (`build/gds`, `build/mag`,
+`build/lef` and the Magic script `build/NAME.tcl`). `make check` runs the unit
+tests, rebuilds the cells, lays out the test netlists of `tests/cases` and
+runs `exvalo check` on them for DRC and LVS, runs
+`signoff run signoff/exvalo.toml` over the whole library and prints
+`signoff/pending`.
+
+## Reading the sign-off
+
+The last line of `signoff run` is the verdict. `SIGNOFF PASS` means every
+check passed and is the only verdict that signs the library off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
+with its reason. Until characterisation and the routed block exist, a whole
+run ends `SIGNOFF OPEN`.
+
+## Working on one cell
+
+Lay out one cell and sign it off alone, with the tap beside it:
+
+    python3 -m exvalo.cli layout exvalo_inv_1
+    python3 -m exvalo.cli check exvalo_inv_1
+
+After `pip install .` the same commands are `exvalo layout` and
+`exvalo check`. `exvalo check` passes any option that it does not know to
+`signoff run`, so `exvalo check exvalo_inv_1 --only drc,lvs` runs two checks.
+A netlist outside `cells/` takes `--folder` and `--build`, as `make check`
+does for `tests/cases/nand2`.
+
+Generated views go to `build/` only. When a change is meant to move the
+committed LEF files, copy them by hand with `make views` and commit them;
+CI never does, so signoff's `rebuilt` check compares the committed views with
+the ones it has just built.
+
+## Documents
+
+| document | holds |
+|---|---|
+| `doc/template.rst` | the cell template, each value with its governing rule |
+| `doc/design_review.rst` | the project's table of the design review's findings |
