@@ -135,3 +135,14 @@ def test_early_failure_deletes_old_gds(tmp_path, monkeypatch, layouts, cause):
 
     # check the old GDS is gone
     assert not gds.exists(), "the old GDS is still in place after a failed run"
+
+
+def test_missing_rcfile_fails(tmp_path, monkeypatch, layouts):
+    prepare(layouts[NAME], tmp_path / "build")
+
+    # point PDK_ROOT at a folder without the kit
+    empty = tmp_path / "nokit"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    with pytest.raises(magic.MagicError, match="rcfile is missing"):
+        magic.run(NAME, tmp_path / "build")
