@@ -38,7 +38,6 @@ class Terminal:
     net: str
     shapes: list
     nodes: set = field(default_factory=set)
-    kind: str = "shape"
 
 
 @dataclass
@@ -54,10 +53,8 @@ class Grid:
 
     def __init__(self, template, width, x_lanes, allow_metal2=True):
         r = template["rules"]
-        self.template = template
         self.rules = Rules(r)
         self.width = nm(width)
-        self.height = nm(template["row"]["height"])
         self.tracks = set()
         x = template["metal2"]["x_offset"]
         while x < width:
@@ -84,7 +81,6 @@ class Grid:
         self.via_metal2 = (r["V1_a"] + 2 * r["Mn_c"], r["V1_a"] + 2 * r["Mn_c1"])
         self.margin = {"poly": nm(template["edge"]["poly"]), "metal1": nm(template["edge"]["metal1"]),
                        "metal2": nm(r["Mn_b"] / 2)}
-        self.wide_space = nm(r["M1_e"])
 
     def point(self, node):
         """Return the um coordinates of a node."""
@@ -179,10 +175,6 @@ class Occupancy:
     def add(self, shapes):
         for shape in shapes:
             self.layers.setdefault(self.check_layer(shape.layer), []).append(shape)
-
-    def remove_net(self, net, keep):
-        for layer, shapes in self.layers.items():
-            self.layers[layer] = [s for s in shapes if s.net != net or s in keep]
 
     @staticmethod
     def check_layer(layer):
@@ -357,7 +349,6 @@ def route_net(grid, occupancy, net, groups, needs_pin):
     """
     if not groups:
         return None
-    joined = list(groups[0].shapes)
     tree = set(groups[0].nodes)
     pending = list(groups[1:])
     added = []
@@ -369,29 +360,28 @@ def route_net(grid, occupancy, net, groups, needs_pin):
                 for node in group.nodes:
                     targets.setdefault(node, index)
             ahead = {shape for group in pending for shape in group.shapes}
-            path = search(grid, occupancy, net, tree, targets, joined + added, ahead=ahead)
+            path = search(grid, occupancy, net, tree, targets, ahead=ahead)
             if path is None:
                 return None
             nodes, shapes = path
             group = pending.pop(targets[nodes[-1]])
             tree |= set(nodes) | group.nodes
-            joined += group.shapes
             added += shapes
             occupancy.add(shapes)
 
         # land a Via1 on a Metal2 track
         landing = None
         if needs_pin:
-            landing = pin_landing(grid, occupancy, net, tree, joined + added)
+            landing = pin_landing(grid, occupancy, net, tree)
             if landing is None:
-                path = search(grid, occupancy, net, tree, None, joined + added, pin=True)
+                path = search(grid, occupancy, net, tree, None, pin=True)
                 if path is None:
                     return None
                 nodes, shapes = path
                 added += shapes
                 occupancy.add(shapes)
                 tree |= set(nodes)
-                landing = pin_landing(grid, occupancy, net, tree, joined + added)
+                landing = pin_landing(grid, occupancy, net, tree)
             if landing is None:
                 return None
             added += landing
@@ -402,7 +392,7 @@ def route_net(grid, occupancy, net, groups, needs_pin):
             occupancy.layers[occupancy.check_layer(shape.layer)].remove(shape)
 
 
-def pin_landing(grid, occupancy, net, tree, own):
+def pin_landing(grid, occupancy, net, tree):
     """Return a Via1 landing on a Metal1 node of the tree that sits on a track."""
     for node in sorted(tree, key=lambda n: (n[0] != METAL1, n[2], n[1])):
         layer, xi, yi = node
@@ -414,7 +404,7 @@ def pin_landing(grid, occupancy, net, tree, own):
     return None
 
 
-def search(grid, occupancy, net, tree, targets, own, pin=False, ahead=()):
+def search(grid, occupancy, net, tree, targets, pin=False, ahead=()):
     """Find the cheapest legal path from the tree to a target node.
 
     With pin set, a target is any Metal1 node on a track that can hold a
@@ -441,7 +431,7 @@ def search(grid, occupancy, net, tree, targets, own, pin=False, ahead=()):
             if layer == METAL1 and grid.xs[xi] in grid.tracks and node not in tree:
                 shapes = grid.access_shapes(node, net)
                 reached = all(grid.inside(s) for s in shapes) and occupancy.clear(
-                    shapes, step_context(grid, node, net, tree, parent))
+                    shapes, step_context(grid, node, net, parent))
         elif targets is not None and node in targets and node not in tree:
             reached = True
         if reached:
@@ -466,7 +456,7 @@ def search(grid, occupancy, net, tree, targets, own, pin=False, ahead=()):
             shapes = grid.edge_shapes(node, following, net) + grid.node_shapes(following, net)
             if not all(grid.inside(s) for s in shapes):
                 continue
-            if not occupancy.clear(shapes, step_context(grid, node, net, tree, parent), ahead):
+            if not occupancy.clear(shapes, step_context(grid, node, net, parent), ahead):
                 continue
             best[following] = new_cost
             parent[following] = node
@@ -475,7 +465,7 @@ def search(grid, occupancy, net, tree, targets, own, pin=False, ahead=()):
     return None
 
 
-def step_context(grid, node, net, tree, parent):
+def step_context(grid, node, net, parent):
     """Return the shapes of the path from the tree to a node, which a step may touch."""
     shapes = grid.node_shapes(node, net)
     while node in parent:
