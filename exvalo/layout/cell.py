@@ -112,11 +112,12 @@ def build(path, template, functions=None):
     placement = place(fingers, template, contact_nets(cell, fingers))
     width = placement.width
     device_shapes, groups = draw(placement, template)
-    fixed = rails(template, width) + [s for s in device_shapes if s.layer in ("metal1", "poly")]
+    rail_shapes = {r.net: r for r in rails(template, width)}
+    fixed = list(rail_shapes.values()) + [s for s in device_shapes if s.layer in ("metal1", "poly")]
 
     # collect the terminals, supplies joined through their rails
     terminals = []
-    supply = {net: Terminal(net, [r for r in fixed[:2] if r.net == net]) for net in SUPPLIES}
+    supply = {net: Terminal(net, [rail_shapes[net]]) for net in SUPPLIES}
     for net, layer, x, shapes in groups:
         tied = net in SUPPLIES and any(s.y1 <= 0 or s.y2 >= nm(template["row"]["height"]) for s in shapes)
         if tied:
@@ -131,15 +132,15 @@ def build(path, template, functions=None):
     lanes = placement.gate_x + placement.contact_x
     pins = [p for p in cell.ports if p not in SUPPLIES]
     routed = route(template, width, lanes, fixed, terminals, pins)
-    shapes = rails(template, width) + nwell(template, width) + device_shapes + routed.shapes
+    shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
     shapes = fix_min_area(shapes, template, width)
 
     # pins
     ports = []
     for name in cell.ports:
         if name in SUPPLIES:
-            rail = [s for s in shapes[:2] if s.net == name]
-            ports.append(Port(name, "inout", "power" if name == "VDD" else "ground", rail, rail[0]))
+            rail = rail_shapes[name]
+            ports.append(Port(name, "inout", "power" if name == "VDD" else "ground", [rail], rail))
             continue
         metal = [s for s in shapes if s.layer == "metal1" and s.net == name]
         ports.append(Port(name, ways[name], "signal", metal, routed.access[name]))
@@ -158,7 +159,8 @@ def build_tap(path, template):
     width = round(tap["width_sites"] * template["site"]["width"], 6)
     edge = template["edge"]["diffusion"]
     size, space, enclosure = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
-    shapes = rails(template, width) + nwell(template, width)
+    rail_shapes = {r.net: r for r in rails(template, width)}
+    shapes = list(rail_shapes.values()) + nwell(template, width)
 
     # n tie under the VDD rail, full width so that taps abut
     shapes.append(box("nsd", 0, tap["ntie_bottom"], width, tap["ntie_top"], "VDD"))
@@ -175,8 +177,8 @@ def build_tap(path, template):
     right = max(c.x2 for c in contacts) / 1000 + rules["M1_c1"]
     shapes.append(box("metal1", left, 0, right, y + size / 2, "VSS"))
 
-    ports = [Port("VDD", "inout", "power", [shapes[1]], shapes[1]),
-             Port("VSS", "inout", "ground", [shapes[0]], shapes[0])]
+    ports = [Port("VDD", "inout", "power", [rail_shapes["VDD"]], rail_shapes["VDD"]),
+             Port("VSS", "inout", "ground", [rail_shapes["VSS"]], rail_shapes["VSS"])]
     ports.sort(key=lambda p: cell.ports.index(p.name))
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports)
 

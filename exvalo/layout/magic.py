@@ -18,7 +18,7 @@ PAINT_ORDER = ["nwell", "ndiff", "pdiff", "nsd", "psd", "poly", "metal1", "metal
                "ndiffc", "pdiffc", "nsc", "psc", "polycont", "via1"]
 
 # Magic lines that mean the script did not do what it says
-ERROR_LINES = ("Unrecognized layer", "Unrecognized layer (type) name", "invalid command name", "Error parsing", "Error while reading",
+ERROR_LINES = ("Unrecognized layer", "invalid command name", "Error parsing", "Error while reading",
                "Exactly one label may be present", "couldn't", "can't read")
 
 

@@ -178,7 +178,7 @@ class Occupancy:
 
     @staticmethod
     def check_layer(layer):
-        return {"polycont": "contact", "ndiffc": "contact", "pdiffc": "contact"}.get(layer, layer)
+        return {"polycont": "contact"}.get(layer, layer)
 
     def clear(self, shapes, own=(), ignore=()):
         """Tell whether new shapes keep spacing from everything placed.
