@@ -4,6 +4,14 @@ PYTHON ?= python3
 EXVALO ?= $(PYTHON) -m exvalo.cli
 SIGNOFF ?= signoff
 
+# environment that make check builds for itself
+VENV := build/venv
+VENV_PYTHON := $(abspath $(VENV))/bin/python
+VENV_READY := $(VENV)/ready
+
+# packages that the project imports, as pyproject.toml names them
+REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+
 # cells with sources, from cells/library.toml
 CELLS := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("built")))')
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -12,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/templ
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2
 
-.PHONY: all check test layout cases signoff pending views clean
+.PHONY: all check check-steps venv test layout cases signoff pending views clean
 
 # build the library
 all: layout
@@ -24,8 +32,26 @@ layout: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
 	$(EXVALO) layout $*
 
-# run the tests and the sign-off
-check: test layout cases signoff
+# run the tests and the sign-off with the environment's interpreter
+check: $(VENV_READY)
+	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
+
+check-steps: test layout cases signoff
+
+# make the environment and install what is missing from it
+venv: $(VENV_READY)
+
+# The environment sees the system's site packages, so that the klayout
+# module that comes with KLayout is used where it is installed. pip leaves
+# a requirement that is already met alone and keeps no cache, so an empty
+# HOME stays empty.
+$(VENV_READY): pyproject.toml
+	@echo "== Python environment in $(VENV)"
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "exvalo needs Python 3.11 or newer, not " + sys.version.split()[0])'
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
+	@$(VENV_PYTHON) -c 'import importlib.metadata as metadata, re, sys; [print(f"== {name} {metadata.version(name)} in {metadata.distribution(name).locate_file(name).parent}") for name in (re.split("[<>=!~; ]", requirement)[0] for requirement in sys.argv[1:])]' $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
+	@touch $@
 
 test:
 	@echo "== unit tests"

@@ -3,6 +3,7 @@
 import argparse
 import subprocess
 import sys
+from pathlib import Path
 
 
 def layout_command(arguments):
@@ -23,6 +24,14 @@ def layout_command(arguments):
 
 def check_command(arguments):
     """Run signoff on one cell and the tap, and return its status."""
+
+    # refuse a cell without a netlist before signoff starts
+    netlist = Path(arguments.folder) / arguments.name / f"{arguments.name}.spice"
+    if not netlist.is_file():
+        print(f"exvalo check: {arguments.name}: netlist missing: {netlist}", file=sys.stderr)
+        return 1
+
+    # run every check, or those that --only names
     command = ["signoff", "run", "signoff/cell.toml", "-D", f"cell={arguments.name}",
                "-D", f"folder={arguments.folder}", "-D", f"build={arguments.build}"] + arguments.signoff
     print("exvalo check: " + " ".join(command), flush=True)

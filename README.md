@@ -33,9 +33,10 @@ yet marked `built = false`.
 | Python 3.11 with `pytest` | the package and its tests |
 | IHP SG13G2 under `PDK_ROOT` | rules, Magic technology and device models |
 
-`.ci/run` installs the Python packages into `build/venv` and any missing
-Debian package, then runs the test command below. It names no folder outside
-the repository and works with an empty `HOME`.
+`.ci/run` installs any missing Debian package, checks that `signoff` is on
+`PATH` and that `PDK_ROOT` holds `ihp-sg13g2`, and then runs the test command
+below and nothing else. It names no folder outside the repository and works
+with an empty `HOME`.
 
 ## Set-up
 
@@ -48,11 +49,27 @@ Run the tests:
     make check
 
 `make` lays out every built cell into `build/` (`build/gds`, `build/mag`,
-`build/lef` and the Magic script `build/NAME.tcl`). `make check` runs the unit
-tests, rebuilds the cells, lays out the test netlists of `tests/cases` and
-runs `exvalo check` on them for DRC and LVS, runs
-`signoff run signoff/exvalo.toml` over the whole library and prints
+`build/lef` and the Magic script `build/NAME.tcl`) with the system's
+`python3`. `make check` runs the unit tests, rebuilds the cells, lays out the
+test netlists of `tests/cases` and runs `exvalo check` on them for DRC and
+LVS, runs `signoff run signoff/exvalo.toml` over the whole library and prints
 `signoff/pending`.
+
+`make check` prepares its own Python environment first. It makes the virtual
+environment `build/venv` from `python3` (3.11 or newer), with the system's
+site packages visible, and installs into it from PyPI only the packages of
+`pyproject.toml` that are missing. Every step of `make check` then runs with
+that environment's interpreter.
+
+| package | needed for | where it comes from |
+|---|---|---|
+| `pytest` 7 or newer | the unit tests | installed into `build/venv` when the system lacks it |
+| `klayout` 0.28 or newer | the pSD band step and the layout tests | the system's module where it is installed, otherwise installed into `build/venv` |
+
+pip keeps no cache, so `HOME` stays untouched. `make clean` removes the
+environment with the rest of `build/`, and the next `make check` makes it
+again. Set `PYTHON` to build the environment from another interpreter, as in
+`make check PYTHON=python3.11`.
 
 ## Reading the sign-off
 
@@ -73,7 +90,9 @@ After `pip install .` the same commands are `exvalo layout` and
 `exvalo check`. `exvalo check` passes any option that it does not know to
 `signoff run`, so `exvalo check exvalo_inv_1 --only drc,lvs` runs two checks.
 A netlist outside `cells/` takes `--folder` and `--build`, as `make check`
-does for `tests/cases/nand2`.
+does for `tests/cases/nand2`. A name with no netlist at
+`FOLDER/NAME/NAME.spice` stops `exvalo check` with that path and a non-zero
+exit before `signoff run` starts.
 
 Generated views go to `build/` only. When a change is meant to move the
 committed LEF files, copy them by hand with `make views` and commit them;
