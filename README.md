@@ -30,7 +30,7 @@ yet marked `built = false`.
 | Magic 8.3 | painting layouts and writing GDS |
 | KLayout and its Python module `klayout` | the pSD band step and the kit's DRC, through signoff |
 | Netgen, ngspice | LVS and simulation, through signoff |
-| Python 3.11 with `pytest` | the package and its tests |
+| Python 3.11 with `venv` | the package, and the environment in which `make check` runs the tests |
 | IHP SG13G2 under `PDK_ROOT` | rules, Magic technology and device models |
 
 `.ci/run` installs any missing Debian package, checks that `signoff` is on
@@ -66,9 +66,9 @@ that environment's interpreter.
 | `pytest` 7 or newer | the unit tests | installed into `build/venv` when the system lacks it |
 | `klayout` 0.28 or newer | the pSD band step and the layout tests | the system's module where it is installed, otherwise installed into `build/venv` |
 
-pip keeps no cache, so `HOME` stays untouched. `make clean` removes the
-environment with the rest of `build/`, and the next `make check` makes it
-again. Set `PYTHON` to build the environment from another interpreter, as in
+pip runs with no cache, so nothing of it is kept in `HOME`. `make clean`
+removes the environment with the rest of `build/`, and the next `make check`
+makes it again. Set `PYTHON` to build the environment from another interpreter, as in
 `make check PYTHON=python3.11`.
 
 ## Reading the sign-off
