@@ -43,8 +43,7 @@ venv: $(VENV_READY)
 
 # The environment sees the system's site packages, so that the klayout
 # module that comes with KLayout is used where it is installed. pip leaves
-# a requirement that is already met alone and keeps no cache, so an empty
-# HOME stays empty.
+# a requirement that is already met alone and keeps no cache in HOME.
 $(VENV_READY): pyproject.toml
 	@echo "== Python environment in $(VENV)"
 	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "exvalo needs Python 3.11 or newer, not " + sys.version.split()[0])'

@@ -58,8 +58,8 @@ LVS, runs `signoff run signoff/exvalo.toml` over the whole library and prints
 `make check` prepares its own Python environment first. It makes the virtual
 environment `build/venv` from `python3` (3.11 or newer), with the system's
 site packages visible, and installs into it from PyPI only the packages of
-`pyproject.toml` that are missing. Every step of `make check` then runs with
-that environment's interpreter.
+`pyproject.toml` that are missing. Every Python step of `make check` then
+runs with that environment's interpreter.
 
 | package | needed for | where it comes from |
 |---|---|---|
