@@ -43,13 +43,13 @@ venv: $(VENV_READY)
 
 # The environment sees the system's site packages, so that the klayout
 # module that comes with KLayout is used where it is installed. pip leaves
-# a requirement that is already met alone and keeps no cache in HOME.
+# a requirement that is already met alone, says where it found it, and
+# keeps no cache in HOME.
 $(VENV_READY): pyproject.toml
 	@echo "== Python environment in $(VENV)"
 	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "exvalo needs Python 3.11 or newer, not " + sys.version.split()[0])'
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV_PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
-	@$(VENV_PYTHON) -c 'import importlib.metadata as metadata, re, sys; [print(f"== {name} {metadata.version(name)} in {metadata.distribution(name).locate_file(name).parent}") for name in (re.split("[<>=!~; ]", requirement)[0] for requirement in sys.argv[1:])]' $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
+	$(VENV_PYTHON) -m pip install --no-cache-dir --disable-pip-version-check $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
 	@touch $@
 
 test:
