@@ -10,7 +10,7 @@ VENV_PYTHON := $(abspath $(VENV))/bin/python
 VENV_READY := $(VENV)/ready
 
 # packages that the project imports, as pyproject.toml names them
-REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + sum(project["optional-dependencies"].values(), [])))')
 
 # cells with sources, from cells/library.toml
 CELLS := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("built")))')
@@ -20,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/templ
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2
 
-.PHONY: all check check-steps venv test layout cases signoff pending views clean
+.PHONY: all check check-steps venv test layout cases study study-check signoff pending views clean
 
 # build the library
 all: layout
@@ -36,7 +36,7 @@ build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
 check: $(VENV_READY)
 	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
 
-check-steps: test layout cases signoff
+check-steps: test layout cases study-check signoff
 
 # make the environment and install what is missing from it
 venv: $(VENV_READY)
@@ -62,6 +62,17 @@ cases: build/gds/exvalo_tap.gds
 	    $(EXVALO) layout $$case --folder tests/cases --build build/cases || exit 1; \
 	    $(EXVALO) check $$case --folder tests/cases --build build/cases --only drc,lvs || exit 1; \
 	done
+
+# re-derive the sizing study's ratios and redraw its plot
+study: $(VENV_READY)
+	@echo "== sizing study into studies/sizing"
+	$(VENV_PYTHON) studies/sizing/study.py --out studies/sizing --build build/sizing
+	$(VENV_PYTHON) studies/sizing/plot.py
+
+# re-derive the ratios into build/ and compare them with the committed table
+study-check:
+	@echo "== sizing study against studies/sizing/ratios.toml"
+	$(PYTHON) studies/sizing/study.py --out build/sizing --build build/sizing --compare studies/sizing/ratios.toml
 
 # print the pending list whatever the verdict
 signoff: layout

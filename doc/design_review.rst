@@ -135,8 +135,11 @@ Findings R1 to R15
        takes the internal node capacitance from ngspice's operating point,
        and fails outside a factor of 2 either way. A study that finds no
        ratio fails.
-     - Not built yet. The study's own test has a case just past the
-       tolerance on each side. Pending ``release1:sizing_study``.
+     - Built. ``studies/sizing/study.py`` compares every ratio of n = 2
+       to 4 with its Elmore estimate at both corners and stops the study
+       outside a factor of 2. ``tests/test_sizing_study.py`` has a case
+       just inside and just outside the tolerance on each side, and a
+       stack whose bracket holds no ratio fails unless it is a listed miss.
    * - R6
      - Layout and characterisation wrote the tracked ``lef/`` and ``lib/``
        files in place. The ``rebuilt`` check then compared each file with
@@ -158,7 +161,7 @@ Findings R1 to R15
        complement network has two 1 loops. The sizing study reports the
        delay shift, and a shift under 1 % or 0.5 ps is listed as a miss.
      - Not built yet. Pending ``release1:fault:missing_twin`` and
-       ``release1:sizing_study``.
+       ``release1:sizing_twin``.
    * - R8
      - Faults one and two stop ``exvalo synth`` at the proof, which signoff
        counts as no catch. Leakage can also hold an unassigned square at its
@@ -232,7 +235,7 @@ Findings R1 to R15
      - No change to the rule, because the synthesis rules require the twin.
        The sizing study measures the twin's effect in ``exvalo_and2_1`` and
        records in ``doc/sizing.rst`` where it helps.
-     - Not built yet. Pending ``release1:sizing_study``.
+     - Not built yet. Pending ``release1:sizing_twin``.
    * - R15
      - signoff's ``height_um`` figure is the GDS bounding box, 3.97 um for a
        3.36 um cell because of the NWell and rail overhang. A locked spec
@@ -374,8 +377,9 @@ this page names as not built yet.
    * - ``release1:template:track_count``
      - The free Metal1 tracks are counted and the rail width chosen when
        the full adder is drawn (R13).
-   * - ``release1:sizing_study``
-     - The sizing study is not built (R5, R7, R14).
+   * - ``release1:sizing_twin``
+     - The sizing study does not yet measure the twin nMOS's effect in
+       ``exvalo_and2_1``, which is not characterised (R7, R14).
    * - ``release1:characterisation``
      - Characterisation is not built, so Liberty and Verilog have no
        ``rebuilt`` pairs yet (R6, R9, R12).

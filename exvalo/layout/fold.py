@@ -20,6 +20,15 @@ class Finger:
     index: int
 
 
+def finger_count(total, widest, least_count=1, step=0.005):
+    """Return the fewest fingers of at most the widest width that hold a total width."""
+    steps = round(total / step)
+    if abs(steps * step - total) > 1e-9:
+        raise FoldError(f"width {total} um is off the {step} um grid")
+    widest_steps = math.floor(widest / step + 1e-9)
+    return max(least_count, math.ceil(steps / widest_steps))
+
+
 def finger_widths(total, widest, least_count=1, step=0.005, narrowest=0.15):
     """Split a total width into the fewest near-equal fingers that fit the band.
 
@@ -28,11 +37,8 @@ def finger_widths(total, widest, least_count=1, step=0.005, narrowest=0.15):
     """
 
     # count the fingers
+    count = finger_count(total, widest, least_count, step)
     steps = round(total / step)
-    if abs(steps * step - total) > 1e-9:
-        raise FoldError(f"width {total} um is off the {step} um grid")
-    widest_steps = math.floor(widest / step + 1e-9)
-    count = max(least_count, math.ceil(steps / widest_steps))
 
     # share the steps
     base, extra = divmod(steps, count)

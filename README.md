@@ -8,9 +8,11 @@ Verilog views for people building adders and XOR-heavy datapaths. Every cell
 uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
 3.36 um row template.
 
-This landing holds the cell template, the layout generator and the first two
-cells. The synthesiser, characterisation and the routed block follow; what is
-not built yet is listed in `signoff/pending`.
+This landing holds the cell template, the layout generator, the first two
+cells and the sizing study, which re-derives in ngspice the width ratios of
+series devices that the synthesiser will read. The synthesiser,
+characterisation and the routed block follow; what is not built yet is
+listed in `signoff/pending`.
 
 ## Cells
 
@@ -52,8 +54,9 @@ Run the tests:
 `build/lef` and the Magic script `build/NAME.tcl`) with the system's
 `python3`. `make check` runs the unit tests, rebuilds the cells, lays out the
 test netlists of `tests/cases` and runs `exvalo check` on them for DRC and
-LVS, runs `signoff run signoff/exvalo.toml` over the whole library and prints
-`signoff/pending`.
+LVS, re-runs the sizing study into `build/sizing` and compares its ratios
+with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
+over the whole library and prints `signoff/pending`.
 
 `make check` prepares its own Python environment first. It makes the virtual
 environment `build/venv` from `python3` (3.11 or newer), with the system's
@@ -65,11 +68,25 @@ runs with that environment's interpreter.
 |---|---|---|
 | `pytest` 7 or newer | the unit tests | installed into `build/venv` when the system lacks it |
 | `klayout` 0.28 or newer | the pSD band step and the layout tests | the system's module where it is installed, otherwise installed into `build/venv` |
+| `matplotlib` 3.6 or newer | the sizing study's plot and its test | installed into `build/venv` when the system lacks it |
 
 pip runs with no cache, so nothing of it is kept in `HOME`. `make clean`
 removes the environment with the rest of `build/`, and the next `make check`
 makes it again. Set `PYTHON` to build the environment from another interpreter, as in
 `make check PYTHON=python3.11`.
+
+## Sizing study
+
+Re-derive the width ratios of series devices and redraw their plot:
+
+    make study
+
+The study runs both corners in parallel, one ngspice process each, and
+prints its run time (about half a minute on two cores). It writes
+`studies/sizing/ratios.toml`, `studies/sizing/sweep.csv` and
+`doc/sizing_delay.png`, which are committed. `doc/sizing.rst` names the run
+that made its figures, so update it in the same change. `make check` fails
+when a re-derived ratio differs from the committed one by more than 1 %.
 
 ## Reading the sign-off
 
@@ -104,4 +121,5 @@ the ones it has just built.
 | document | holds |
 |---|---|
 | `doc/template.rst` | the cell template, each value with its governing rule |
+| `doc/sizing.rst` | the sizing study: method, ratios at both corners, the choice of W0 and the hand check |
 | `doc/design_review.rst` | the project's table of the design review's findings |
