@@ -12,6 +12,9 @@ VENV_READY := $(VENV)/ready
 # packages that the project imports, as pyproject.toml names them
 REQUIREMENTS = $(shell $(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + sum(project["optional-dependencies"].values(), [])))')
 
+# matplotlib's settings and font cache, kept out of HOME
+export MPLCONFIGDIR := $(abspath build/matplotlib)
+
 # cells with sources, from cells/library.toml
 CELLS := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("built")))')
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -339,7 +339,9 @@ def spice_environment(folder):
 
     # find the models and OSDI libraries through PDK
     shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+    # ngspice in pipe mode keeps its command history in HOME, so it gets the run folder
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(Path(folder).resolve()))
 
 
 class Session:

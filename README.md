@@ -70,7 +70,10 @@ runs with that environment's interpreter.
 | `klayout` 0.28 or newer | the pSD band step and the layout tests | the system's module where it is installed, otherwise installed into `build/venv` |
 | `matplotlib` 3.6 or newer | the sizing study's plot and its test | installed into `build/venv` when the system lacks it |
 
-pip runs with no cache, so nothing of it is kept in `HOME`. `make clean`
+pip runs with no cache, so nothing of it is kept in `HOME`. The Makefile
+points matplotlib's settings and font cache at `build/matplotlib`, and the
+sizing study gives each ngspice process its run folder as `HOME`, where
+ngspice keeps its command history. `make clean`
 removes the environment with the rest of `build/`, and the next `make check`
 makes it again. Set `PYTHON` to build the environment from another interpreter, as in
 `make check PYTHON=python3.11`.
