@@ -240,7 +240,7 @@ def test_measure_check_tolerance(measured, passes):
 
 def test_devices_fold_as_the_layout_folds_them():
     inputs = {"w0": {"nmos": 0.24, "pmos": 0.36}}
-    widest = {"nmos": 0.74, "pmos": 1.19}
+    widest = {"nmos": 0.74, "pmos": 1.19, "step": 0.005}
 
     # 0.24 um times 3 is one finger, times 3.2 is 0.768 um and two
     assert study.device_parameters("nmos", 3, 3.0, inputs, widest)["ng_nmos_3"] == "1"
@@ -254,8 +254,8 @@ def test_devices_fold_as_the_layout_folds_them():
 
 
 def test_merged_device_counts_fingers_on_the_grid():
-    assert study.merged_first_level(0.24, 3.08, 0.74) == (1.48, 2)
-    assert study.merged_first_level(0.24, 3.11, 0.74) == (1.49, 3)
+    assert study.merged_first_level(0.24, 3.08, 0.74, 0.005) == (1.48, 2)
+    assert study.merged_first_level(0.24, 3.11, 0.74, 0.005) == (1.49, 3)
 
 
 def test_delay_bench_measures_each_stack_on_its_edge():

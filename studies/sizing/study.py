@@ -33,8 +33,6 @@ MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 # pending rows of stacks that have no ratio at the study's load
 PENDING_PREFIX = "release1:sizing:"
 
-GRID = 0.005
-
 
 class StudyError(Exception):
     """A study step that did not give its figure."""
@@ -98,9 +96,10 @@ def read_corners(path=ROOT / "signoff" / "exvalo.limits.toml", names=("typ", "sl
 
 
 def bands():
-    """Return the widest finger of each device type, from the cell template."""
-    values = template.load(check=False)
-    return {"nmos": template.widest_finger(values, "n"), "pmos": template.widest_finger(values, "p")}
+    """Return the widest finger of each device type and the layout grid, from the cell template."""
+    values = template.load()
+    return {"nmos": template.widest_finger(values, "n"), "pmos": template.widest_finger(values, "p"),
+            "step": values["grid"]["step"]}
 
 
 def listed_misses(path=ROOT / "signoff" / "pending"):
@@ -137,9 +136,9 @@ def stack_names(depths, with_reference=True):
     return names
 
 
-def snap(width):
+def snap(width, step):
     """Round a width to the layout grid."""
-    return round(round(width / GRID) * GRID, 6)
+    return round(round(width / step) * step, 6)
 
 
 def device_parameters(kind, depth, ratio, inputs, widest):
@@ -153,7 +152,7 @@ def device_parameters(kind, depth, ratio, inputs, widest):
     for device in (("nmos", "pmos") if kind == "tg" else (kind,)):
         width = inputs["w0"][device] * ratio
         prefix = {"nmos": "n", "pmos": "p"}[device] if kind == "tg" else ""
-        fingers = finger_count(snap(width), widest[device])
+        fingers = finger_count(snap(width, widest["step"]), widest[device], step=widest["step"])
         parameters[f"w{prefix}_{kind}_{depth}"] = f"{width:.6f}u"
         parameters[f"ng{prefix}_{kind}_{depth}"] = str(fingers)
     return parameters
@@ -526,10 +525,10 @@ def worst_corner(values, corners):
     return chosen, values[chosen]
 
 
-def merged_first_level(w0, ratio, widest):
+def merged_first_level(w0, ratio, widest, step):
     """Return the width and fingers of two merged first-level devices of two-device branches."""
-    merged = round(2 * snap(w0 * ratio), 6)
-    return merged, finger_count(merged, widest)
+    merged = round(2 * snap(w0 * ratio, step), 6)
+    return merged, finger_count(merged, widest, step=step)
 
 
 # One corner
@@ -735,12 +734,12 @@ def ratios_text(results, corners, inputs, widest, header):
         candidates = [table[kind][2] for kind in (device, "tg") if 2 in table[kind]]
         if len(candidates) < 2:
             raise StudyError(f"no two-device ratio of {device} and tg to size a merged device with")
-        width, fingers = merged_first_level(inputs["w0"][device], max(candidates), widest[device])
+        width, fingers = merged_first_level(inputs["w0"][device], max(candidates), widest[device], widest["step"])
         if fingers > 2:
             raise StudyError(f"W0 of {device} {inputs['w0'][device]} um is too wide: two merged "
                              f"first-level devices of {width} um need {fingers} fingers")
         lines += [f"{device}_width = {width}", f"{device}_fingers = {fingers}",
-                  f"{device}_widest_w0 = {2 * widest[device] / (2 * max(candidates)):.3f}"]
+                  f"{device}_widest_w0 = {widest[device] / max(candidates):.3f}"]
     lines.append("")
     return "\n".join(lines)
 
