@@ -18,12 +18,16 @@ export MPLCONFIGDIR := $(abspath build/matplotlib)
 # cells with sources, from cells/library.toml
 CELLS := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("built")))')
 GDS := $(CELLS:%=build/gds/%.gds)
+
+# cells that exvalo synth makes, and every cell with a function to prove
+SYNTHESISED := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("style") in ("dvl", "cmos")))')
+PROVED := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for n, c in library.read().items() if c.get("functions") and (c.get("built") or c.get("style") in ("dvl", "cmos"))))')
 LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/template.toml
 
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2
 
-.PHONY: all check check-steps venv test layout cases study study-check signoff pending views clean
+.PHONY: all check check-steps venv test layout cases synth prove study study-check signoff pending views clean
 
 # build the library
 all: layout
@@ -39,7 +43,7 @@ build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
 check: $(VENV_READY)
 	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
 
-check-steps: test layout cases study-check signoff
+check-steps: test prove layout cases study-check signoff
 
 # make the environment and install what is missing from it
 venv: $(VENV_READY)
@@ -66,6 +70,21 @@ cases: build/gds/exvalo_tap.gds
 	    $(EXVALO) check $$case --folder tests/cases --build build/cases --only drc,lvs || exit 1; \
 	done
 
+# re-synthesise every dvl and cmos cell into cells/; run by hand after a
+# change that is meant to move the schematics
+synth: $(VENV_READY)
+	@echo "== exvalo synth of $(words $(SYNTHESISED)) cells into cells/"
+	@for cell in $(SYNTHESISED); do \
+	    $(VENV_PYTHON) -m exvalo.cli synth --name $$cell || exit 1; \
+	done
+
+# prove every committed netlist that has a function against it
+prove: $(VENV_READY)
+	@echo "== exvalo prove of $(words $(PROVED)) cells"
+	@for cell in $(PROVED); do \
+	    $(VENV_PYTHON) -m exvalo.cli prove $$cell || exit 1; \
+	done
+
 # re-derive the sizing study's ratios and redraw its plot
 study: $(VENV_READY)
 	@echo "== sizing study into studies/sizing"
@@ -77,10 +96,12 @@ study-check:
 	@echo "== sizing study against studies/sizing/ratios.toml"
 	$(PYTHON) studies/sizing/study.py --out build/sizing --build build/sizing --compare studies/sizing/ratios.toml
 
-# print the pending list whatever the verdict
-signoff: layout
+# print the pending list whatever the verdict. The planted faults run
+# exvalo through python3, so the environment's interpreter comes first on
+# PATH; it imports exvalo from the copy that signoff plants each fault in.
+signoff: layout $(VENV_READY)
 	@echo "== signoff run signoff/exvalo.toml"
-	@$(SIGNOFF) run signoff/exvalo.toml; status=$$?; \
+	@PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/exvalo.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:

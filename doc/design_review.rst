@@ -62,6 +62,14 @@ CI runs these signoff checks on every landing.
        under ``build/lef/``.
    * - ``lock``
      - The limits file must equal its locked copy and be included.
+   * - ``faults``
+     - Faults one and two are planted in a copy of the project, and
+       ``exvalo synth`` must fail there with the named property.
+
+Later landings added the sizing study (``doc/sizing.rst``) and the
+synthesiser with its proof and CMOS twin (``doc/synthesis.rst``). The
+synthesised schematics are committed under ``cells/`` and are not in the
+sign-off cell list until they are laid out.
 
 
 Findings R1 to R15
@@ -84,9 +92,10 @@ Findings R1 to R15
      - ``--func`` is given once per output. Each output gets its own map,
        cover, network, output inverter and proof, and one set of input
        inverters serves all outputs of the cell.
-     - Not built yet. A unit test that synthesises and proves both outputs
-       of the full adder comes with the synthesiser.
-       Pending ``release1:synth``.
+     - ``tests/test_synth.py``, ``test_full_adder_proves_both_outputs``,
+       synthesises S and CO in one cell with shared input inverters and
+       proves the function of both outputs. The twin does the same in
+       ``test_full_adder_twin_proves_both_outputs``.
    * - R2
      - The full adder's merged first-level devices come to about 2.96 um
        (nMOS) and 4.48 um (pMOS), and ``exvalo_inv_4`` needs 2.96 um, while
@@ -112,10 +121,11 @@ Findings R1 to R15
        ``sg13g2_nand3b_1``. The CMOS twin is built in both polarities and
        the smaller is kept. Area is given in sites and in um^2 at each
        library's row height, with the tap's share stated.
-     - Not built yet. A unit test that f3's twin has no more devices than
-       ``sg13g2_nand3b_1`` comes with the synthesiser, and the area table
-       comes with the comparison report. Pending ``release1:synth`` and
-       ``release1:comparison:report``.
+     - ``tests/test_synth.py``, ``test_f3_twin_no_larger_than_nand3b``,
+       counts the twin of f3 by hand (8 devices, the kit cell's count) and
+       compares the count with its cover report. ``exvalo/cmos.py`` builds
+       both polarities and keeps the smaller. The area table comes with the
+       comparison report. Pending ``release1:comparison:report``.
    * - R4
      - The kit platform's own track file gives Metal1 and Metal2 pitches
        swapped against the technology LEF. A pin on the 0.48 um column grid
@@ -160,7 +170,11 @@ Findings R1 to R15
      - Fault three rebuilds and characterises ``exvalo_and2_1``, whose
        complement network has two 1 loops. The sizing study reports the
        delay shift, and a shift under 1 % or 0.5 ps is listed as a miss.
-     - Not built yet. Pending ``release1:fault:missing_twin`` and
+     - Not built yet. The synthesiser covers the complement of
+       ``exvalo_and2_1`` with one 1 loop and one pass loop, not two 1
+       loops, because the pass loop leaves the second 1 loop redundant
+       (``doc/synthesis.rst``). Fault three removes that one loop's twin.
+       Pending ``release1:fault:missing_twin`` and
        ``release1:sizing_twin``.
    * - R8
      - Faults one and two stop ``exvalo synth`` at the proof, which signoff
@@ -169,8 +183,12 @@ Findings R1 to R15
      - medium
      - Both faults are command faults on ``exvalo prove``, which names the
        property that failed.
-     - Not built yet. Pending ``release1:fault:cover_unassigned_square``
-       and ``release1:fault:merge_different_controls``.
+     - The two ``[[fault]]`` entries of ``signoff/exvalo.toml`` run in
+       every CI signoff run. Each runs ``exvalo synth`` in the faulted copy,
+       on ``exvalo_f3_1`` for fault one and ``exvalo_maj3_1`` for fault two,
+       and expects ``drive fails at not_Y`` and ``function fails at X``.
+       ``tests/test_prove.py`` shows each property failing on a hand-made
+       network.
    * - R9
      - In xor2 with A rising and B high, the internal node charges from pin
        B through a pass device. About 6 fJ per cycle comes from no supply
@@ -250,8 +268,8 @@ Findings R1 to R15
 Cases from the second review
 ----------------------------
 
-The second review raises four cases against the plan. None of the parts they touch
-(synthesiser, characterisation, flip-flop) is built yet. Each case below was
+The second review raises four cases against the plan. Of the parts they touch,
+only the synthesiser is built, and case 7.1's rule now holds there. Each case below was
 reasoned from the plan's text and the figures given in the second review and in
 "exvalo architecture". Nothing was simulated or timed. The rule column says
 what the part must do when it is built.
@@ -283,8 +301,12 @@ what the part must do when it is built.
        true or complemented, comes from an inverter inside the cell, and
        synthesis, proof and characterisation all work on those internal
        literals.
-     - Not built yet. Pending
-       ``release1:review:driver_of_pass_input``.
+     - The synthesiser takes every pass literal from an internal inverter,
+       and ``exvalo prove`` refuses a netlist in which an input pin reaches
+       a source or drain (``tests/test_prove.py``,
+       ``test_pin_on_drain_is_refused``). The same refusal in
+       ``exvalo char`` comes with characterisation, pending
+       ``release1:characterisation``.
    * - 7.2
      - A switching pass input's charge is counted in its pin capacitance
        and again in the arc's internal energy. A power tool then reports
@@ -365,9 +387,6 @@ this page names as not built yet.
 
    * - Key
      - Reason
-   * - ``release1:synth``
-     - The synthesiser with several outputs, its proof and the CMOS twin
-       are not built (R1, R3).
    * - ``release1:cell:exvalo_inv_4``
      - The cell is not drawn, so the layout test of folded fingers has no
        cell (R2).
@@ -382,24 +401,19 @@ this page names as not built yet.
        ``exvalo_and2_1``, which is not characterised (R7, R14).
    * - ``release1:characterisation``
      - Characterisation is not built, so Liberty and Verilog have no
-       ``rebuilt`` pairs yet (R6, R9, R12).
+       ``rebuilt`` pairs yet, and ``exvalo char`` cannot yet refuse a
+       netlist whose input pin reaches a source or drain (R6, R9, R12, case
+       7.1).
    * - ``release1:comparison:report``
      - The comparison study and its report are not built (R3).
    * - ``release1:block``
      - The routed block with its own track file and tap distance is not
        built (R4, R10).
-   * - ``release1:fault:cover_unassigned_square``
-     - Fault one needs the synthesiser and the proof (R8).
-   * - ``release1:fault:merge_different_controls``
-     - Fault two needs the synthesiser and the proof (R8).
    * - ``release1:fault:missing_twin``
      - Fault three needs synthesis and characterisation of
        ``exvalo_and2_1`` (R6, R7).
    * - ``release1:fault:layout_swapped_inputs``
      - Fault four needs ``exvalo_f3_1`` (R11).
-   * - ``release1:review:driver_of_pass_input``
-     - Case 7.1 applies to the synthesiser and characterisation, which are
-       not built.
    * - ``release1:review:energy_double_count``
      - Case 7.2 applies to characterisation, which is not built.
    * - ``release1:review:setup_hold_criterion``

@@ -42,6 +42,89 @@ def check_command(arguments):
         return 1
 
 
+def need_z3(command):
+    """Tell whether z3 can be imported, and say how to get it if not."""
+    try:
+        import z3  # noqa: F401
+    except ImportError:
+        print(f"exvalo {command}: the proof needs the z3-solver package; run make venv and use "
+              f"build/venv/bin/python, or install z3-solver", file=sys.stderr)
+        return False
+    return True
+
+
+def synth_command(arguments):
+    """Synthesise a cell, prove it and write its netlist and cover report."""
+    if not need_z3("synth"):
+        return 1
+    from . import library, logic
+    from .dvl.sizing import SizingError
+    from .synth import SynthesisError, synthesise, write
+
+    # take the functions from the command line, else from the cell list
+    texts, style, inputs = arguments.func, arguments.style, arguments.inputs
+    if not texts:
+        try:
+            entry = library.read().get(arguments.name)
+        except library.LibraryError as error:
+            print(f"exvalo synth: {error}", file=sys.stderr)
+            return 1
+        if entry is None or entry.get("style") not in ("dvl", "cmos"):
+            print(f"exvalo synth: {arguments.name}: give --func, or name a dvl or cmos cell of "
+                  f"{library.LIBRARY}", file=sys.stderr)
+            return 1
+        texts, style = entry["functions"], style or entry["style"]
+    inputs = [name.strip() for name in inputs.split(",")] if inputs else None
+
+    # synthesise and prove; a failed proof writes nothing
+    print(f"exvalo synth: {arguments.name}, style {style or 'dvl'}", flush=True)
+    try:
+        result = synthesise(arguments.name, texts, style or "dvl", inputs)
+    except SynthesisError as error:
+        print(f"exvalo synth: {error}", file=sys.stderr)
+        if error.result is not None:
+            for finding in error.result.failures():
+                print(f"exvalo synth: {arguments.name}: {finding.text()}", file=sys.stderr)
+        print(f"exvalo synth: {arguments.name}: no netlist written", file=sys.stderr)
+        return 1
+    except (logic.LogicError, SizingError) as error:
+        print(f"exvalo synth: {error}", file=sys.stderr)
+        return 1
+    folder = write(result, arguments.folder)
+    print(f"exvalo synth: {arguments.name}: {len(result.cell.devices)} devices, proof passed, "
+          f"written to {folder}", flush=True)
+    return 0
+
+
+def prove_command(arguments):
+    """Prove a cell's netlist again against the functions recorded with it."""
+    if not need_z3("prove"):
+        return 1
+    from . import library, logic
+    from .netlist import NetlistError
+    from .prove import ProofError, prove_file
+
+    # functions from the netlist, else from the cell list
+    path = Path(arguments.folder) / arguments.name / f"{arguments.name}.spice"
+    texts = None
+    try:
+        from .prove import recorded_functions
+        if path.is_file() and not recorded_functions(path):
+            entry = library.read().get(arguments.name, {})
+            texts = entry.get("functions") or None
+        result = prove_file(path, texts)
+    except (ProofError, NetlistError, logic.LogicError, library.LibraryError) as error:
+        print(f"exvalo prove: {arguments.name}: {error}", file=sys.stderr)
+        return 1
+
+    # one line per failed property
+    for finding in result.failures():
+        print(f"exvalo prove: {arguments.name}: {finding.text()}", file=sys.stderr)
+    verdict = "passed" if result.passed else "failed"
+    print(f"exvalo prove: {arguments.name}: {len(result.findings)} properties, proof {verdict}", flush=True)
+    return 0 if result.passed else 1
+
+
 def main(argv=None):
     """Parse the command line and run one subcommand."""
     parser = argparse.ArgumentParser(prog="exvalo", description="DVL cells for IHP SG13G2")
@@ -60,6 +143,21 @@ def main(argv=None):
     check.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
     check.add_argument("--build", default="build", help="folder that holds the cell's GDS and LEF")
     check.set_defaults(run=check_command)
+
+    # exvalo synth --func F [--func G] --name N
+    synth = commands.add_parser("synth", help="synthesise a cell and prove it")
+    synth.add_argument("--func", action="append", default=[], help="an output's function, NAME = expression")
+    synth.add_argument("--name", required=True, help="cell name, also its folder and subcircuit")
+    synth.add_argument("--style", choices=("dvl", "cmos"), help="DVL network or static CMOS twin (default dvl)")
+    synth.add_argument("--inputs", help="input pins in order, comma-separated (default: the variables, sorted)")
+    synth.add_argument("--folder", default="cells", help="folder that gets NAME/NAME.spice and NAME.cover.md")
+    synth.set_defaults(run=synth_command)
+
+    # exvalo prove N
+    proof = commands.add_parser("prove", help="prove a cell's netlist against its functions")
+    proof.add_argument("name")
+    proof.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
+    proof.set_defaults(run=prove_command)
 
     # pass what exvalo does not know to signoff, such as --only drc
     arguments, rest = parser.parse_known_args(argv)

@@ -148,17 +148,19 @@ def read_device(number, words, where):
 
 def read(path):
     """Read the one subcircuit of a cell netlist."""
-
-    # open the file
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist missing: {path}")
-    where = str(path)
+    return read_text(path.read_text(), str(path))
+
+
+def read_text(text, where):
+    """Read the one subcircuit of a cell netlist's text; where names it in errors."""
 
     # walk the statements
     cell = None
     ended = False
-    for number, line in logical_lines(path.read_text(), where):
+    for number, line in logical_lines(text, where):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

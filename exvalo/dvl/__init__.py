@@ -1,0 +1,1 @@
+"""DVL synthesis"""

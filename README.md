@@ -9,9 +9,10 @@ uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
 3.36 um row template.
 
 This landing holds the cell template, the layout generator, the first two
-cells and the sizing study, which re-derives in ngspice the width ratios of
-series devices that the synthesiser will read. The synthesiser,
-characterisation and the routed block follow; what is not built yet is
+cells, the sizing study, which re-derives in ngspice the width ratios of
+series devices, and the synthesiser, which builds and proves the
+transistor netlists of the DVL cells and their static CMOS twins.
+Characterisation and the routed block follow. What is not built yet is
 listed in `signoff/pending`.
 
 ## Cells
@@ -20,6 +21,15 @@ listed in `signoff/pending`.
 |---|---|---|
 | exvalo_inv_1 | Y = !A | laid out, drawn checks pass |
 | exvalo_tap | NWell tie to VDD, substrate tie to VSS | laid out, drawn checks pass |
+| exvalo_and2_1 | X = A & B | synthesised and proved, not laid out |
+| exvalo_xor2_1 | X = A ^ B | synthesised and proved, not laid out |
+| exvalo_f3_1 | Y = !(B & C) \| (A & B & C) | synthesised and proved, not laid out |
+| exvalo_maj3_1 | X = maj(A, B, C) | synthesised and proved, not laid out |
+| exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised and proved, not laid out |
+
+The comparison twins `and2_cmos`, `xor2_cmos`, `f3_cmos`, `maj3_cmos` and
+`fa_cmos` are synthesised and proved as well. Each synthesised cell has a
+cover report, `cells/NAME/NAME.cover.md`, beside its netlist.
 
 `cells/library.toml` lists every cell of release 1, with the ones not built
 yet marked `built = false`.
@@ -56,7 +66,11 @@ Run the tests:
 test netlists of `tests/cases` and runs `exvalo check` on them for DRC and
 LVS, re-runs the sizing study into `build/sizing` and compares its ratios
 with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
-over the whole library and prints `signoff/pending`.
+over the whole library and prints `signoff/pending`. Before the layout it
+proves every committed netlist that has a function with `exvalo prove`.
+The signoff run plants faults one and two of the architecture in a copy of
+the project and runs `python3 -m exvalo.cli synth` there, with
+`build/venv/bin` first on `PATH` so that the copy finds z3.
 
 `make check` prepares its own Python environment first. It makes the virtual
 environment `build/venv` from `python3` (3.11 or newer), with the system's
@@ -69,6 +83,7 @@ runs with that environment's interpreter.
 | `pytest` 7 or newer | the unit tests | installed into `build/venv` when the system lacks it |
 | `klayout` 0.28 or newer | the pSD band step and the layout tests | the system's module where it is installed, otherwise installed into `build/venv` |
 | `matplotlib` 3.6 or newer | the sizing study's plot and its test | installed into `build/venv` when the system lacks it |
+| `z3-solver` 4.12 or newer | the proof of every synthesised netlist | installed into `build/venv` when the system lacks it |
 
 pip runs with no cache, so nothing of it is kept in `HOME`. The Makefile
 points matplotlib's settings and font cache at `build/matplotlib`, and the
@@ -90,6 +105,21 @@ prints its run time (about half a minute on two cores). It writes
 `doc/sizing_delay.png`, which are committed. `doc/sizing.rst` names the run
 that made its figures, so update it in the same change. `make check` fails
 when a re-derived ratio differs from the committed one by more than 1 %.
+
+## Synthesis
+
+Synthesise a cell, prove it and write its netlist and cover report:
+
+    python3 -m exvalo.cli synth --func "S = A ^ B ^ CI" --func "CO = maj(A, B, CI)" --name fa
+    python3 -m exvalo.cli synth --func "Y = A ^ B" --style cmos --name xor2_cmos
+    python3 -m exvalo.cli prove exvalo_fa_1
+
+Both commands need z3, so run them with `build/venv/bin/python` or an
+interpreter that has `z3-solver`. `make synth` re-synthesises every `dvl`
+and `cmos` cell of `cells/library.toml` into `cells/`. Commit what it
+writes, because a unit test fails when a committed netlist or cover report
+differs from a fresh run. `doc/synthesis.rst` describes the method, the
+sizes, the proof and the cover report.
 
 ## Reading the sign-off
 
@@ -125,4 +155,5 @@ the ones it has just built.
 |---|---|
 | `doc/template.rst` | the cell template, each value with its governing rule |
 | `doc/sizing.rst` | the sizing study: method, ratios at both corners, the choice of W0 and the hand check |
+| `doc/synthesis.rst` | the synthesiser: expressions, map and cover, branches, merge, sizes, proof, CMOS twin and the release cells' device counts |
 | `doc/design_review.rst` | the project's table of the design review's findings |
