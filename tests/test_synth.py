@@ -212,3 +212,11 @@ def test_hand_written_cell_is_proved_from_the_cell_list(monkeypatch, work_tree, 
     monkeypatch.chdir(work_tree)
     assert cli.main(["prove", "exvalo_inv_1"]) == 0
     assert "proof passed" in capsys.readouterr().out
+
+
+def test_twin_keeps_the_smaller_polarity_in_both_orders(work_tree):
+    # and2 keeps its output inverter, f3 drops it
+    and2 = synth.synthesise("and2_cmos", ["X = A & B"], "cmos", root=work_tree).networks[0]
+    f3 = synth.synthesise("f3_cmos", ["Y = !(B & C) | (A & B & C)"], "cmos", root=work_tree).networks[0]
+    assert and2.options == {"output inverter": 6, "no output inverter": 8} and and2.inverted
+    assert f3.options == {"output inverter": 12, "no output inverter": 8} and not f3.inverted
