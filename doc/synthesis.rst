@@ -148,6 +148,14 @@ two inverters and a complemented one needs one, so ``exvalo_f3_1`` passes
 device count breaks ties only, as the plan reads the paper. The comparison
 study will show what this costs.
 
+In a cell with several outputs the same priority can undo a saving. With
+``true_A`` already made for another output, the complement of an XOR is
+covered by ``A -> B`` and ``~A -> ~B``, which need a new ``true_B``, although
+``B -> A`` and ``~B -> ~A`` tie with them on size and class and need no new
+inverter. No release cell meets this case today. It is a listed miss,
+``release1:synth_cover_miss:present_inverter_tie`` in ``signoff/pending``,
+with its test in ``tests/test_dvl.py``.
+
 Merge
 -----
 
@@ -337,7 +345,7 @@ Tests
 ``tests/test_synth.py`` synthesises and proves every non-constant two- and
 three-input function and a fixed-seed sample of 200 four-input functions.
 A function that fails must be listed in ``signoff/pending`` under
-``release1:synth_miss:``, and a listed one that passes must be removed. No
+``release1:synth_function_miss:``, and a listed one that passes must be removed. No
 function is listed today. ``tests/test_prove.py`` proves hand-made bad
 networks from ``tests/cases/proof`` (a missing branch, two branches that
 fight, a 1 passed through nMOS only, a wrong pass literal and a pin on a

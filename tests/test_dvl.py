@@ -186,3 +186,17 @@ def test_garbled_ratio_table_fails(tmp_path):
     path.write_text("[inputs]\nw0_nmos = 0.24\n")
     with pytest.raises(SizingError, match="cannot read"):
         Sizes(root=tmp_path)
+
+
+def test_cover_keeps_present_inverters_over_the_whole_cover(work_tree):
+    # With true_A present, passing A and ~A covers xnor with no new inverter,
+    # where A -> B and ~A -> ~B need true_B. The greedy takes B -> A first,
+    # but the pass (01) priority then adds A -> B, which leaves B -> A
+    # redundant. A known miss while signoff/pending lists it.
+    key = "release1:synth_cover_miss:present_inverter_tie"
+    listed = any(row.split()[0] == key for row in (work_tree / "signoff" / "pending").read_text().splitlines()
+                 if row.strip())
+    table = table_of(lambda a, b: a == b, 2)
+    chosen = [loop.name(["A", "B"]) for loop in cover.choose(table, 2, {("not", 0), ("true", 0)})]
+    met = chosen == ["B -> A", "~B -> ~A"]
+    assert met != listed, f"cover {chosen}; the pending row {key} must be listed exactly while this misses"

@@ -10,7 +10,7 @@ from exvalo.dvl import cover
 # fixed seed and size of the four-input sample
 SAMPLE_SEED = 4
 SAMPLE_SIZE = 200
-MISS_PREFIX = "release1:synth_miss:"
+MISS_PREFIX = "release1:synth_function_miss:"
 
 
 def support_expression(table, names):
