@@ -167,7 +167,8 @@ def check_names(name, inputs, functions):
 def synthesise(name, texts, style="dvl", inputs=None, root="."):
     """Synthesise a cell from its functions, prove it and return the result.
 
-    Raises SynthesisError when the proof fails; nothing is written here.
+    Raises SynthesisError when the proof fails or cannot run. Nothing is
+    written here.
     """
     if style not in STYLES:
         raise SynthesisError(f"unknown style {style!r}; use {' or '.join(STYLES)}")
@@ -203,7 +204,10 @@ def synthesise(name, texts, style="dvl", inputs=None, root="."):
 
     # prove the netlist as written
     result.cell = netlist.read_text(result.text, f"{name}.spice")
-    result.proof = prove.prove(result.cell, functions, inputs)
+    try:
+        result.proof = prove.prove(result.cell, functions, inputs)
+    except prove.ProofError as error:
+        raise SynthesisError(f"{name}: proof cannot run: {error}") from None
     result.report = cover_report(result)
     if not result.proof.passed:
         raise SynthesisError(f"{name}: proof failed", result.proof)

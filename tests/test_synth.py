@@ -220,3 +220,11 @@ def test_twin_keeps_the_smaller_polarity_in_both_orders(work_tree):
     f3 = synth.synthesise("f3_cmos", ["Y = !(B & C) | (A & B & C)"], "cmos", root=work_tree).networks[0]
     assert and2.options == {"output inverter": 6, "no output inverter": 8} and and2.inverted
     assert f3.options == {"output inverter": 12, "no output inverter": 8} and not f3.inverted
+
+
+def test_proof_that_cannot_run_stops_synthesis(tmp_path, monkeypatch, work_tree, capsys):
+    monkeypatch.chdir(work_tree)
+    monkeypatch.setattr("exvalo.prove.PATH_LIMIT", 0)
+    assert cli.main(["synth", "--func", "X = A & B", "--name", "and2", "--folder", str(tmp_path)]) == 1
+    assert "proof cannot run" in capsys.readouterr().err
+    assert not (tmp_path / "and2").exists()
