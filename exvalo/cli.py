@@ -106,13 +106,8 @@ def prove_command(arguments):
 
     # functions from the netlist, else from the cell list
     path = Path(arguments.folder) / arguments.name / f"{arguments.name}.spice"
-    texts = None
     try:
-        from .prove import recorded_functions
-        if path.is_file() and not recorded_functions(path):
-            entry = library.read().get(arguments.name, {})
-            texts = entry.get("functions") or None
-        result = prove_file(path, texts)
+        result = prove_file(path, root=".")
     except (ProofError, NetlistError, logic.LogicError, library.LibraryError) as error:
         print(f"exvalo prove: {arguments.name}: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import z3
 
-from . import logic, netlist
+from . import library, logic, netlist
 
 SUPPLIES = {"VDD": True, "VSS": False}
 PROPERTIES = ("drive", "no fight", "function", "swing")
@@ -324,18 +324,25 @@ def recorded_functions(path):
             if (match := FUNCTION_LINE.match(line))]
 
 
-def prove_file(path, texts=None):
+def prove_file(path, texts=None, root=None):
     """Read a cell netlist and its functions and prove it.
 
-    The functions come from the netlist's own function lines unless texts
-    gives them. The inputs are the netlist's input pins.
+    The functions are texts where given, else the netlist's own function
+    lines, else the cell's functions in cells/library.toml under root. The
+    inputs are the netlist's input pins.
     """
     cell = netlist.read(path)
-    texts = texts if texts is not None else recorded_functions(path)
-    if not texts:
-        raise ProofError(f"{path}: no function lines and no functions given")
-    inputs = [port for port in cell.ports if cell.directions.get(port) == "input"]
     if not cell.directions:
         raise ProofError(f"{path}: no *.PININFO line, so the input pins are unknown")
+
+    # take the functions
+    if texts is None:
+        texts = recorded_functions(path)
+    if not texts and root is not None:
+        texts = library.read(root).get(cell.name, {}).get("functions")
+    if not texts:
+        raise ProofError(f"{path}: no function lines and no functions given")
+
+    inputs = [port for port in cell.ports if cell.directions.get(port) == "input"]
     functions, inputs = logic.parse_cell(texts, inputs, label="function")
     return prove(cell, functions, inputs)

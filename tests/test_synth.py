@@ -16,8 +16,7 @@ MISS_PREFIX = "release1:synth_function_miss:"
 def support_expression(table, names):
     """Return an expression of a table over only the inputs it depends on."""
     count = len(names)
-    support = [i for i in range(count)
-               if any(table[m] != table[m ^ (1 << (count - 1 - i))] for m in range(1 << count))]
+    support = [i for i in range(count) if logic.depends_on(table, i, count)]
     reduced = []
     for m in range(1 << len(support)):
         full = 0
