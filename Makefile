@@ -25,7 +25,7 @@ PROVED := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for
 LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/template.toml
 
 # test cases that show the placer and router on netlists outside the library
-CASES := nand2
+CASES := nand2 inv_narrow folded tgate
 
 .PHONY: all check check-steps venv test layout cases synth prove study study-check signoff pending views clean
 

@@ -107,7 +107,13 @@ Findings R1 to R15
        folded devices, and W0 is chosen so that a merged device needs at
        most two fingers.
      - ``tests/test_fold.py`` folds devices just under and just over the
-       band width and checks that the total width is kept. The layout test
+       band width and checks that the total width is kept.
+       ``tests/test_place_cells.py``, ``test_every_finger_lies_inside_its_band``,
+       draws the ``folded`` test case (an inverter of 1.48 um and 2.24 um in
+       two fingers each), the ``inv_narrow`` case with its dog-bone
+       contacts and the ``tgate`` case, and checks every diffusion piece
+       against its band. ``make check`` lays out the ``folded`` case and
+       passes it through DRC and LVS with ``exvalo check``. The layout test
        on ``exvalo_inv_4`` and on the full adder is not built yet, because
        neither cell exists. Pending ``release1:cell:exvalo_inv_4`` and
        ``release1:cell:exvalo_fa_1``.
@@ -133,9 +139,14 @@ Findings R1 to R15
      - medium
      - The block's platform copy writes its own track file from
        ``template.toml``.
-     - Not built yet. The track file is part of the block, and its check is
-       the routed block's DRC and LVS through signoff.
-       Pending ``release1:block``.
+     - ``tests/test_access.py``, ``test_every_committed_pin_is_reachable``,
+       reads each committed LEF and finds, for every signal pin, a Via1
+       landing inside the pin's Metal1 on a Metal2 track of the template's
+       0.48 um grid, with a free Metal2 way to the top or bottom edge. The
+       same file tests the check itself with a pin one step too narrow and
+       Metal2 obstructions at Mn.b and one step closer. The track file is
+       part of the block, and its check is the routed block's DRC and LVS
+       through signoff. Pending ``release1:block``.
    * - R5
      - The sizing study's bound "ratio at most n" points the wrong way,
        since a resistive model with internal node capacitance gives more

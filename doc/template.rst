@@ -55,9 +55,11 @@ row gets taps from OpenROAD's ``tapcell``.
        NW.e (0.24) above the n tie. The side overhang and the diffusion edge
        margin together give NW.c at the cell's sides. Kept.
    * - Gate contact line
-     - y = 1.38
-     - Cnt.e (0.14): the contact spans 1.30 to 1.46 and keeps 0.23 from both
-       bands. The poly pad is 0.30 square (Cnt.d, 0.07).
+     - y = 1.37
+     - Cnt.e (0.14): the contact spans 1.29 to 1.45 and keeps 0.22 from the
+       nMOS band and 0.24 from the pMOS band. The poly pad is 0.30 square
+       (Cnt.d, 0.07). Moved down 0.01 from the trial so that a flat Via1
+       landing on the lane above keeps M1.b from every gate pad.
    * - pSD band
      - 1.39 to 3.18, full cell width
      - Covers Magic's own pSD, which reaches pSD.i (0.30) around every pMOS
@@ -68,9 +70,12 @@ row gets taps from OpenROAD's ``tapcell``.
      - Half of Act.b, Gat.b and M1.b, so two abutted cells keep the full
        spacing.
    * - Router lanes
-     - y = 0.48, 0.82, 1.38, 2.05, 2.39, 2.73
+     - y = 0.48, 0.82, 1.37, 1.74, 2.08, 2.42, 2.76, and x every 0.06
      - On the contact rows of both bands and on the gate contact line, at
-       least M1.a plus M1.b (0.34) apart. The router draws no long
+       least M1.a plus M1.b (0.34) apart. The lane at 1.74 lies in the gap
+       above the gate pads. The x lanes add the gate and contact positions
+       and the Metal2 tracks to a 0.06 um step. The rails' centre lines are
+       lanes as well, for a Via1 onto a rail. The router draws no long
        horizontal Metal1 closer than M1.e to a rail.
    * - Metal2 tracks
      - x = 0.24 + 0.48 k
@@ -82,6 +87,42 @@ row gets taps from OpenROAD's ``tapcell``.
    * - Tap distance
      - 18 (``tapcell -distance 18``)
      - LU.a and LU.b (20) less the tap width and a margin, see below.
+
+Devices and contacts
+--------------------
+
+A device wider than its band is folded into the fewest equal fingers that
+fit, one poly column each. A finger narrower than a contacted diffusion
+(Cnt.a plus twice Cnt.c, 0.30 um) gets a dog-bone: its diffusion widens to
+0.30 um around each contact, away from the rail, and the contact keeps
+Cnt.c plus Gat.d (0.14 um) from the gate instead of Cnt.f (0.11 um), so that
+the widened corner keeps Gat.d from the gate's endcap. The kit's transistor
+PCells draw narrow devices the same way. The synthesiser's internal devices
+(nMOS 0.24 um) take this form.
+
+Where two fingers of different widths share diffusion, the wider finger's
+diffusion runs Act.c (0.23 um) past its gate before it steps down, and the
+step keeps Gat.d from the narrower gate.
+
+Every poly column is contacted on the gate contact line before routing.
+A contact strap of a signal net, or of a supply in the other band (the twin
+nMOS of a 1 loop takes VDD in the nMOS band), sits at least 0.39 um from
+the next gate's centre: half a gate pad's Metal1, M1.b and half a minimum
+wire. Its Metal1 can then cross the gap between the gate pads. Supply
+straps that run to their own rail keep the least contact pitch.
+
+Routing
+-------
+
+The cell router is a grid maze router on the lanes above. It routes every
+net on Metal1 first, for at most four passes, and then with Metal2 for at
+most 40. Each pass routes every net again, and a net may cross another
+net's route at a cost that grows from pass to pass, so that the nets settle
+where they clash least (a negotiated rip-up and reroute). A net that cannot
+finish within the passes fails the layout with its name, and no layout is
+written. Every pin gets a Via1 landing on a Metal2 track, flat or upright,
+and the placer may widen a cell by one site so that more pins line up with
+a track. Metal2 inside a cell is an obstruction in its LEF.
 
 How pSD stays continuous
 ------------------------
@@ -153,7 +194,15 @@ column keeps M1.b and, beside the rails, M1.e.
    * - exvalo_inv_1, routed
      - 0 in each of its 3 columns
    * - nand2 test case, routed
-     - 0 in each of its 4 columns
+     - 0 in each of its 5 columns
+   * - inv_narrow test case, routed
+     - 0, 0, 2
+   * - folded test case, routed
+     - 0, 0, 0, 0, 2
+   * - tgate test case, routed
+     - 0, 0, 1, 0, 0, 0, 0
+   * - exvalo_and2_1, routed
+     - 0 in each of its 11 columns
 
 Contact straps and gate pads take every track inside a logic cell, so the
 block routes over cells on Metal2 and above. The rail width stays at the
@@ -177,8 +226,38 @@ Cell widths
      - 0.96
      - 2
    * - nand2 (test case)
-     - 1.92
-     - 4
+     - 2.40
+     - 5
+   * - inv_narrow (test case)
+     - 1.44
+     - 3
+   * - folded (test case)
+     - 2.40
+     - 5
+   * - tgate (test case)
+     - 3.36
+     - 7
+   * - exvalo_and2_1
+     - 5.28
+     - 11 (the kit's ``sg13g2_and2_1``: 2.40 um, 5 sites of 0.48)
+   * - exvalo_xor2_1
+     - not laid out
+     - the kit's ``sg13g2_xor2_1``: 3.84 um, 8 sites of 0.48
+
+The NAND2 grew from 4 to 5 sites when signal straps took the room to
+cross the gap between the gate pads. The transmission gate case uses Metal2:
+the router does not finish it on Metal1 alone within its four passes, and
+finishes it with Metal2, which its LEF covers with obstructions.
+
+``exvalo_and2_1`` has ten devices against the kit cell's six, and it is
+2.2 times as wide. The placer puts forced Metal1 crossings before width,
+because the narrowest order (10 sites) did not finish in the router, and
+the order with the fewest crossings did, with six Via1 cuts. Its pin B has
+a Via1 landing, but the cell's Metal2 crosses the track above and below it,
+so the block router cannot leave B on Metal2. ``signoff/pending`` lists
+that as ``release1:pin_access:exvalo_and2_1:B``. ``exvalo_xor2_1`` is not
+laid out yet. In the runs on this landing the router left two to four nets
+clashing after 40 passes with Metal2, also with one or two extra sites.
 
 Runs
 ----
@@ -188,5 +267,8 @@ layouts from ``exvalo layout``, the counts above from
 ``exvalo.layout.tracks.free_tracks`` on the same layouts, and the drawn checks
 (drc, abutment, lvs, pex, lef, original) from
 ``signoff run signoff/exvalo.toml``, whose report is
-``build/signoff/exvalo/report.json``. The nand2 test case is judged by
-``exvalo check nand2 --folder tests/cases --build build/cases --only drc,lvs``.
+``build/signoff/exvalo/report.json``. Each test case is judged by
+``exvalo check NAME --folder tests/cases --build build/cases --only drc,lvs``.
+The state of ``exvalo_xor2_1``, and the ten-site order of
+``exvalo_and2_1`` that did not finish, come from ``exvalo layout`` runs by
+hand on this landing.

@@ -15,10 +15,9 @@ MACRO exvalo_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.905 1.275 1.06 1.485 ;
-        RECT 1.055 1.275 1.345 1.485 ;
-        RECT 1.07 1.3 1.33 1.46 ;
-        RECT 1.12 1.3 1.28 1.46 ;
+        RECT 0.575 1.265 0.865 1.475 ;
+        RECT 0.615 1.29 0.875 1.45 ;
+        RECT 0.86 1.265 1.005 1.475 ;
     END
   END A
   PIN Y
@@ -28,13 +27,13 @@ MACRO exvalo_inv_1
       LAYER Metal1 ;
         RECT 0.095 0.715 0.385 0.925 ;
         RECT 0.16 0.74 0.32 0.9 ;
-        RECT 0.16 0.74 0.545 0.9 ;
-        RECT 0.335 0.4 0.595 0.9 ;
-        RECT 0.335 1.97 0.595 2.81 ;
-        RECT 0.385 0.74 0.545 0.9 ;
-        RECT 0.385 0.74 0.545 1.46 ;
-        RECT 0.385 1.3 0.545 1.46 ;
-        RECT 0.385 1.3 0.545 2.13 ;
+        RECT 0.16 0.74 0.32 1.45 ;
+        RECT 0.16 1.29 0.32 1.45 ;
+        RECT 0.16 1.29 0.32 1.82 ;
+        RECT 0.16 1.66 0.32 1.82 ;
+        RECT 0.16 1.66 0.32 2.16 ;
+        RECT 0.225 0.4 0.485 0.9 ;
+        RECT 0.225 1.97 0.485 2.81 ;
     END
   END Y
   PIN VDD
@@ -57,10 +56,10 @@ MACRO exvalo_inv_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.845 0 1.105 0.9 ;
-      RECT 0.845 0.4 1.105 0.9 ;
-      RECT 0.845 1.97 1.105 2.81 ;
-      RECT 0.845 1.97 1.105 3.36 ;
+      RECT 0.87 0 1.13 0.9 ;
+      RECT 0.87 0.4 1.13 0.9 ;
+      RECT 0.87 1.97 1.13 2.81 ;
+      RECT 0.87 1.97 1.13 3.36 ;
   END
 END exvalo_inv_1
 

@@ -20,6 +20,11 @@ def lay_out(name, root=".", folder="cells", build_dir="build"):
     entry = cells.get(name, {})
     netlist = root / folder / name / f"{name}.spice"
 
+    # delete the old outputs first, so that a failed layout leaves none behind
+    for stale in (build_path / f"{name}.tcl", build_path / "mag" / f"{name}.mag",
+                  build_path / "gds" / f"{name}.gds", build_path / "lef" / f"{name}.lef"):
+        stale.unlink(missing_ok=True)
+
     # draw
     print(f"exvalo layout: {name} from {netlist}", flush=True)
     if entry.get("role") == "tap":

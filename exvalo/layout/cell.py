@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import netlist as netlist_reader
 from .fold import fold
-from .geometry import Rules, Shape, box, nm
+from .geometry import Rules, Shape, box, centred, nm
 from .place import draw, place
 from .route import Occupancy, Terminal, route
 from .template import widest_finger
@@ -94,7 +94,6 @@ def build(path, template, functions=None):
 
     # fold into fingers
     fingers = []
-    least = rules["Cnt_a"] + 2 * rules["Cnt_c"]
     for device in cell.devices:
         body = "VDD" if device.kind == "p" else "VSS"
         if device.body != body:
@@ -103,17 +102,18 @@ def build(path, template, functions=None):
             raise LayoutError(f"{path}:{device.line}: {device.name} length {device.l} um; the template "
                               f"draws {rules['Gat_a']} um gates only")
         for finger in fold(device, widest_finger(template, device.kind), template["grid"]["step"]):
-            if finger.width < least - 1e-9:
-                raise LayoutError(f"{path}:{device.line}: {device.name} finger {finger.width} um is narrower "
-                                  f"than a contacted diffusion ({least} um)")
             fingers.append(finger)
 
     # place and draw the devices
-    placement = place(fingers, template, contact_nets(cell, fingers))
+    pins = [p for p in cell.ports if p not in SUPPLIES]
+    placement = place(fingers, template, contact_nets(cell, fingers), pins)
     width = placement.width
     device_shapes, groups = draw(placement, template)
+    contact_shapes, groups = gate_contacts(groups, template)
+    device_shapes += contact_shapes
     rail_shapes = {r.net: r for r in rails(template, width)}
-    fixed = list(rail_shapes.values()) + [s for s in device_shapes if s.layer in ("metal1", "poly")]
+    fixed = list(rail_shapes.values()) + [s for s in device_shapes if s.layer in (
+        "metal1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
 
     # collect the terminals, supplies joined through their rails
     terminals = []
@@ -131,7 +131,7 @@ def build(path, template, functions=None):
     # route
     lanes = placement.gate_x + placement.contact_x
     pins = [p for p in cell.ports if p not in SUPPLIES]
-    routed = route(template, width, lanes, fixed, terminals, pins)
+    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False)
     shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
     shapes = fix_min_area(shapes, template, width)
 
@@ -145,6 +145,44 @@ def build(path, template, functions=None):
         metal = [s for s in shapes if s.layer == "metal1" and s.net == name]
         ports.append(Port(name, ways[name], "signal", metal, routed.access[name]))
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports)
+
+
+def gate_contacts(groups, template):
+    """Contact every gate net's poly on the gate contact line, before routing.
+
+    Neighbouring poly columns of one gate net are joined by a poly bar on
+    the line and share one contact, on the first of them, so that a strap
+    between them crosses the bar on Metal1. Each contact gets its poly pad,
+    its contact and a Metal1 pad in the gap between the bands, where the
+    template leaves room for one on every column at the least gate pitch.
+    The router then joins Metal1 pads only, and the signal straps keep M1.b
+    from every pad. Returns the new shapes and the terminal groups with the
+    poly columns replaced by their Metal1 pads.
+    """
+    rules = template["rules"]
+    y = template["gate_contact"]["y"]
+    size, poly_pad = rules["Cnt_a"], rules["Cnt_a"] + 2 * rules["Cnt_d"]
+    shapes, result = [], []
+    columns = [(net, x) for net, layer, x, _ in groups if layer == "poly"]
+    result = [group for group in groups if group[1] != "poly"]
+
+    # runs of neighbouring columns with one gate net
+    runs = []
+    for net, x in columns:
+        if runs and runs[-1][0] == net:
+            runs[-1][1].append(x)
+        else:
+            runs.append((net, [x]))
+
+    # one contact for each run
+    for net, xs in runs:
+        if len(xs) > 1:
+            shapes.append(box("poly", xs[0], y - rules["Gat_a"] / 2, xs[-1], y + rules["Gat_a"] / 2, net))
+        x = xs[0]
+        pad = centred("metal1", x, y, size + 2 * rules["M1_c1"], size, net)
+        shapes += [centred("poly", x, y, poly_pad, poly_pad, net), centred("polycont", x, y, size, size, net), pad]
+        result.append((net, "metal1", x, [pad]))
+    return shapes, result
 
 
 def build_tap(path, template):
@@ -241,6 +279,12 @@ def stretch(pieces, shapes, area, least, checker, margin, width):
                    Shape("metal1", piece.x1, piece.y1 - along, piece.x2, piece.y1 + 5, piece.net)]
         for grown in options:
             if grown.x1 < margin or grown.x2 > width - margin:
+                continue
+
+            # a piece inside the polygon gains nothing by growing
+            target = db.Box(grown.x1, grown.y1, grown.x2, grown.y2)
+            if not any(polygon.bbox().overlaps(target) and area >= least - 1e-9
+                       for polygon, area in merged_area(pieces + [grown])):
                 continue
             if occupancy.clear([grown], pieces):
                 return grown

@@ -96,6 +96,10 @@ class Rules:
             "metal1": (nm(rules["M1_e_w"]), nm(rules["M1_e_cr"]), nm(rules["M1_e"])),
         }
 
+        # routed poly and poly contacts against diffusion and its contacts
+        self.to_diffusion = {"poly": nm(rules["Gat_d"]), "contact": nm(rules["Cnt_e"])}
+        self.poly_to_contact = nm(rules["Cnt_f"])
+
     def required(self, a, b):
         """Return the least space between two shapes of one layer."""
         need = self.space[a.layer]
@@ -106,13 +110,15 @@ class Rules:
                 need = max(need, wide_space)
         return need
 
-    def conflict(self, a, b):
+    def conflict(self, a, b, same_layer=False):
         """Tell whether two shapes of one layer break spacing.
 
         Shapes of one net must touch or keep full spacing, so that no notch
-        is left between them.
+        is left between them. With same_layer set, the caller has already
+        matched the layers, whose names may differ (a poly contact and a
+        diffusion contact are both contacts).
         """
-        if a.layer != b.layer:
+        if a.layer != b.layer and not same_layer:
             return False
         if a.touches(b) and a.net == b.net and a.net:
             return False

@@ -12,6 +12,15 @@ EXHAUSTIVE_COLUMNS = 8
 LOCAL_SEARCH_SEED = 1
 LOCAL_SEARCH_STEPS = 4000
 
+# sites that a cell may grow by to line its pins up with Metal2 tracks
+EXTRA_SITES = 1
+
+# pairings of a gate's pMOS and nMOS fingers tried, at most
+PAIRING_LIMIT = 24
+
+# supply nets, which tie to the rails and take no routing channel
+SUPPLIES = ("VDD", "VSS")
+
 
 class PlaceError(Exception):
     """A netlist that the placer cannot arrange."""
@@ -36,19 +45,44 @@ class Placement:
     contact_x: list = field(default_factory=list)
 
 
-def make_columns(fingers):
-    """Pair pMOS and nMOS fingers that share a gate net into columns."""
+def make_columns(fingers, pairing=None):
+    """Pair pMOS and nMOS fingers that share a gate net into columns.
+
+    pairing maps a gate net to the order of its nMOS fingers, which are
+    paired in that order with the gate's pMOS fingers.
+    """
     by_gate = {}
     for finger in fingers:
         by_gate.setdefault(finger.gate, {"p": [], "n": []})[finger.kind].append(finger)
     columns = []
     for gate in sorted(by_gate):
         p_list, n_list = by_gate[gate]["p"], by_gate[gate]["n"]
+        if pairing and gate in pairing:
+            n_list = [n_list[i] for i in pairing[gate]]
         for index in range(max(len(p_list), len(n_list))):
             columns.append(Column(gate,
                                   p_list[index] if index < len(p_list) else None,
                                   n_list[index] if index < len(n_list) else None))
     return columns
+
+
+def pairings(fingers, limit):
+    """List the ways of pairing each gate's pMOS and nMOS fingers, at most limit of them.
+
+    Only gates with two or more fingers of each kind have a choice. The
+    first entry is the plain order, so a netlist without a choice gives one.
+    """
+    counts = {}
+    for finger in fingers:
+        counts.setdefault(finger.gate, {"p": 0, "n": 0})[finger.kind] += 1
+    choices = [(gate, list(itertools.permutations(range(count["n"]))))
+               for gate, count in sorted(counts.items()) if count["p"] >= 2 and count["n"] >= 2]
+    result = []
+    for combination in itertools.product(*[options for _, options in choices]):
+        result.append({gate: order for (gate, _), order in zip(choices, combination)})
+        if len(result) >= limit:
+            break
+    return result
 
 
 def ends(finger, flipped):
@@ -127,26 +161,88 @@ def slot_kinds(row, flips, keep_contact):
 
 
 class Pitches:
-    """Gate-to-gate and edge distances from the kit's rules."""
+    """Gate-to-gate and edge distances from the kit's rules.
+
+    A finger narrower than a contacted diffusion gets a dog-bone: the
+    diffusion widens to hold the contact, and the contact keeps Cnt.c plus
+    Gat.d from the gate instead of Cnt.f, so that the widened corner keeps
+    Gat.d from the gate's endcap. The kit's transistor PCells do the same.
+    """
 
     def __init__(self, template):
         r = template["rules"]
+        self.rules = r
         self.gate = r["Gat_a"]
-        half_gate = r["Gat_a"] / 2
-        # gate edge to a contact's far side of its diffusion
-        self.reach = half_gate + r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]
-        self.contact = 2 * (half_gate + r["Cnt_f"]) + r["Cnt_a"]
+        self.half_gate = r["Gat_a"] / 2
+        self.contacted = r["Cnt_a"] + 2 * r["Cnt_c"]
         self.pad = r["Cnt_a"] + 2 * r["Cnt_d"] + r["Gat_b"]
         self.shared = max(self.pad, r["Gat_a"] + r["Gat_b"])
-        self.break_ = 2 * self.reach + r["Act_b"]
-        self.end = self.reach + r["Gat_d"] + half_gate
-        self.edge = template["edge"]["diffusion"] + self.reach
+        self.edge_margin = template["edge"]["diffusion"]
         self.pad_edge = template["edge"]["poly"] + r["Cnt_a"] / 2 + r["Cnt_d"]
 
-    def junction(self, kind):
-        """Return the least gate pitch across one junction kind."""
-        return {"shared": self.shared, "contact": max(self.contact, self.pad), "break": self.break_,
-                "edge": self.end, "none": self.pad}[kind]
+        # Where two fingers of different widths share diffusion, the wider
+        # one's diffusion runs Act.c past its gate before it steps down, and
+        # the step keeps Gat.d from the narrower gate's endcap.
+        self.extension = self.half_gate + r["Act_c"]
+        self.step_down = self.extension + r["Gat_d"] + self.half_gate
+
+        # gate centre to a signal strap's centre: a gate contact's Metal1
+        # pad, M1.b, and half a minimum wire
+        self.crossing = r["Cnt_a"] / 2 + r["M1_c1"] + r["M1_b"] + r["M1_a"] / 2
+
+    def narrow(self, width):
+        """Tell whether a finger needs a dog-bone at its contacts."""
+        return width < self.contacted - 1e-9
+
+    def to_contact(self, width):
+        """Return the space from a finger's gate to its contact."""
+        r = self.rules
+        return r["Cnt_c"] + r["Gat_d"] if self.narrow(width) else r["Cnt_f"]
+
+    def reach(self, width, net=None):
+        """Return the gate centre to the far side of its contact's diffusion."""
+        r = self.rules
+        return self.contact_offset(width, net) + r["Cnt_a"] / 2 + r["Cnt_c"]
+
+    def contact_offset(self, width, net=None):
+        """Return the gate centre to its contact's centre.
+
+        A signal net's strap leaves its contact through the gap between the
+        rows, so it keeps M1.b from a gate contact pad on the gate beside it.
+        Supply straps run to their rail and need no such room.
+        """
+        offset = self.half_gate + self.to_contact(width) + self.rules["Cnt_a"] / 2
+        if net is not None and net not in SUPPLIES:
+            offset = max(offset, self.crossing)
+        return offset
+
+    def edge(self, width, net=None):
+        """Return the least distance from the cell edge to an end gate."""
+        return self.edge_margin + self.reach(width, net)
+
+    def junction(self, kind, left=None, right=None, left_net=None, right_net=None):
+        """Return the least gate pitch across one junction kind.
+
+        left and right are the widths of the fingers on either side of the
+        junction in this row, None where there is none, and left_net and
+        right_net the nets that the junction holds on either side.
+        """
+        r = self.rules
+        if kind in ("shared", "contact") and abs(left - right) > 1e-9:
+            least = self.step_down
+        else:
+            least = 0
+        if kind == "shared":
+            return max(self.shared, least)
+        if kind == "contact":
+            return max(self.contact_offset(left, left_net) + self.contact_offset(right, right_net), self.pad, least)
+        if kind == "break":
+            return self.reach(left, left_net) + self.reach(right, right_net) + r["Act_b"]
+        if kind == "edge":
+            if left is not None:
+                return self.reach(left, left_net) + r["Gat_d"] + self.half_gate
+            return self.reach(right, right_net) + r["Gat_d"] + self.half_gate
+        return self.pad
 
 
 def snap_up(value, step):
@@ -160,6 +256,102 @@ def layout_rows(columns, order):
     return [c.p for c in ordered], [c.n for c in ordered]
 
 
+def strap_net(net, kind):
+    """Name a contact's net for the crossing room: a supply in the other row's band is a signal.
+
+    The twin nMOS of a 1 loop takes VDD in the nMOS band, and its strap
+    crosses the gap to a VDD strap or the rail like any signal.
+    """
+    if (net == "VDD" and kind == "n") or (net == "VSS" and kind == "p"):
+        return f"{net}_crossing"
+    return net
+
+
+def junction_pitch(pitches, row, slots, position, kind):
+    """Return the least pitch that one row needs between two neighbouring columns."""
+    left, right = row[position - 1], row[position]
+    junction, left_net, right_net = slots[position]
+    return pitches.junction(junction, left.width if left else None, right.width if right else None,
+                            strap_net(left_net, kind), strap_net(right_net, kind))
+
+
+def row_contacts(slots, kind):
+    """Return each net's contact positions in one row, junction p at p - 0.5.
+
+    A supply in its own band is left out, because its strap runs to its
+    rail. A supply in the other band counts under its crossing name.
+    """
+    found = {}
+    for position, (junction, left, right) in enumerate(slots):
+        if junction in ("none", "shared"):
+            continue
+        for net, offset in ((left, -0.1), (right, 0.1)):
+            if net is not None:
+                name = strap_net(net, kind)
+                if name not in SUPPLIES:
+                    found.setdefault(name, []).append(position - 0.5 + (offset if junction == "break" else 0))
+    return found
+
+
+def supply_positions(slots, supply):
+    """Return the positions of one supply's contacts in a row."""
+    return [position - 0.5 + (offset if junction == "break" else 0)
+            for position, (junction, left, right) in enumerate(slots)
+            for net, offset in ((left, -0.1), (right, 0.1)) if net == supply]
+
+
+def forced_crossings(columns, order, p_slots, n_slots):
+    """Count the Metal1 crossings that a column order forces between signal nets.
+
+    Metal1 cannot pass over the pMOS contacts to the VDD rail or under the
+    nMOS contacts to the VSS rail, so a net with contacts in both rows is a
+    wall from top to bottom. Two walls whose order differs between the rows
+    cross, and a net that is no wall itself, with contacts and gate columns
+    on both sides of a wall, must cross it. A gate column can be reached on either side of a
+    wall that passes across it. The count is an estimate for ranking only.
+    """
+    top, bottom = row_contacts(p_slots, "p"), row_contacts(n_slots, "n")
+
+    # A supply contact in the other band reaches its rail through the
+    # nearest strap of that supply in its own band, so that pair is a wall.
+    for supply, here, there, own in (("VDD", bottom, top, p_slots), ("VSS", top, bottom, n_slots)):
+        name = strap_net(supply, "n" if supply == "VDD" else "p")
+        straps = supply_positions(own, supply)
+        if name in here and straps:
+            there[name] = sorted({min(straps, key=lambda x: (abs(x - y), x)) for y in here[name]})
+    gates = {}
+    for position, index in enumerate(order):
+        gate = columns[index].gate
+        if gate not in SUPPLIES:
+            gates.setdefault(gate, []).append(position)
+    walls = {net: (min(top[net]), max(top[net]), min(bottom[net]), max(bottom[net]))
+             for net in sorted(set(top) & set(bottom))}
+
+    def side(x, low, high):
+        return "left" if x < low else "right" if x > high else "inside"
+
+    count = 0
+    names = sorted(walls)
+    for first, second in itertools.combinations(names, 2):
+        a, b = walls[first], walls[second]
+        upper = side(a[0], b[0], b[1]) if a[1] < b[0] or a[0] > b[1] else "inside"
+        lower = side(a[2], b[2], b[3]) if a[3] < b[2] or a[2] > b[3] else "inside"
+        if "inside" in (upper, lower) or upper != lower:
+            count += 1
+    for net in sorted(set(top) | set(bottom) | set(gates)):
+        for wall in names:
+            if wall == net or net in walls:
+                continue
+            low_top, high_top, low_bottom, high_bottom = walls[wall]
+            options = [{side(x, low_top, high_top)} for x in top.get(net, [])]
+            options += [{side(x, low_bottom, high_bottom)} for x in bottom.get(net, [])]
+            options += [{side(x, low_top, high_top), side(x, low_bottom, high_bottom)} - {"inside"}
+                        or {"inside"} for x in gates.get(net, [])]
+            if not any(all(where in choice for choice in options) for where in ("left", "right")):
+                count += 1
+    return count
+
+
 def evaluate(columns, order, keep_contact, pitches, step):
     """Score a column order: width first, then estimated wire length."""
     p_row, n_row = layout_rows(columns, order)
@@ -169,12 +361,15 @@ def evaluate(columns, order, keep_contact, pitches, step):
     n_slots = slot_kinds(n_row, n_flips, keep_contact)
 
     # gate positions
-    left = max(pitches.edge if p_row[0] else 0, pitches.edge if n_row[0] else 0, pitches.pad_edge)
+    left = max([pitches.edge(row[0].width, strap_net(slots[0][2], kind))
+                for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")) if row[0]] + [pitches.pad_edge])
     xs = [snap_up(left, step)]
     for position in range(1, len(order)):
-        pitch = max(pitches.junction(p_slots[position][0]), pitches.junction(n_slots[position][0]))
+        pitch = max(junction_pitch(pitches, row, slots, position, kind)
+                    for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")))
         xs.append(round(xs[-1] + snap_up(pitch, step), 6))
-    right = max(pitches.edge if p_row[-1] else 0, pitches.edge if n_row[-1] else 0, pitches.pad_edge)
+    right = max([pitches.edge(row[-1].width, strap_net(slots[-1][1], kind))
+                 for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")) if row[-1]] + [pitches.pad_edge])
     extent = xs[-1] + right
 
     # wire length estimate: span of each net's terminals
@@ -188,10 +383,28 @@ def evaluate(columns, order, keep_contact, pitches, step):
                 if net is not None and kind != "shared":
                     spots.setdefault(net, []).append(x)
     length = sum(max(v) - min(v) for v in spots.values())
-    return (round(extent, 6), round(length, 6)), (xs, extent, p_flips, n_flips, p_slots, n_slots)
+
+    # Metal1 crossings that the order forces
+    crossings = forced_crossings(columns, order, p_slots, n_slots)
+
+    # channel density: signal nets whose span covers each gate or junction
+    spans = [(min(v), max(v)) for net, v in spots.items() if net not in SUPPLIES]
+    density = max(sum(1 for low, high in spans if low - 1e-9 <= x <= high + 1e-9) for x in xs)
+    return (round(extent, 6), crossings, density, round(length, 6)), (xs, extent, p_flips, n_flips, p_slots, n_slots)
 
 
-def place(fingers, template, keep_contact):
+def ranking(score, site):
+    """Rank a placement by forced crossings, then whole sites, channel density, extent and length.
+
+    Crossings come before width because each one needs Metal2 in the cell,
+    and a pass network with fewer of them routes where a narrower one does
+    not finish.
+    """
+    extent, crossings, density, length = score
+    return (crossings, round(snap_up(extent, site), 6), density, extent, length)
+
+
+def place(fingers, template, keep_contact, pins=()):
     """Order columns and orient fingers for the narrowest cell.
 
     keep_contact holds every net that needs a contact wherever it appears in
@@ -200,38 +413,52 @@ def place(fingers, template, keep_contact):
     step = template["grid"]["step"]
     site = template["site"]["width"]
     pitches = Pitches(template)
-    columns = make_columns(fingers)
-    if not columns:
+    if not fingers:
         raise PlaceError("the netlist has no devices to place")
 
-    # search column orders
-    count = len(columns)
+    # search pairings and column orders
     best = None
-    if count <= EXHAUSTIVE_COLUMNS:
-        candidates = itertools.permutations(range(count))
-        for order in candidates:
-            score, detail = evaluate(columns, order, keep_contact, pitches, step)
-            if best is None or score < best[0]:
-                best = (score, order, detail)
-    else:
+    for pairing in pairings(fingers, PAIRING_LIMIT):
+        columns = make_columns(fingers, pairing)
+        count = len(columns)
+        if count <= EXHAUSTIVE_COLUMNS:
+            for order in itertools.permutations(range(count)):
+                score, detail = evaluate(columns, order, keep_contact, pitches, step)
+                score = ranking(score, site)
+                if best is None or score < best[0]:
+                    best = (score, columns, order, detail)
+            continue
         generator = random.Random(LOCAL_SEARCH_SEED)
         order = list(range(count))
         score, detail = evaluate(columns, order, keep_contact, pitches, step)
-        best = (score, tuple(order), detail)
+        local = (ranking(score, site), columns, tuple(order), detail)
         for _ in range(LOCAL_SEARCH_STEPS):
             i, j = generator.sample(range(count), 2)
-            trial = list(best[1])
+            trial = list(local[2])
             trial[i], trial[j] = trial[j], trial[i]
             score, detail = evaluate(columns, trial, keep_contact, pitches, step)
-            if score < best[0]:
-                best = (score, tuple(trial), detail)
+            score = ranking(score, site)
+            if score < local[0]:
+                local = (score, columns, tuple(trial), detail)
+        if best is None or local[0] < best[0]:
+            best = local
 
-    # fix the positions
-    _, order, (xs, extent, p_flips, n_flips, p_slots, n_slots) = best
-    width = snap_up(extent, site)
-    shift = snap_up((width - extent) / 2, step) if width > extent else 0
-    xs = [round(x + shift, 6) for x in xs]
+    # fix the positions, shifted within the spare width to line pins up with tracks
+    _, columns, order, (xs, extent, p_flips, n_flips, p_slots, n_slots) = best
+    # An extra site is taken only where it lines up more pins.
     ordered = [columns[i] for i in order]
+    slots = {"p": p_slots, "n": n_slots}
+    choice = None
+    for extra in range(EXTRA_SITES + 1):
+        width = snap_up(extent, site) + extra * site
+        spare = round((width - extent) / step)
+        centre = spare // 2
+        for steps in sorted(range(spare + 1), key=lambda steps: (abs(steps - centre), steps)):
+            aligned = aligned_pins(ordered, [x + steps * step for x in xs], slots, pitches, pins, template)
+            if choice is None or aligned > choice[0]:
+                choice = (aligned, width, steps * step)
+    _, width, shift = choice
+    xs = [round(x + shift, 6) for x in xs]
     flips = {"p": p_flips, "n": n_flips}
     return Placement(ordered, flips, {"p": p_slots, "n": n_slots}, xs, round(width, 6))
 
@@ -257,6 +484,58 @@ def finger_span(kind, width, template):
     return round(high - width, 6), high
 
 
+def contact_places(gate_x, pitches, row, slot, position, step, kind):
+    """Return (x, net, finger width) of each contact at one junction of a row."""
+    kind_name, left_net, right_net = slot
+    places = []
+    if kind_name in ("none", "shared"):
+        return places
+    if kind_name == "contact":
+        left, right = row[position - 1], row[position]
+        low_x = gate_x[position - 1] + pitches.contact_offset(left.width, strap_net(left_net, kind))
+        high_x = gate_x[position] - pitches.contact_offset(right.width, strap_net(right_net, kind))
+        x = math.floor((low_x + high_x) / 2 / step + 1e-9) * step
+        places.append((x, left_net, min(left.width, right.width)))
+        return places
+    if left_net is not None:
+        finger = row[position - 1]
+        places.append((gate_x[position - 1] + pitches.contact_offset(finger.width, strap_net(left_net, kind)),
+                       left_net, finger.width))
+    if right_net is not None:
+        finger = row[position]
+        places.append((gate_x[position] - pitches.contact_offset(finger.width, strap_net(right_net, kind)),
+                       right_net, finger.width))
+    return places
+
+
+def aligned_pins(columns, gate_x, slots, pitches, pins, template):
+    """Count the pin nets with a gate contact or a strap centred within reach of a Metal2 track.
+
+    A Via1 landing turned upright (V1.c across, V1.c1 along) fits inside a
+    strap or gate pad whose centre lies this close to the track.
+    """
+    r = template["rules"]
+    step = template["grid"]["step"]
+    reach = (r["Cnt_a"] + 2 * r["M1_c1"] - (r["V1_a"] + 2 * r["V1_c"])) / 2
+    offset, pitch = template["metal2"]["x_offset"], template["metal2"]["x_pitch"]
+    spots = {}
+    for position, column in enumerate(columns):
+        spots.setdefault(column.gate, []).append(gate_x[position])
+    for kind in ("p", "n"):
+        row = [getattr(column, kind) for column in columns]
+        for position, slot in enumerate(slots[kind]):
+            for x, net, _ in contact_places(gate_x, pitches, row, slot, position, step, kind):
+                spots.setdefault(net, []).append(x)
+    count = 0
+    for net in pins:
+        for x in spots.get(net, []):
+            nearest = offset + round((x - offset) / pitch) * pitch
+            if abs(x - nearest) <= reach + 1e-9:
+                count += 1
+                break
+    return count
+
+
 def draw(placement, template):
     """Draw diffusion, gates, contacts and their Metal1 straps.
 
@@ -264,6 +543,7 @@ def draw(placement, template):
     shapes that are already joined (a strap, a gate stub).
     """
     rules = template["rules"]
+    step = template["grid"]["step"]
     pitches = Pitches(template)
     half_gate = rules["Gat_a"] / 2
     gate_y = template["gate_contact"]["y"]
@@ -286,32 +566,34 @@ def draw(placement, template):
             # diffusion from junction to junction
             left_kind = slots[position][0]
             right_kind = slots[position + 1][0]
-            left_x = x - (pitches.reach if left_kind in ("edge", "break") else
+            left_x = x - (pitches.reach(finger.width, strap_net(slots[position][2], kind))
+                          if left_kind in ("edge", "break") else
                           (x - placement.gate_x[position - 1]) / 2)
-            right_x = x + (pitches.reach if right_kind in ("edge", "break") else
+            right_x = x + (pitches.reach(finger.width, strap_net(slots[position + 1][1], kind))
+                           if right_kind in ("edge", "break") else
                            (placement.gate_x[position + 1] - x) / 2)
+
+            # run a wider finger Act.c past its gate before the step
+            if left_kind in ("shared", "contact") and row[position - 1].width < finger.width - 1e-9:
+                left_x = min(left_x, x - pitches.extension)
+            if right_kind in ("shared", "contact") and row[position + 1].width < finger.width - 1e-9:
+                right_x = max(right_x, x + pitches.extension)
             shapes.append(box(layer, left_x, low, right_x, high))
 
         # contacts and straps at each junction
         for position, (kind_name, left_net, right_net) in enumerate(slots):
             if kind_name in ("none", "shared"):
                 continue
-            places = []
-            if kind_name == "contact":
-                x = (placement.gate_x[position - 1] + placement.gate_x[position]) / 2
-                widths = [row[position - 1].width, row[position].width]
-                places.append((x, left_net, min(widths)))
-            else:
-                if left_net is not None:
-                    x = placement.gate_x[position - 1] + pitches.reach - rules["Cnt_c"] - rules["Cnt_a"] / 2
-                    places.append((x, left_net, row[position - 1].width))
-                if right_net is not None:
-                    x = placement.gate_x[position] - pitches.reach + rules["Cnt_c"] + rules["Cnt_a"] / 2
-                    places.append((x, right_net, row[position].width))
+            places = contact_places(placement.gate_x, pitches, row, slots[position], position, step, kind)
             for x, net, width in places:
                 x = round(x, 6)
                 placement.contact_x.append(x)
-                low, high = finger_span(kind, width, template)
+                low, high = finger_span(kind, max(width, pitches.contacted), template)
+
+                # widen a narrow finger's diffusion around its contact
+                if pitches.narrow(width):
+                    half = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+                    shapes.append(box(layer, x - half, low, x + half, high))
                 stack = contact_stack(low, high, rules)
                 if kind == "p":
                     stack = [(round(high - (b - low), 6), round(high - (a - low), 6)) for a, b in stack]

@@ -14,14 +14,37 @@ LAYER_COST = {POLY: 3, METAL1: 1, METAL2: 6}
 POLY_CONTACT_COST = 400
 VIA1_COST = 3000
 
+# Via1 landings tried at a pin node: flat and upright, each centred, up and down
+ACCESS_VARIANTS = 6
+
 # border that Magic's GDS output keeps inside a painted via1 area
 MAGIC_VIA1_BORDER = 0.005
 
-# cost added to a node each time a failed net needs it
+# Metal1 along the gate contact line costs more, so that the line stays free
+# for the gate contacts that can go nowhere else
+GATE_LANE_FACTOR = 4
+
+# cost added to a node each time a route clashes on it
 HISTORY_COST = 2000
 
-# whole rip-up passes on Metal1 alone, then with Metal2
+# whole rip-up passes with Metal2, and at most this many on Metal1 alone first
 ITERATIONS = 40
+METAL1_ITERATIONS = 4
+
+# column width of the shape index, and the reach of a lookup beyond a
+# shape, over the widest spacing that the router keeps
+BIN_WIDTH = 500
+NEAR_MARGIN = 400
+
+# steps behind a path's head that each new step is checked against
+CONTEXT_STEPS = 12
+
+# arrivals at one target node that a search tries before giving it up
+TARGET_ARRIVALS = 6
+
+# cost of crossing another net's route, growing by a factor each pass
+PRESENT_COST = 1000
+PRESENT_GROWTH = 1.5
 
 
 class RouteError(Exception):
@@ -51,7 +74,7 @@ class Routed:
 class Grid:
     """Lanes, node and edge shapes, and the kit's spacing."""
 
-    def __init__(self, template, width, x_lanes, allow_metal2=True):
+    def __init__(self, template, width, x_lanes, allow_metal2=True, gate_xs=(), allow_poly=True):
         r = template["rules"]
         self.rules = Rules(r)
         self.width = nm(width)
@@ -60,12 +83,24 @@ class Grid:
         while x < width:
             self.tracks.add(nm(x))
             x += template["metal2"]["x_pitch"]
-        self.xs = sorted(set(nm(x) for x in x_lanes) | self.tracks)
-        self.ys = [nm(y) for y in template["lanes"]["y"]]
+        fine = nm(template["lanes"]["x_step"])
+        self.xs = sorted(set(nm(x) for x in x_lanes) | self.tracks | set(range(fine, nm(width), fine)))
+        # A lane beside each rail takes a Via1 whose Metal1 meets the rail
+        # and whose Metal2 stays inside the cell, so that a supply contact in
+        # the other band can reach its rail through Metal2.
+        self.height = nm(template["row"]["height"])
+        rail_lane = nm((r["V1_a"] + 2 * r["Mn_c1"]) / 2 + r["Mn_b"] / 2)
+        self.ys = [rail_lane] + [nm(y) for y in template["lanes"]["y"]] + [self.height - rail_lane]
         self.gate_y = nm(template["gate_contact"]["y"])
         self.gap_index = self.ys.index(self.gate_y)
         self.allow_metal2 = allow_metal2
         self.history = {}
+        self.present = PRESENT_COST
+
+        # Routed poly runs along the gate contact line, and up and down the
+        # gate columns only, so that no signal takes a long poly wire.
+        self.gate_xs = {nm(x) for x in gate_xs}
+        self.allow_poly = allow_poly
         self.size = {
             POLY: r["Gat_a"],
             METAL1: r["M1_a"],
@@ -119,29 +154,36 @@ class Grid:
                 centred("via1", x, y, self.via, self.via, net),
                 centred("metal2", x, y, self.via_metal2[0], self.via_metal2[1], net)]
 
-    def access_shapes(self, node, net):
-        """Return the Via1 landing that a block router would need at a pin node."""
+    def access_shapes(self, node, net, variant=0):
+        """Return a Via1 landing that a block router would need at a pin node.
+
+        The variants are flat or upright, centred on the node or moved up or
+        down so that one edge meets the edge of a minimum-width wire or
+        strap through the node, which keeps a landing on a strap beside the
+        rails clear of them.
+        """
+        upright, move = divmod(variant, 3)
         x, y = self.point(node)
-        return [centred("metal1", x, y, self.via_metal1[0], self.via_metal1[1], net)]
+        width, height = self.via_metal1[::-1] if upright else self.via_metal1
+        y += (0, 1, -1)[move] * (height - self.size[METAL1]) / 2
+        return [centred("metal1", x, y, width, height, net)]
 
     def neighbours(self, node):
         """List the nodes one step away, in a fixed order."""
         layer, xi, yi = node
         result = []
-        if layer == POLY:
+        if layer != POLY or yi == self.gap_index:
             for dx in (-1, 1):
                 if 0 <= xi + dx < len(self.xs):
-                    result.append((POLY, xi + dx, yi))
+                    result.append((layer, xi + dx, yi))
+        if layer != POLY or self.xs[xi] in self.gate_xs:
+            for dy in (-1, 1):
+                if 0 <= yi + dy < len(self.ys):
+                    result.append((layer, xi, yi + dy))
+        if layer == POLY:
             result.append((METAL1, xi, yi))
-            return result
-        for dx in (-1, 1):
-            if 0 <= xi + dx < len(self.xs):
-                result.append((layer, xi + dx, yi))
-        for dy in (-1, 1):
-            if 0 <= yi + dy < len(self.ys):
-                result.append((layer, xi, yi + dy))
         if layer == METAL1:
-            if yi == self.gap_index:
+            if self.allow_poly:
                 result.append((POLY, xi, yi))
             if self.allow_metal2:
                 result.append((METAL2, xi, yi))
@@ -154,14 +196,62 @@ class Grid:
         if a[0] != b[0]:
             return POLY_CONTACT_COST if POLY in (a[0], b[0]) else VIA1_COST
         (xa, ya), (xb, yb) = self.point(a), self.point(b)
-        return LAYER_COST[a[0]] * nm(abs(xa - xb) + abs(ya - yb))
+        cost = LAYER_COST[a[0]] * nm(abs(xa - xb) + abs(ya - yb))
+        if a[0] == METAL1 and a[2] == b[2] == self.gap_index:
+            cost *= GATE_LANE_FACTOR
+        return cost
 
     def inside(self, shape):
-        """Tell whether a shape keeps its margin from the cell's side edges."""
+        """Tell whether a shape keeps its margin from the cell's side edges, and Metal2 from all four."""
         margin = self.margin.get(shape.layer)
         if margin is None:
             return True
+        if shape.layer == "metal2" and (shape.y1 < margin or shape.y2 > self.height - margin):
+            return False
         return shape.x1 >= margin and shape.x2 <= self.width - margin
+
+
+# layers that the spacing checks treat as one
+CHECK_LAYERS = {"polycont": "contact", "ndiffc": "contact", "pdiffc": "contact",
+                "ndiff": "diffusion", "pdiff": "diffusion"}
+
+
+def far_apart(a, b):
+    """Tell whether two shapes lie farther apart than any spacing the router keeps."""
+    return (a.x1 - b.x2 > NEAR_MARGIN or b.x1 - a.x2 > NEAR_MARGIN or
+            a.y1 - b.y2 > NEAR_MARGIN or b.y1 - a.y2 > NEAR_MARGIN)
+
+
+class Bins:
+    """Shapes by layer and by 0.5 um column, for quick lookup of near shapes."""
+
+    def __init__(self):
+        self.cells = {}
+        self.count = 0
+
+    def __bool__(self):
+        return self.count > 0
+
+    def columns(self, low, high):
+        return range(low // BIN_WIDTH, high // BIN_WIDTH + 1)
+
+    def add(self, layer, shape):
+        for column in self.columns(shape.x1, shape.x2):
+            self.cells.setdefault((layer, column), []).append(shape)
+        self.count += 1
+
+    def remove(self, layer, shape):
+        for column in self.columns(shape.x1, shape.x2):
+            self.cells[(layer, column)].remove(shape)
+        self.count -= 1
+
+    def near(self, layer, shape):
+        """Return the shapes of a layer within the search margin of a shape, each once, in a fixed order."""
+        found = {}
+        for column in self.columns(shape.x1 - NEAR_MARGIN, shape.x2 + NEAR_MARGIN):
+            for other in self.cells.get((layer, column), ()):
+                found.setdefault(id(other), other)
+        return list(found.values())
 
 
 class Occupancy:
@@ -170,15 +260,65 @@ class Occupancy:
     def __init__(self, rules, rails):
         self.rules = rules
         self.layers = {}
+        self.index = Bins()
         self.rails = rails
+        self.soft = Bins()
+
+    def add_soft(self, shapes):
+        """Add other nets' routes, which a path may cross at a cost."""
+        for shape in shapes:
+            self.soft.add(self.check_layer(shape.layer), shape)
+
+    def soft_conflicts(self, shapes):
+        """Count the other nets whose routed shapes the new shapes break spacing with."""
+        nets = set()
+        for shape in shapes:
+            layer = self.check_layer(shape.layer)
+            if layer not in self.rules.space:
+                continue
+            probe = Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
+            for other in self.soft.near(layer, probe):
+                if other.net != shape.net and other.net not in nets and not far_apart(other, probe) \
+                        and self.rules.conflict(probe, other, same_layer=True):
+                    nets.add(other.net)
+        return len(nets)
 
     def add(self, shapes):
         for shape in shapes:
-            self.layers.setdefault(self.check_layer(shape.layer), []).append(shape)
+            layer = self.check_layer(shape.layer)
+            self.layers.setdefault(layer, []).append(shape)
+            self.index.add(layer, shape)
+
+    def remove(self, shapes):
+        for shape in shapes:
+            layer = self.check_layer(shape.layer)
+            self.layers[layer].remove(shape)
+            self.index.remove(layer, shape)
 
     @staticmethod
     def check_layer(layer):
-        return {"polycont": "contact"}.get(layer, layer)
+        return CHECK_LAYERS.get(layer, layer)
+
+    def clear_of_diffusion(self, shape):
+        """Tell whether a routed poly or poly contact shape keeps off the devices.
+
+        Routed poly never crosses diffusion, which would make a transistor,
+        and keeps Gat.d from it and Cnt.f from its contacts. A poly contact
+        keeps Cnt.e from diffusion.
+        """
+        if shape.layer == "poly":
+            space = self.rules.to_diffusion["poly"]
+            for contact in self.index.near("contact", shape):
+                if contact.layer != "polycont" and distance(contact, shape) < self.rules.poly_to_contact - 1e-6:
+                    return False
+        elif shape.layer == "polycont":
+            space = self.rules.to_diffusion["contact"]
+        else:
+            return True
+        for diffusion in self.index.near("diffusion", shape):
+            if diffusion.touches(shape) or distance(diffusion, shape) < space - 1e-6:
+                return False
+        return True
 
     def clear(self, shapes, own=(), ignore=()):
         """Tell whether new shapes keep spacing from everything placed.
@@ -191,20 +331,27 @@ class Occupancy:
         them; the whole path is checked again when it arrives.
         """
         for shape in shapes:
+            if not self.clear_of_diffusion(shape):
+                return False
             layer = self.check_layer(shape.layer)
             if layer not in self.rules.space:
                 continue
             probe = Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
-            for other in self.layers.get(layer, ()):
+            behind = [o for o in own if not far_apart(o, probe) and self.check_layer(o.layer) == layer
+                      and o not in shapes]
+            nearby = self.index.near(layer, probe)
+            for other in nearby + behind:
+                if far_apart(other, probe):
+                    continue
                 if other.net != shape.net:
-                    if self.rules.conflict(probe, other):
+                    if self.rules.conflict(probe, other, same_layer=True):
                         return False
                     continue
                 if other.touches(probe) or distance(other, probe) >= self.rules.required(probe, other) - 1e-6:
                     continue
                 if other in ignore:
                     continue
-                filling = [j for j in list(shapes) + list(own) + self.layers.get(layer, [])
+                filling = [j for j in list(shapes) + list(own) + nearby
                            if j.net == shape.net and self.check_layer(j.layer) == layer]
                 if not covered(gap(probe, other), filling):
                     return False
@@ -215,6 +362,14 @@ class Occupancy:
                     if rail.net != shape.net and distance(rail, shape) < self.rules.wide["metal1"][2] - 1e-6:
                         return False
         return True
+
+
+def free_of_notches(occupancy, shapes):
+    """Tell whether a whole path keeps spacing from itself, or fills each gap."""
+    for index, shape in enumerate(shapes):
+        if not occupancy.clear([shape], shapes[:index] + shapes[index + 1:]):
+            return False
+    return True
 
 
 def gap(a, b):
@@ -255,7 +410,7 @@ def covered(area, shapes):
 
 
 def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_metal2=True,
-          iterations=ITERATIONS):
+          iterations=ITERATIONS, gate_xs=(), allow_poly=True):
     """Route every net between its terminals, and give each pin a Via1 landing.
 
     fixed holds every shape already drawn, terminals the joined groups of each
@@ -270,57 +425,80 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
     # try Metal1 alone first, so that Metal2 stays out where Metal1 can finish
     failed = []
     for metal2 in ((False, True) if allow_metal2 else (False,)):
-        grid = Grid(template, width, x_lanes, metal2)
+        grid = Grid(template, width, x_lanes, metal2, gate_xs, allow_poly)
+        passes = iterations if metal2 or not allow_metal2 else min(iterations, METAL1_ITERATIONS)
         try:
-            return route_passes(grid, fixed, terminals, pins, order, iterations)
+            return route_passes(grid, fixed, terminals, pins, order, passes)
         except RouteError as error:
             failed = error.nets
-    raise RouteError(failed, f"after {iterations} passes on Metal1" +
-                     (" and as many with Metal2" if allow_metal2 else ""))
+    raise RouteError(failed, f"after {min(iterations, METAL1_ITERATIONS) if allow_metal2 else iterations} "
+                     f"passes on Metal1" + (f" and {iterations} with Metal2" if allow_metal2 else ""))
 
 
 def route_passes(grid, fixed, terminals, pins, order, iterations):
-    """Route every net in order until all finish or the passes run out.
+    """Route every net in order until all finish apart or the passes run out.
 
-    A net that fails moves to the front, and the nodes that it would use
-    with the other nets ripped up get a history cost, so that the other
-    nets leave them next pass (a negotiated rip-up and reroute).
+    A negotiated rip-up and reroute: each pass routes every net again, with
+    the other nets' routes allowed at a present cost that grows from pass to
+    pass. Nodes where two nets still clash after a pass get a history cost,
+    so that the nets leave them next pass. A net that finds no path at all
+    moves to the front.
     """
     rails = [s for s in fixed if s.layer == "metal1" and s.net in ("VDD", "VSS") and s.width >= grid.width]
     for terminal in terminals:
         terminal.nodes = terminal_nodes(grid, terminal)
     grid.history = {}
+    routes = {}
     failed = []
-    for _ in range(iterations):
-        occupancy = Occupancy(grid.rules, rails)
-        occupancy.add(fixed)
-        added = []
-        access = {}
+    for iteration in range(iterations):
+        grid.present = PRESENT_COST * PRESENT_GROWTH ** iteration
         failed = []
         for net in order:
-            groups = [t for t in terminals if t.net == net]
-            result = route_net(grid, occupancy, net, groups, net in pins)
+            routes.pop(net, None)
+            occupancy = Occupancy(grid.rules, rails)
+            occupancy.add(fixed)
+            occupancy.add_soft([shape for other in routes.values() for shape in other[0]])
+            result = route_net(grid, occupancy, net, [t for t in terminals if t.net == net], net in pins)
             if result is None:
                 failed.append(net)
                 continue
-            shapes, landing, _ = result
-            occupancy.add(shapes)
-            added += shapes
-            if landing is not None:
-                access[net] = landing
-        if not failed:
-            return Routed(added, access, order)
+            routes[net] = result
 
-        # mark what the failed nets need
-        for net in failed:
-            alone = Occupancy(grid.rules, rails)
-            alone.add(fixed)
-            result = route_net(grid, alone, net, [t for t in terminals if t.net == net], net in pins)
-            if result is not None:
-                for node in result[2]:
+        # find the clashes left between nets
+        clashing = clashes(grid.rules, routes)
+        print(f"exvalo route: pass {iteration + 1}{' with Metal2' if grid.allow_metal2 else ''}: "
+              f"{len(failed)} nets without a path, {len({net for net, _ in clashing})} nets clashing",
+              flush=True)
+        if not failed and not clashing:
+            added = [shape for net in order for shape in routes[net][0]]
+            access = {net: routes[net][1] for net in order if routes[net][1] is not None}
+            return Routed(added, access, order)
+        for net, shape in clashing:
+            for node in routes[net][2]:
+                if node_inside(grid, node, shape):
                     grid.history[node] = grid.history.get(node, 0) + HISTORY_COST
         order = failed + [n for n in order if n not in failed]
-    raise RouteError(failed)
+    raise RouteError(failed or sorted({net for net, _ in clashes(grid.rules, routes)}))
+
+
+def clashes(rules, routes):
+    """List each routed shape, with its net, that breaks spacing with another net's route."""
+    checker = Occupancy(rules, [])
+    found = []
+    for net, (shapes, _, _) in sorted(routes.items()):
+        others = [shape for other, route in routes.items() if other != net for shape in route[0]]
+        checker.soft = Bins()
+        checker.add_soft(others)
+        for shape in shapes:
+            if checker.soft_conflicts([shape]):
+                found.append((net, shape))
+    return found
+
+
+def node_inside(grid, node, shape):
+    """Tell whether a node's centre lies on a shape."""
+    x, y = (nm(value) for value in grid.point(node))
+    return shape.x1 <= x <= shape.x2 and shape.y1 <= y <= shape.y2
 
 
 def terminal_nodes(grid, terminal):
@@ -334,8 +512,6 @@ def terminal_nodes(grid, terminal):
             if not shape.x1 <= x <= shape.x2:
                 continue
             for yi, y in enumerate(grid.ys):
-                if layer == POLY and yi != grid.gap_index:
-                    continue
                 if shape.y1 <= y <= shape.y2:
                     nodes.add((layer, xi, yi))
     return nodes
@@ -359,8 +535,17 @@ def route_net(grid, occupancy, net, groups, needs_pin):
             for index, group in enumerate(pending):
                 for node in group.nodes:
                     targets.setdefault(node, index)
+            # Search first with the groups ahead exempt from notch spacing,
+            # then held to it, because a step's legality depends on the path
+            # behind it and either may miss a path that the other finds.
             ahead = {shape for group in pending for shape in group.shapes}
-            path = search(grid, occupancy, net, tree, targets, ahead=ahead)
+            path = None
+            for exempt in (ahead, ()):
+                path = search(grid, occupancy, net, tree, targets, ahead=exempt)
+                if path is None and occupancy.soft:
+                    path = search_through(grid, occupancy, net, tree, targets, exempt)
+                if path is not None:
+                    break
             if path is None:
                 return None
             nodes, shapes = path
@@ -370,41 +555,72 @@ def route_net(grid, occupancy, net, groups, needs_pin):
             occupancy.add(shapes)
 
         # land a Via1 on a Metal2 track
+        # A landing that crosses no other net's route comes first, found on
+        # the tree or by a path to a track; a crossing one only after both.
         landing = None
         if needs_pin:
-            landing = pin_landing(grid, occupancy, net, tree)
+            landing = pin_landing(grid, occupancy, net, tree, strict=True)
             if landing is None:
                 path = search(grid, occupancy, net, tree, None, pin=True)
-                if path is None:
-                    return None
-                nodes, shapes = path
-                added += shapes
-                occupancy.add(shapes)
-                tree |= set(nodes)
-                landing = pin_landing(grid, occupancy, net, tree)
+                if path is None and occupancy.soft:
+                    landing = pin_landing(grid, occupancy, net, tree)
+                    if landing is None:
+                        path = search(grid, occupancy, net, tree, None, pin=True, strict=False)
+                if landing is None:
+                    if path is None:
+                        return None
+                    nodes, shapes = path
+                    added += shapes
+                    occupancy.add(shapes)
+                    tree |= set(nodes)
+                    landing = pin_landing(grid, occupancy, net, tree)
             if landing is None:
                 return None
             added += landing
             occupancy.add(landing)
         return added, (landing[0] if landing else None), tree
     finally:
-        for shape in added:
-            occupancy.layers[occupancy.check_layer(shape.layer)].remove(shape)
+        occupancy.remove(added)
 
 
-def pin_landing(grid, occupancy, net, tree):
-    """Return a Via1 landing on a Metal1 node of the tree that sits on a track."""
+def search_through(grid, occupancy, net, tree, targets, ahead):
+    """Search again with the other nets' routes left out.
+
+    A step's legality depends on the path behind it, so a search that the
+    crossing costs steer onto another path can miss a legal one. The path
+    found here may clash, which the next pass settles.
+    """
+    soft, occupancy.soft = occupancy.soft, Bins()
+    try:
+        return search(grid, occupancy, net, tree, targets, ahead=ahead)
+    finally:
+        occupancy.soft = soft
+
+
+def pin_landing(grid, occupancy, net, tree, strict=False):
+    """Return a Via1 landing on a Metal1 node of the tree that sits on a track.
+
+    With strict set, only a landing that crosses no other net's route counts;
+    without it, the one that crosses the fewest.
+    """
+    best = None
     for node in sorted(tree, key=lambda n: (n[0] != METAL1, n[2], n[1])):
         layer, xi, yi = node
         if layer != METAL1 or grid.xs[xi] not in grid.tracks:
             continue
-        shapes = grid.access_shapes(node, net)
-        if all(grid.inside(s) for s in shapes) and occupancy.clear(shapes, grid.node_shapes(node, net)):
-            return shapes
-    return None
+        for variant in range(ACCESS_VARIANTS):
+            shapes = grid.access_shapes(node, net, variant)
+            if not (all(grid.inside(s) for s in shapes) and occupancy.clear(shapes, grid.node_shapes(node, net))):
+                continue
+            crossed = occupancy.soft_conflicts(shapes) if occupancy.soft else 0
+            if crossed == 0:
+                return shapes
+            if not strict and (best is None or crossed < best[0]):
+                best = (crossed, shapes)
+    return best[1] if best else None
 
 
-def search(grid, occupancy, net, tree, targets, pin=False, ahead=()):
+def search(grid, occupancy, net, tree, targets, pin=False, ahead=(), strict=True):
     """Find the cheapest legal path from the tree to a target node.
 
     With pin set, a target is any Metal1 node on a track that can hold a
@@ -421,21 +637,27 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=()):
         counter += 1
     heapq.heapify(heap)
     parent = {}
+    arrivals = {}
     while heap:
-        cost, _, node, _ = heapq.heappop(heap)
-        if cost > best.get(node, float("inf")):
+        cost, _, node, previous = heapq.heappop(heap)
+        arriving = targets is not None and node in targets and node not in tree
+        if cost > best.get(node, float("inf")) and not arriving:
             continue
         reached = False
         if pin:
             layer, xi, yi = node
             if layer == METAL1 and grid.xs[xi] in grid.tracks and node not in tree:
-                shapes = grid.access_shapes(node, net)
-                reached = all(grid.inside(s) for s in shapes) and occupancy.clear(
-                    shapes, step_context(grid, node, net, parent))
+                context = step_context(grid, node, net, parent)
+                reached = any(all(grid.inside(s) for s in shapes) and occupancy.clear(shapes, context)
+                              and not (strict and occupancy.soft and occupancy.soft_conflicts(shapes))
+                              for shapes in (grid.access_shapes(node, net, variant)
+                                             for variant in range(ACCESS_VARIANTS)))
         elif targets is not None and node in targets and node not in tree:
             reached = True
         if reached:
             nodes = [node]
+            if arriving and previous is not None:
+                nodes.append(previous)
             while nodes[-1] in parent:
                 nodes.append(parent[nodes[-1]])
             nodes.reverse()
@@ -445,18 +667,36 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=()):
             for a in nodes:
                 if a not in tree:
                     shapes += grid.node_shapes(a, net)
-            if occupancy.clear(shapes):
+            if occupancy.clear(shapes) and free_of_notches(occupancy, shapes):
                 return nodes, shapes
+            if arriving:
+                continue
         for following in grid.neighbours(node):
             if following in tree:
                 continue
             new_cost = cost + grid.step_cost(node, following) + grid.history.get(following, 0)
-            if new_cost >= best.get(following, float("inf")):
+            target = targets is not None and following in targets
+            if new_cost >= best.get(following, float("inf")) and not target:
                 continue
             shapes = grid.edge_shapes(node, following, net) + grid.node_shapes(following, net)
             if not all(grid.inside(s) for s in shapes):
                 continue
             if not occupancy.clear(shapes, step_context(grid, node, net, parent), ahead):
+                continue
+            if occupancy.soft:
+                new_cost += grid.present * occupancy.soft_conflicts(shapes)
+
+            # A target may be reached from several sides, because the whole
+            # path is checked only on arrival and one side may leave a notch.
+            if target:
+                arrivals[following] = arrivals.get(following, 0) + 1
+                if arrivals[following] > TARGET_ARRIVALS:
+                    continue
+                best[following] = min(new_cost, best.get(following, float("inf")))
+                heapq.heappush(heap, (new_cost, counter, following, node))
+                counter += 1
+                continue
+            if new_cost >= best.get(following, float("inf")):
                 continue
             best[following] = new_cost
             parent[following] = node
@@ -466,9 +706,15 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=()):
 
 
 def step_context(grid, node, net, parent):
-    """Return the shapes of the path from the tree to a node, which a step may touch."""
+    """Return the shapes of the last steps of the path to a node, which a step may touch.
+
+    Only the last few steps are returned, because a notch with an earlier
+    part of the path is caught when the whole path arrives.
+    """
     shapes = grid.node_shapes(node, net)
-    while node in parent:
+    for _ in range(CONTEXT_STEPS):
+        if node not in parent:
+            break
         previous = parent[node]
         shapes += grid.edge_shapes(previous, node, net) + grid.node_shapes(previous, net)
         node = previous

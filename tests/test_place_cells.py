@@ -1,0 +1,85 @@
+"""Placement and routing of pass-transistor test cells"""
+
+import pytest
+
+from exvalo import layout as layout_package
+from exvalo import netlist as netlist_reader
+from exvalo.layout import cell, magic, route
+from exvalo.layout.cell import contact_nets
+from exvalo.layout.fold import fold
+from exvalo.layout.place import Pitches, draw, place
+from exvalo.layout.template import widest_finger
+
+from conftest import ROOT
+
+# test cases with narrow, folded and pass devices
+CASES = ROOT / "tests" / "cases"
+
+
+def drawn(name, values):
+    """Fold, place and draw one test case; return its shapes."""
+    cell_netlist = netlist_reader.read(CASES / name / f"{name}.spice")
+    fingers = []
+    for device in cell_netlist.devices:
+        fingers += fold(device, widest_finger(values, device.kind))
+    placement = place(fingers, values, contact_nets(cell_netlist, fingers))
+    shapes, _ = draw(placement, values)
+    return shapes
+
+
+@pytest.mark.parametrize("name", ["inv_narrow", "folded", "tgate"])
+def test_every_finger_lies_inside_its_band(name, template_values):
+    print(f"drawing {name}", flush=True)
+    shapes = drawn(name, template_values)
+
+    # diffusion, dog-bones included, inside the bands
+    for layer, band in (("ndiff", template_values["nmos"]), ("pdiff", template_values["pmos"])):
+        pieces = [s for s in shapes if s.layer == layer]
+        assert pieces, f"{name} has no {layer}"
+        for piece in pieces:
+            assert piece.y1 >= round(band["band_bottom"] * 1000), (name, piece)
+            assert piece.y2 <= round(band["band_top"] * 1000), (name, piece)
+
+
+def test_narrow_finger_contacts_sit_in_widened_diffusion(template_values):
+    shapes = drawn("inv_narrow", template_values)
+    rules = template_values["rules"]
+    least = round((rules["Cnt_a"] + 2 * rules["Cnt_c"]) * 1000)
+
+    # each contact inside a diffusion piece at least a contacted width high
+    contacts = [s for s in shapes if s.layer in ("ndiffc", "pdiffc")]
+    assert contacts
+    for contact in contacts:
+        layer = "ndiff" if contact.layer == "ndiffc" else "pdiff"
+        holders = [s for s in shapes if s.layer == layer and s.x1 <= contact.x1 and s.x2 >= contact.x2
+                   and s.y1 <= contact.y1 and s.y2 >= contact.y2]
+        assert any(h.height >= least for h in holders), contact
+
+
+@pytest.mark.parametrize("width, expected", [(0.295, True), (0.30, False)])
+def test_dog_bone_starts_just_under_a_contacted_width(width, expected, template_values):
+    assert Pitches(template_values).narrow(width) is expected
+
+
+def test_unfinished_route_names_nets_and_writes_nothing(tmp_path, monkeypatch):
+    """Cut the passes to one, so that the transmission gate cannot finish."""
+    original = route.route
+    monkeypatch.setattr(route, "METAL1_ITERATIONS", 1)
+    monkeypatch.setattr(cell, "route", lambda *args, **keys: original(*args, **dict(keys, iterations=1)))
+    print("laying out tgate with one pass", flush=True)
+    with pytest.raises(route.RouteError) as error:
+        layout_package.lay_out("tgate", root=ROOT, folder="tests/cases", build_dir=tmp_path / "build")
+    assert error.value.nets, "the error names no net"
+    assert "unrouted nets" in str(error.value)
+    built = tmp_path / "build"
+    assert not (built / "tgate.tcl").exists()
+    assert not (built / "gds" / "tgate.gds").exists()
+
+
+def test_transmission_gate_builds_give_identical_tcl(tmp_path, template_values):
+    netlist_path = CASES / "tgate" / "tgate.spice"
+    first, second = tmp_path / "first.tcl", tmp_path / "second.tcl"
+    print("building tgate twice", flush=True)
+    magic.write_tcl(cell.build(netlist_path, template_values), first)
+    magic.write_tcl(cell.build(netlist_path, template_values), second)
+    assert first.read_bytes() == second.read_bytes()
