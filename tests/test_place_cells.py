@@ -66,14 +66,20 @@ def test_unfinished_route_names_nets_and_writes_nothing(tmp_path, monkeypatch):
     original = route.route
     monkeypatch.setattr(route, "METAL1_ITERATIONS", 1)
     monkeypatch.setattr(cell, "route", lambda *args, **keys: original(*args, **dict(keys, iterations=1)))
+    # leave old outputs where the layout writes, which the failure must delete
+    built = tmp_path / "build"
+    stale = [built / "tgate.tcl", built / "gds" / "tgate.gds", built / "lef" / "tgate.lef"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("old output\n")
+
     print("laying out tgate with one pass", flush=True)
     with pytest.raises(route.RouteError) as error:
-        layout_package.lay_out("tgate", root=ROOT, folder="tests/cases", build_dir=tmp_path / "build")
+        layout_package.lay_out("tgate", root=ROOT, folder="tests/cases", build_dir=built)
     assert error.value.nets, "the error names no net"
     assert "unrouted nets" in str(error.value)
-    built = tmp_path / "build"
-    assert not (built / "tgate.tcl").exists()
-    assert not (built / "gds" / "tgate.gds").exists()
+    for path in stale:
+        assert not path.exists(), path
 
 
 def test_transmission_gate_builds_give_identical_tcl(tmp_path, template_values):
