@@ -115,10 +115,14 @@ Routing
 -------
 
 The cell router is a grid maze router on the lanes above. It routes every
-net on Metal1 first, for at most four passes, and then with Metal2 for at
-most 40. Each pass routes every net again, and a net may cross another
-net's route at a cost that grows from pass to pass, so that the nets settle
-where they clash least (a negotiated rip-up and reroute). A net that cannot
+net on Metal1 first, for at most four passes, and then with Metal2 in two
+negotiations of at most 40 and 70 passes. Each pass routes every net again,
+and a net may cross another net's route at a cost that grows from pass to
+pass, so that the nets settle where they clash least (a negotiated rip-up
+and reroute). The first negotiation starts cheap and grows fast. The
+second starts dearer, grows slower and adds more history cost to the nodes
+where nets clashed, and it is tried only when the first leaves nets
+clashing. A net that cannot
 finish within the passes fails the layout with its name, and no layout is
 written. Every pin gets a Via1 landing on a Metal2 track, flat or upright,
 and the placer may widen a cell by one site so that more pins line up with
@@ -200,9 +204,11 @@ column keeps M1.b and, beside the rails, M1.e.
    * - folded test case, routed
      - 0, 0, 0, 0, 2
    * - tgate test case, routed
-     - 0, 0, 1, 0, 0, 0, 0
+     - 0 in its first 8 columns, 2 in the last
    * - exvalo_and2_1, routed
      - 0 in each of its 11 columns
+   * - exvalo_xor2_1, routed
+     - 1 in its third column, 0 in the other 13
 
 Contact straps and gate pads take every track inside a logic cell, so the
 block routes over cells on Metal2 and above. The rail width stays at the
@@ -235,14 +241,14 @@ Cell widths
      - 2.40
      - 5
    * - tgate (test case)
-     - 3.36
-     - 7
+     - 4.32
+     - 9
    * - exvalo_and2_1
      - 5.28
      - 11 (the kit's ``sg13g2_and2_1``: 2.40 um, 5 sites of 0.48)
    * - exvalo_xor2_1
-     - not laid out
-     - the kit's ``sg13g2_xor2_1``: 3.84 um, 8 sites of 0.48
+     - 6.72
+     - 14 (the kit's ``sg13g2_xor2_1``: 3.84 um, 8 sites of 0.48)
 
 The NAND2 grew from 4 to 5 sites when signal straps took the room to
 cross the gap between the gate pads. The transmission gate case uses Metal2:
@@ -250,14 +256,16 @@ the router does not finish it on Metal1 alone within its four passes, and
 finishes it with Metal2, which its LEF covers with obstructions.
 
 ``exvalo_and2_1`` has ten devices against the kit cell's six, and it is
-2.2 times as wide. The placer puts forced Metal1 crossings before width,
-because the narrowest order (10 sites) did not finish in the router, and
-the order with the fewest crossings did, with six Via1 cuts. Its pin B has
-a Via1 landing, but the cell's Metal2 crosses the track above and below it,
-so the block router cannot leave B on Metal2. ``signoff/pending`` lists
-that as ``release1:pin_access:exvalo_and2_1:B``. ``exvalo_xor2_1`` is not
-laid out yet. In the runs on this landing the router left two to four nets
-clashing after 40 passes with Metal2, also with one or two extra sites.
+2.2 times as wide. ``exvalo_xor2_1`` has twelve devices and is 1.75 times
+as wide as the kit's. The placer puts forced Metal1 crossings before
+width, because the narrowest orders (10 and 12 sites) did not finish in the
+router, and the orders with the fewest crossings did. ``exvalo_and2_1``
+finishes in the first negotiation and ``exvalo_xor2_1`` only in the second.
+Pin B of ``exvalo_and2_1`` and pin A of ``exvalo_xor2_1`` have a Via1
+landing each, but the cell's Metal2 crosses the track above and below it,
+so the block router cannot leave the pin on Metal2. ``signoff/pending``
+lists both under ``release1:pin_access``. A keep-out on the track, tried on
+this landing, stopped the router from finishing ``exvalo_and2_1``.
 
 Runs
 ----
@@ -269,6 +277,6 @@ layouts from ``exvalo layout``, the counts above from
 ``signoff run signoff/exvalo.toml``, whose report is
 ``build/signoff/exvalo/report.json``. Each test case is judged by
 ``exvalo check NAME --folder tests/cases --build build/cases --only drc,lvs``.
-The state of ``exvalo_xor2_1``, and the ten-site order of
-``exvalo_and2_1`` that did not finish, come from ``exvalo layout`` runs by
-hand on this landing.
+The narrowest orders that did not finish, the negotiation that each cell
+needs and the keep-out trial come from ``exvalo layout`` runs by hand on
+this landing.

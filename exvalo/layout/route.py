@@ -24,11 +24,8 @@ MAGIC_VIA1_BORDER = 0.005
 # for the gate contacts that can go nowhere else
 GATE_LANE_FACTOR = 4
 
-# cost added to a node each time a route clashes on it
-HISTORY_COST = 2000
-
-# whole rip-up passes with Metal2, and at most this many on Metal1 alone first
-ITERATIONS = 40
+# whole rip-up passes of one negotiation at most, and on Metal1 alone first
+ITERATIONS = 70
 METAL1_ITERATIONS = 4
 
 # column width of the shape index, and the reach of a lookup beyond a
@@ -42,9 +39,12 @@ CONTEXT_STEPS = 12
 # arrivals at one target node that a search tries before giving it up
 TARGET_ARRIVALS = 6
 
-# cost of crossing another net's route, growing by a factor each pass
-PRESENT_COST = 1000
-PRESENT_GROWTH = 1.5
+# Negotiations tried in turn with Metal2: the cost of crossing another
+# net's route, its growth per pass, the cost added to a node each time a
+# route clashes on it, and the passes. The first settles fast where the
+# nets leave room; the second, slower one settled exvalo_xor2_1, which the
+# first left with nets clashing. The first serves the Metal1 passes too.
+NEGOTIATIONS = [(1000, 1.5, 2000, 40), (3000, 1.3, 6000, 70)]
 
 
 class RouteError(Exception):
@@ -95,7 +95,7 @@ class Grid:
         self.gap_index = self.ys.index(self.gate_y)
         self.allow_metal2 = allow_metal2
         self.history = {}
-        self.present = PRESENT_COST
+        self.present = 0
 
         # Routed poly runs along the gate contact line, and up and down the
         # gate columns only, so that no signal takes a long poly wire.
@@ -423,19 +423,22 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
     order = list(order or sorted(nets, key=lambda n: (n in ("VDD", "VSS"), -count[n], n)))
 
     # try Metal1 alone first, so that Metal2 stays out where Metal1 can finish
-    failed = []
-    for metal2 in ((False, True) if allow_metal2 else (False,)):
+    stages = [(False, NEGOTIATIONS[0], METAL1_ITERATIONS if allow_metal2 else iterations)]
+    if allow_metal2:
+        stages += [(True, negotiation, negotiation[3]) for negotiation in NEGOTIATIONS]
+    failed, done = [], []
+    for metal2, negotiation, passes in stages:
         grid = Grid(template, width, x_lanes, metal2, gate_xs, allow_poly)
-        passes = iterations if metal2 or not allow_metal2 else min(iterations, METAL1_ITERATIONS)
+        passes = min(passes, iterations)
         try:
-            return route_passes(grid, fixed, terminals, pins, order, passes)
+            return route_passes(grid, fixed, terminals, pins, order, passes, negotiation)
         except RouteError as error:
             failed = error.nets
-    raise RouteError(failed, f"after {min(iterations, METAL1_ITERATIONS) if allow_metal2 else iterations} "
-                     f"passes on Metal1" + (f" and {iterations} with Metal2" if allow_metal2 else ""))
+            done.append(f"{passes} {'with Metal2' if metal2 else 'on Metal1'}")
+    raise RouteError(failed, "after passes " + ", ".join(done))
 
 
-def route_passes(grid, fixed, terminals, pins, order, iterations):
+def route_passes(grid, fixed, terminals, pins, order, iterations, negotiation=None):
     """Route every net in order until all finish apart or the passes run out.
 
     A negotiated rip-up and reroute: each pass routes every net again, with
@@ -444,6 +447,7 @@ def route_passes(grid, fixed, terminals, pins, order, iterations):
     so that the nets leave them next pass. A net that finds no path at all
     moves to the front.
     """
+    present, growth, history, _ = negotiation or NEGOTIATIONS[0]
     rails = [s for s in fixed if s.layer == "metal1" and s.net in ("VDD", "VSS") and s.width >= grid.width]
     for terminal in terminals:
         terminal.nodes = terminal_nodes(grid, terminal)
@@ -451,7 +455,7 @@ def route_passes(grid, fixed, terminals, pins, order, iterations):
     routes = {}
     failed = []
     for iteration in range(iterations):
-        grid.present = PRESENT_COST * PRESENT_GROWTH ** iteration
+        grid.present = present * growth ** iteration
         failed = []
         for net in order:
             routes.pop(net, None)
@@ -476,7 +480,7 @@ def route_passes(grid, fixed, terminals, pins, order, iterations):
         for net, shape in clashing:
             for node in routes[net][2]:
                 if node_inside(grid, node, shape):
-                    grid.history[node] = grid.history.get(node, 0) + HISTORY_COST
+                    grid.history[node] = grid.history.get(node, 0) + history
         order = failed + [n for n in order if n not in failed]
     raise RouteError(failed or sorted({net for net, _ in clashes(grid.rules, routes)}))
 

@@ -8,7 +8,7 @@ Verilog views for people building adders and XOR-heavy datapaths. Every cell
 uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
 3.36 um row template.
 
-This landing holds the cell template, the layout generator, the first three
+This landing holds the cell template, the layout generator, the first four
 cells, the sizing study, which re-derives in ngspice the width ratios of
 series devices, and the synthesiser, which builds and proves the
 transistor netlists of the DVL cells and their static CMOS twins.
@@ -22,7 +22,7 @@ listed in `signoff/pending`.
 | exvalo_inv_1 | Y = !A | laid out, drawn checks pass |
 | exvalo_tap | NWell tie to VDD, substrate tie to VSS | laid out, drawn checks pass |
 | exvalo_and2_1 | X = A & B | laid out, drawn checks pass; pin B cannot yet be left on Metal2 (listed in `signoff/pending`) |
-| exvalo_xor2_1 | X = A ^ B | synthesised and proved; the cell router does not finish its layout yet |
+| exvalo_xor2_1 | X = A ^ B | laid out, drawn checks pass; pin A cannot yet be left on Metal2 (listed in `signoff/pending`) |
 | exvalo_f3_1 | Y = !(B & C) \| (A & B & C) | synthesised and proved, not laid out |
 | exvalo_maj3_1 | X = maj(A, B, C) | synthesised and proved, not laid out |
 | exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised and proved, not laid out |
@@ -65,7 +65,7 @@ Run the tests:
 `python3`. `make check` runs the unit tests, rebuilds the cells, lays out the
 test netlists of `tests/cases` (a NAND2, an inverter at the synthesiser's
 narrow internal widths, an inverter folded into two fingers and a
-transmission gate with its control inverter) and runs `exvalo check` on them
+transmission gate with its control and data inverters) and runs `exvalo check` on them
 for DRC and LVS, re-runs the sizing study into `build/sizing` and compares its ratios
 with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
 over the whole library and prints `signoff/pending`. Before the layout it
