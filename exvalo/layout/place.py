@@ -405,7 +405,7 @@ def ranking(score, site):
 
 
 def place(fingers, template, keep_contact, pins=()):
-    """Order columns and orient fingers for the narrowest cell.
+    """Order columns and orient fingers, with the fewest forced crossings, then the narrowest.
 
     keep_contact holds every net that needs a contact wherever it appears in
     diffusion: ports, supplies, gate nets and nets of three or more fingers.
@@ -443,9 +443,12 @@ def place(fingers, template, keep_contact, pins=()):
         if best is None or local[0] < best[0]:
             best = local
 
-    # fix the positions, shifted within the spare width to line pins up with tracks
+    # fix the order
     _, columns, order, (xs, extent, p_flips, n_flips, p_slots, n_slots) = best
-    # An extra site is taken only where it lines up more pins.
+
+    # Shift the columns within the spare width so that the most pins line
+    # up with Metal2 tracks. An extra site is taken only where it lines up
+    # more pins.
     ordered = [columns[i] for i in order]
     slots = {"p": p_slots, "n": n_slots}
     choice = None

@@ -414,9 +414,10 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
     """Route every net between its terminals, and give each pin a Via1 landing.
 
     fixed holds every shape already drawn, terminals the joined groups of each
-    net and pins the nets that need a landing on a Metal2 track. Nets are
-    routed in a fixed order; when one fails, it moves to the front and every
-    net is routed again, up to a fixed number of passes.
+    net and pins the nets that need a landing on a Metal2 track. The nets
+    are routed on Metal1 alone first and then with Metal2, in each
+    negotiation in turn, each with a fixed number of passes, so the result
+    is deterministic. iterations caps the passes of every stage.
     """
     nets = sorted({t.net for t in terminals} | set(pins))
     count = {net: sum(1 for t in terminals if t.net == net) for net in nets}
@@ -434,8 +435,8 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
             return route_passes(grid, fixed, terminals, pins, order, passes, negotiation)
         except RouteError as error:
             failed = error.nets
-            done.append(f"{passes} {'with Metal2' if metal2 else 'on Metal1'}")
-    raise RouteError(failed, "after passes " + ", ".join(done))
+            done.append(f"{passes} with Metal2" if metal2 else f"{passes} passes on Metal1")
+    raise RouteError(failed, "after " + ", ".join(done))
 
 
 def route_passes(grid, fixed, terminals, pins, order, iterations, negotiation=None):
