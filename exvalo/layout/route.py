@@ -74,7 +74,7 @@ class Routed:
 class Grid:
     """Lanes, node and edge shapes, and the kit's spacing."""
 
-    def __init__(self, template, width, x_lanes, allow_metal2=True, gate_xs=(), allow_poly=True):
+    def __init__(self, template, width, x_lanes, allow_metal2=True, allow_poly=True):
         r = template["rules"]
         self.rules = Rules(r)
         self.width = nm(width)
@@ -97,9 +97,6 @@ class Grid:
         self.history = {}
         self.present = 0
 
-        # Routed poly runs along the gate contact line, and up and down the
-        # gate columns only, so that no signal takes a long poly wire.
-        self.gate_xs = {nm(x) for x in gate_xs}
         self.allow_poly = allow_poly
         self.size = {
             POLY: r["Gat_a"],
@@ -176,7 +173,7 @@ class Grid:
             for dx in (-1, 1):
                 if 0 <= xi + dx < len(self.xs):
                     result.append((layer, xi + dx, yi))
-        if layer != POLY or self.xs[xi] in self.gate_xs:
+        if layer != POLY:
             for dy in (-1, 1):
                 if 0 <= yi + dy < len(self.ys):
                     result.append((layer, xi, yi + dy))
@@ -410,7 +407,7 @@ def covered(area, shapes):
 
 
 def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_metal2=True,
-          iterations=ITERATIONS, gate_xs=(), allow_poly=True):
+          iterations=ITERATIONS, allow_poly=True):
     """Route every net between its terminals, and give each pin a Via1 landing.
 
     fixed holds every shape already drawn, terminals the joined groups of each
@@ -429,7 +426,7 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
         stages += [(True, negotiation, negotiation[3]) for negotiation in NEGOTIATIONS]
     failed, done = [], []
     for metal2, negotiation, passes in stages:
-        grid = Grid(template, width, x_lanes, metal2, gate_xs, allow_poly)
+        grid = Grid(template, width, x_lanes, metal2, allow_poly)
         passes = min(passes, iterations)
         try:
             return route_passes(grid, fixed, terminals, pins, order, passes, negotiation)
@@ -517,6 +514,8 @@ def terminal_nodes(grid, terminal):
             if not shape.x1 <= x <= shape.x2:
                 continue
             for yi, y in enumerate(grid.ys):
+                if layer == POLY and yi != grid.gap_index:
+                    continue
                 if shape.y1 <= y <= shape.y2:
                     nodes.add((layer, xi, yi))
     return nodes
