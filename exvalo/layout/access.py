@@ -111,20 +111,25 @@ def pin_access(macro, template):
         result[name] = None
         for x in tracks:
             for y in candidate_ys(macro["pins"][name], step):
-                for width, height in landings(template):
-                    landing = region([(x - width / 2, y - height / 2, x + width / 2, y + height / 2)])
-                    if not (landing - metal).is_empty():
-                        continue
-                    up = region([(x - half_wire, y - half_pad, x + half_wire, macro["height"])])
-                    down = region([(x - half_wire, 0, x + half_wire, y + half_pad)])
-                    if (up & blocked).is_empty() or (down & blocked).is_empty():
-                        result[name] = (x, round(y, 6))
-                        break
-                if result[name]:
+                if via_fits(x, y, metal, blocked, macro["height"], half_wire, half_pad, landings(template)):
+                    result[name] = (x, round(y, 6))
                     break
             if result[name]:
                 break
     return result
+
+
+def via_fits(x, y, metal, blocked, height, half_wire, half_pad, sizes):
+    """Tell whether a Via1 at one point lands inside the pin and has a free Metal2 way up or down."""
+    for width, landing_height in sizes:
+        landing = region([(x - width / 2, y - landing_height / 2, x + width / 2, y + landing_height / 2)])
+        if not (landing - metal).is_empty():
+            continue
+        up = region([(x - half_wire, y - half_pad, x + half_wire, height)])
+        down = region([(x - half_wire, 0, x + half_wire, y + half_pad)])
+        if (up & blocked).is_empty() or (down & blocked).is_empty():
+            return True
+    return False
 
 
 def candidate_ys(rects, step):
