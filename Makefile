@@ -27,10 +27,10 @@ LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/templ
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2 inv_narrow folded tgate
 
-.PHONY: all check check-steps venv test layout cases synth prove study study-check signoff pending views clean
+.PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views clean
 
-# build the library
-all: layout
+# build the library: layouts, then Liberty and Verilog views
+all: layout char
 
 layout: $(GDS)
 
@@ -43,7 +43,7 @@ build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
 check: $(VENV_READY)
 	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
 
-check-steps: test prove layout cases study-check signoff
+check-steps: test prove layout cases char study-check signoff
 
 # make the environment and install what is missing from it
 venv: $(VENV_READY)
@@ -58,6 +58,12 @@ $(VENV_READY): pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV_PYTHON) -m pip install --no-cache-dir --disable-pip-version-check $(foreach requirement,$(REQUIREMENTS),"$(requirement)")
 	@touch $@
+
+# Liberty and Verilog views of every built cell with a function, from the
+# extracted layouts, both corners in parallel
+char: layout
+	@echo "== exvalo char at typ and slow"
+	$(EXVALO) char --corners typ,slow
 
 test:
 	@echo "== unit tests"
@@ -99,7 +105,7 @@ study-check:
 # print the pending list whatever the verdict. The planted faults run
 # exvalo through python3, so the environment's interpreter comes first on
 # PATH; it imports exvalo from the copy that signoff plants each fault in.
-signoff: layout $(VENV_READY)
+signoff: layout char $(VENV_READY)
 	@echo "== signoff run signoff/exvalo.toml"
 	@PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/exvalo.toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -109,8 +115,14 @@ pending:
 	@cat signoff/pending
 
 # copy built views to their tracked places; run by hand, never in CI
-views: layout
+views: layout char
 	cp build/lef/*.lef lef/
+	mkdir -p lib/typ lib/slow
+	cp build/lib/typ/*.lib lib/typ/
+	cp build/lib/slow/*.lib lib/slow/
+	for model in build/verilog/*.v; do \
+	    name=$$(basename $$model .v); cp $$model cells/$$name/$$name.v || exit 1; \
+	done
 
 clean:
 	rm -rf build

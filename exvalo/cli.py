@@ -120,6 +120,21 @@ def prove_command(arguments):
     return 0 if result.passed else 1
 
 
+def char_command(arguments):
+    """Characterise cells at the corners and write their Liberty and Verilog views."""
+    from . import library
+    from .char import characterise
+    from .char.plan import PlanError
+    corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    try:
+        characterise(arguments.names or None, corners, build=arguments.build, folder=arguments.folder,
+                     schematic=arguments.schematic)
+    except (PlanError, library.LibraryError) as error:
+        print(f"exvalo char: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     """Parse the command line and run one subcommand."""
     parser = argparse.ArgumentParser(prog="exvalo", description="DVL cells for IHP SG13G2")
@@ -153,6 +168,16 @@ def main(argv=None):
     proof.add_argument("name")
     proof.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
     proof.set_defaults(run=prove_command)
+
+    # exvalo char [N ...] --corners typ,slow
+    char = commands.add_parser("char", help="characterise cells into Liberty and Verilog views under build/")
+    char.add_argument("names", nargs="*", help="cells (default: every built cell with a function)")
+    char.add_argument("--corners", default="typ,slow", help="corners of the specification, comma-separated")
+    char.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
+    char.add_argument("--build", default="build", help="folder for the outputs")
+    char.add_argument("--schematic", action="store_true",
+                      help="simulate the schematic netlists, views under build/char/schematic only")
+    char.set_defaults(run=char_command)
 
     # pass what exvalo does not know to signoff, such as --only drc
     arguments, rest = parser.parse_known_args(argv)

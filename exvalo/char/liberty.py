@@ -1,0 +1,216 @@
+"""Liberty writer"""
+
+from pathlib import Path
+
+from .plan import LOADS, SLEWS
+
+# Liberty units: ns, pF, pJ for internal energy, pW for leakage
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+
+
+def number(value):
+    """Write a figure with six significant digits."""
+    return f"{value:.6g}"
+
+
+def index(values):
+    """Write a table index."""
+    return ", ".join(number(value) for value in values)
+
+
+def expression(tree):
+    """Write a parsed function in Liberty's syntax."""
+    kind = tree[0]
+    if kind == "var":
+        return tree[1]
+    if kind == "const":
+        return "1" if tree[1] else "0"
+    if kind == "not":
+        return f"!{expression(tree[1])}"
+    branches = [expression(branch) for branch in tree[1:]]
+    if kind in ("and", "or", "xor"):
+        operator = {"and": "&", "or": "|", "xor": "^"}[kind]
+        return "(" + operator.join(branches) + ")"
+    if kind == "maj":
+        pairs = [f"({branches[i]}&{branches[j]})"
+                 for i in range(len(branches)) for j in range(i + 1, len(branches))]
+        if len(branches) != 3:
+            raise ValueError("maj is written for three operands only")
+        return "(" + "|".join(pairs) + ")"
+    raise ValueError(f"unknown node {kind!r}")
+
+
+def library_name(corner, cell=None):
+    """Return a library's name: one cell's, or the merged library's."""
+    return f"{cell}_{corner.name}" if cell else f"exvalo_{corner.name}"
+
+
+def header(name, corner, slews=SLEWS, loads=LOADS):
+    """Return a library's opening lines, units, thresholds and templates."""
+    lines = [f"library ({name}) {{",
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0.002;",
+             "  default_input_pin_cap : 0.002;",
+             "  default_output_pin_cap : 0;",
+             f"  default_max_transition : {number(SLEWS[-1])};",
+             "  input_threshold_pct_fall : 50;",
+             "  input_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  slew_derate_from_library : 1;",
+             "  slew_lower_threshold_pct_fall : 20;",
+             "  slew_lower_threshold_pct_rise : 20;",
+             "  slew_upper_threshold_pct_fall : 80;",
+             "  slew_upper_threshold_pct_rise : 80;",
+             "  nom_process : 1;",
+             f"  nom_temperature : {number(corner.temp)};",
+             f"  nom_voltage : {number(corner.vdd)};",
+             f"  operating_conditions ({name}) {{",
+             "    process : 1;",
+             f"    temperature : {number(corner.temp)};",
+             f"    voltage : {number(corner.vdd)};",
+             "  }",
+             f"  default_operating_conditions : {name};"]
+    return lines
+
+
+def table(group, template, slews, loads, grid, scale):
+    """Write one two-dimensional table group."""
+    lines = [f"        {group} ({template}) {{",
+             f'          index_1 ("{index(slews)}");',
+             f'          index_2 ("{index(loads)}");',
+             "          values ( \\"]
+    rows = []
+    for s in range(len(slews)):
+        rows.append('            "' + ", ".join(number(grid[s, l] * scale) for l in range(len(loads))) + '"')
+    lines.append(", \\\n".join(rows) + " \\")
+    lines += ["          );", "        }"]
+    return lines
+
+
+def templates(slews, loads):
+    """Return the table templates of one grid, named by its size."""
+    size = f"{len(slews)}x{len(loads)}"
+    delay, power = f"delay_{size}", f"power_{size}"
+    lines = [f"  lu_table_template ({delay}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{index(slews)}");',
+             f'    index_2 ("{index(loads)}");',
+             "  }",
+             f"  power_lut_template ({power}) {{",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{index(slews)}");',
+             f'    index_2 ("{index(loads)}");',
+             "  }"]
+    return delay, power, lines
+
+
+def state_when(state):
+    """Write an input state as a Liberty condition."""
+    return "&".join(pin if value else f"!{pin}" for pin, value in state)
+
+
+def cell_group(tables):
+    """Return one cell's group."""
+    cell, corner = tables.cell, tables.corner
+    delay_template, power_template, _ = templates(cell.slews, cell.loads)
+    leakages = [tables.leakage[state] * PW for state in sorted(tables.leakage)]
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {number(cell.area)};",
+             f"    cell_leakage_power : {number(sum(leakages) / len(leakages))};"]
+
+    # leakage in every input state
+    for state in sorted(tables.leakage):
+        lines += ["    leakage_power () {",
+                  f"      value : {number(tables.leakage[state] * PW)};",
+                  f'      when : "{state_when(state)}";',
+                  "    }"]
+
+    # outputs with their arcs and internal energy
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{",
+                  '      direction : "output";',
+                  f'      function : "{expression(cell.functions[output].tree)}";',
+                  f"      max_capacitance : {number(cell.loads[-1])};"]
+        for arc in (arc for arc in tables.arcs if arc.output == output):
+            lines += ["      timing () {",
+                      f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
+            lines += table("cell_rise", delay_template, cell.slews, cell.loads, arc.delay["rise"], NS)
+            lines += table("rise_transition", delay_template, cell.slews, cell.loads, arc.slew["rise"], NS)
+            lines += table("cell_fall", delay_template, cell.slews, cell.loads, arc.delay["fall"], NS)
+            lines += table("fall_transition", delay_template, cell.slews, cell.loads, arc.slew["fall"], NS)
+            lines.append("      }")
+        for arc in (arc for arc in tables.arcs if arc.output == output):
+            lines += ["      internal_power () {",
+                      f'        related_pin : "{arc.pin}";']
+            lines += table("rise_power", power_template, cell.slews, cell.loads, arc.energy["rise"], PJ)
+            lines += table("fall_power", power_template, cell.slews, cell.loads, arc.energy["fall"], PJ)
+            lines.append("      }")
+        lines.append("    }")
+
+    # inputs with the largest capacitance over side states
+    for pin in cell.inputs:
+        rise, fall = tables.capacitance[pin]["rise"] * PF, tables.capacitance[pin]["fall"] * PF
+        lines += [f"    pin ({pin}) {{",
+                  '      direction : "input";',
+                  f"      max_transition : {number(cell.slews[-1])};",
+                  f"      capacitance : {number(max(rise, fall))};",
+                  f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};",
+                  "    }"]
+    lines.append("  }")
+    return lines
+
+
+def write_cell(tables, path, generator):
+    """Write one cell's library with its own header."""
+    cell, corner = tables.cell, tables.corner
+    name = library_name(corner, cell.name)
+    _, _, template_lines = templates(cell.slews, cell.loads)
+    lines = [f"/* {name}: {generator} */"] + header(name, corner) + template_lines + cell_group(tables) + ["}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def merge(paths, corner, path, generator):
+    """Merge single-cell libraries into one, keeping one header and each template once."""
+    name = library_name(corner)
+    seen_templates, template_lines, cell_lines = set(), [], []
+    for source in sorted(paths):
+        text = Path(source).read_text().splitlines()
+        inside, group = None, []
+        for line in text:
+            stripped = line.strip()
+            if line.startswith("  lu_table_template (") or line.startswith("  power_lut_template ("):
+                inside, group = "template", [line]
+                key = stripped
+            elif line.startswith("  cell ("):
+                inside, group = "cell", [line]
+            elif inside:
+                group.append(line)
+                if line == "  }":
+                    if inside == "template" and key not in seen_templates:
+                        seen_templates.add(key)
+                        template_lines += group
+                    elif inside == "cell":
+                        cell_lines += group
+                    inside = None
+    lines = [f"/* {name}: {generator} */"] + header(name, corner) + template_lines + cell_lines + ["}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path

@@ -1,0 +1,261 @@
+"""Characterisation plan"""
+
+import itertools
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import library, logic
+
+# Liberty indices of the kit's tables, in ns and pF at drive 1
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# points of the coarse grid, for cells above DEVICE_LIMIT devices
+COARSE = (0, 2, 4, 5, 6)
+DEVICE_LIMIT = 10
+
+# nominal point of the Verilog delays, in both grids
+NOMINAL_SLEW = 2
+NOMINAL_LOAD = 2
+
+# share of the swing that the 20 to 80 % slew spans, so a ramp lasts slew / 0.6
+SLEW_SHARE = 0.6
+
+
+class PlanError(Exception):
+    """A cell or corner that cannot be characterised, with the reason."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner of the specification."""
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        """Return the section of the kit's MOS corner library."""
+        sections = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+        try:
+            return sections[self.process]
+        except KeyError:
+            raise PlanError(f"corner {self.name}: unknown process {self.process!r}") from None
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge in one side state, and the outputs that it switches."""
+    pin: str
+    edge: str
+    side: tuple
+    outputs: tuple
+
+    def side_text(self):
+        """Return the side state as A=0 B=1, or 'none'."""
+        return " ".join(f"{name}={int(value)}" for name, value in self.side) or "none"
+
+    def label(self):
+        """Return a short name of the event for progress lines and errors."""
+        switched = ", ".join(f"{name} {edge}" for name, edge in self.outputs) or "no output"
+        return f"{self.pin} {self.edge} with {self.side_text()} ({switched})"
+
+
+@dataclass
+class Cell:
+    """A cell to characterise: its pins, functions, netlist and grid."""
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict
+    ports: list
+    netlist: Path
+    drive: int = 1
+    devices: int = 0
+    area: float = 0.0
+    slews: tuple = SLEWS
+    loads: tuple = ()
+    nominal: tuple = (0, 0)
+    extra: dict = field(default_factory=dict)
+
+    def states(self):
+        """Return every input state as a tuple of (pin, value) pairs."""
+        return [tuple(zip(self.inputs, values))
+                for values in itertools.product((False, True), repeat=len(self.inputs))]
+
+    def outputs_at(self, state):
+        """Return each output's value in an input state."""
+        values = dict(state)
+        return {name: self.functions[name].evaluate(values) for name in self.outputs}
+
+    def events(self):
+        """Return every single-input edge in every side state.
+
+        Edges that switch no output are kept, because pin capacitance is
+        taken over every side state.
+        """
+        events = []
+        for pin in self.inputs:
+            others = [name for name in self.inputs if name != pin]
+            for values in itertools.product((False, True), repeat=len(others)):
+                side = tuple(zip(others, values))
+                for edge in ("rise", "fall"):
+                    before = self.outputs_at(side + ((pin, edge == "fall"),))
+                    after = self.outputs_at(side + ((pin, edge == "rise"),))
+                    switched = tuple((name, "rise" if after[name] else "fall")
+                                     for name in self.outputs if before[name] != after[name])
+                    events.append(Event(pin, edge, side, switched))
+        return events
+
+    def arc_events(self):
+        """Return the events that switch an output, which the tables are made of."""
+        return [event for event in self.events() if event.outputs]
+
+    def sense(self, pin, output):
+        """Return the Liberty timing sense of an output against a pin."""
+        edges = {(event.edge, edge) for event in self.arc_events() if event.pin == pin
+                 for name, edge in event.outputs if name == output}
+        if not edges:
+            return None
+        if all(edge == output_edge for edge, output_edge in edges):
+            return "positive_unate"
+        if all(edge != output_edge for edge, output_edge in edges):
+            return "negative_unate"
+        return "non_unate"
+
+
+def read_corners(path, names):
+    """Read the named corners from the specification's limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"specification missing: {path}")
+    with path.open("rb") as handle:
+        entries = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
+    corners = []
+    for name in names:
+        if name not in entries:
+            raise PlanError(f"corner {name} missing from {path}")
+        entry = entries[name]
+        try:
+            corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as missing:
+            raise PlanError(f"corner {name} of {path} has no {missing.args[0]}") from None
+    return corners
+
+
+def read_subcircuit(path):
+    """Read the ports and devices of a flat netlist, extracted or drawn.
+
+    Returns the ports and a list of (device, drain, gate, source) tuples. A
+    line that is neither a device, a capacitor, a comment nor a subcircuit
+    statement is refused.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"netlist missing: {path}")
+    ports, devices, name = None, [], None
+    joined = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise PlanError(f"{path}: a second .subckt")
+            name, ports = words[1], words[2:]
+        elif head in (".ends", ".end"):
+            continue
+        elif head[0] in "xm":
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 5:
+                raise PlanError(f"{path}: cannot read device line {line!r}")
+            devices.append((words[0], positional[0], positional[1], positional[2]))
+        elif head[0] in "cr":
+            continue
+        else:
+            raise PlanError(f"{path}: cannot read {line!r}")
+    if ports is None:
+        raise PlanError(f"{path}: no .subckt found")
+    return name, ports, devices
+
+
+def check_boundary(path, inputs):
+    """Refuse a netlist in which an input pin reaches a source or drain.
+
+    Input pins may drive gates only, so that every arc depends on the input
+    slew and the output load alone (architecture, "Cell boundary").
+    """
+    _, _, devices = read_subcircuit(path)
+    for device, drain, _, source in devices:
+        for terminal, net in (("drain", drain), ("source", source)):
+            if net in inputs:
+                raise PlanError(f"{path}: input pin {net} reaches the {terminal} of {device}; "
+                                f"input pins may drive gates only")
+
+
+def recorded_functions(path):
+    """Return the functions that a netlist records in its '* function' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"netlist missing: {path}")
+    return [line[len("* function "):].strip() for line in path.read_text().splitlines()
+            if line.startswith("* function ")]
+
+
+def lef_area(path, name):
+    """Return a macro's area from its LEF SIZE, in um^2."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlanError(f"{name}: LEF missing: {path}")
+    words = path.read_text().split()
+    for index, word in enumerate(words):
+        if word == "SIZE" and index + 3 < len(words) and words[index + 2] == "BY":
+            try:
+                return round(float(words[index + 1]) * float(words[index + 3]), 6)
+            except ValueError:
+                break
+    raise PlanError(f"{name}: no SIZE in {path}")
+
+
+def make_cell(name, netlist, schematic, lef, root="."):
+    """Describe one cell from the cell list, its schematic and the netlist to simulate."""
+
+    # functions from the cell list, else from the schematic's function lines
+    entry = library.read(root).get(name) or {}
+    texts = entry.get("functions") or recorded_functions(schematic)
+    if not texts:
+        raise PlanError(f"{name}: has no function to characterise")
+    functions, inputs = logic.parse_cell(texts, label=f"{name} function")
+    outputs = [function.name for function in functions]
+
+    # pins of both netlists
+    _, schematic_ports, schematic_devices = read_subcircuit(schematic)
+    cell_name, ports, devices = read_subcircuit(netlist)
+    if cell_name != name:
+        raise PlanError(f"{netlist}: subcircuit {cell_name}, not {name}")
+    for path, pins in ((schematic, schematic_ports), (netlist, ports)):
+        for pin in inputs + outputs + ["VDD", "VSS"]:
+            if pin not in pins:
+                raise PlanError(f"{name}: pin {pin} is absent from {path}")
+
+    # refuse pins that reach a source or drain, in both netlists
+    check_boundary(schematic, inputs)
+    check_boundary(netlist, inputs)
+
+    # grid by size, loads by drive
+    drive = int(entry.get("drive", 1))
+    points = range(len(SLEWS)) if len(schematic_devices) <= DEVICE_LIMIT else COARSE
+    slews = tuple(SLEWS[index] for index in points)
+    loads = tuple(round(LOADS[index] * drive, 6) for index in points)
+    nominal = (slews.index(SLEWS[NOMINAL_SLEW]), loads.index(round(LOADS[NOMINAL_LOAD] * drive, 6)))
+    return Cell(name=name, inputs=inputs, outputs=outputs,
+                functions={function.name: function for function in functions},
+                ports=ports, netlist=Path(netlist), drive=drive, devices=len(schematic_devices),
+                area=lef_area(lef, name) if lef else 0.0, slews=slews, loads=loads, nominal=nominal)
