@@ -282,11 +282,244 @@ following.
   stack that finds a ratio at every corner also fails, until its row is
   removed. No such row is listed now.
 
-Not yet measured
-----------------
+Twin nMOS in exvalo_and2_1
+--------------------------
 
-The architecture asks the study to measure, in ``exvalo_and2_1``, the delay
-of each 1 loop with and without its twin nMOS, and the delay shift of
-planted fault three. ``exvalo_and2_1`` is not synthesised or characterised
-yet, so this part is not built. It stands in ``signoff/pending`` as
-``release1:sizing_twin``.
+A 1 loop pulls its network node to 1 through a pMOS series on the
+complements of its literals. The DVL rules add a twin nMOS series on the
+true literals, also to VDD. This section gives what the twin does in
+``exvalo_and2_1``, and how far planted fault three
+(``tests/faults/missing_twin.patch``, which leaves the twin out) moves the
+cell's Liberty.
+
+The complement network of ``exvalo_and2_1`` has one 1 loop, L1 ``~A -> 1``,
+beside the pass loop L2 ``A -> ~B``. The cover takes the 1 loop ``~B -> 1``
+too, but drops it because L1 and L2 cover its squares. L1 is the pMOS
+``XMP_X_1`` (gate ``A``) and its twin ``XMN_X_1`` (gate ``not_A``), both
+from ``not_X`` to VDD. The twin's gate comes from A's input inverter, so
+the twin turns on one inverter delay after the pMOS. L1 pulls ``not_X`` to
+1 only when A falls while B is 1, so it drives the arc from A to X with X
+falling. When A falls while B is 0, ``not_X`` is already 1 through L2.
+Every other arc runs through L2. In those arcs the twin loads ``not_X``,
+and when A rises it conducts from VDD until ``not_A`` has fallen.
+
+Runs
+~~~~
+
+Two pairs of runs on 2026-12-21 made the figures below, each at typ and
+slow. Each pair compares the committed netlist with the one that the patch
+gives. The synthesiser sizes every internal inverter at W0, so the faulted
+netlist keeps the committed inverter sizes and loses nothing but the twin.
+
+The extracted pair compares the committed ``lib/typ`` and ``lib/slow``
+files of ``exvalo_and2_1``, which exvalo char made from the extracted
+layout, with the Liberty of the faulted cell. To make the faulted Liberty,
+you clone the project, copy ``build/gds``, ``build/lef`` and ``build/mag``
+into the clone and run there::
+
+    patch -p1 < tests/faults/missing_twin.patch
+    python3 -m exvalo.cli synth --name exvalo_and2_1
+    python3 -m exvalo.cli layout exvalo_and2_1
+    python3 -m exvalo.cli char exvalo_and2_1
+
+The faulted netlist has 9 devices instead of 10. Its layout is 10 sites
+wide instead of 11, and it passed ``python3 -m exvalo.cli check
+exvalo_and2_1 --only drc,lvs``. The extracted pair therefore also holds the
+new placement and wiring.
+
+The schematic pair runs ``python3 -m exvalo.cli char exvalo_and2_1
+--schematic`` on the committed netlist and on the faulted one. It leaves
+the layout out, so its shift is the twin's alone.
+
+Where the twin helps
+~~~~~~~~~~~~~~~~~~~~
+
+The table gives the delay of L1's arc, A to X with X falling and B at 1, at
+the nominal input slew of 0.174 ns. A positive shift means that the arc is
+slower without the twin.
+
+.. list-table:: Delay of L1's arc at 0.174 ns input slew
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - Pair, corner
+     - Load (pF)
+     - With twin (ps)
+     - Without twin (ps)
+     - Shift (ps)
+     - Shift (%)
+   * - Schematic, typ
+     - 0.001
+     - 137.5
+     - 138.3
+     - +0.80
+     - +0.58
+   * - Schematic, typ
+     - 0.039
+     - 235.3
+     - 235.0
+     - -0.30
+     - -0.13
+   * - Schematic, typ
+     - 0.3
+     - 810.4
+     - 809.9
+     - -0.54
+     - -0.07
+   * - Schematic, slow
+     - 0.001
+     - 183.3
+     - 182.8
+     - -0.53
+     - -0.29
+   * - Schematic, slow
+     - 0.039
+     - 342.4
+     - 340.4
+     - -1.97
+     - -0.58
+   * - Schematic, slow
+     - 0.3
+     - 1302.1
+     - 1301.2
+     - -0.85
+     - -0.07
+   * - Extracted, typ
+     - 0.001
+     - 143.9
+     - 148.3
+     - +4.41
+     - +3.06
+   * - Extracted, typ
+     - 0.039
+     - 242.9
+     - 246.7
+     - +3.86
+     - +1.59
+   * - Extracted, typ
+     - 0.3
+     - 817.9
+     - 821.9
+     - +4.03
+     - +0.49
+   * - Extracted, slow
+     - 0.001
+     - 193.5
+     - 199.6
+     - +6.12
+     - +3.16
+   * - Extracted, slow
+     - 0.039
+     - 354.5
+     - 360.2
+     - +5.65
+     - +1.59
+   * - Extracted, slow
+     - 0.3
+     - 1313.5
+     - 1320.9
+     - +7.38
+     - +0.56
+
+Without the layout, the twin makes L1's arc clearly faster only with a
+light load and a slow input. At 1 fF the arc is more than 1 % slower
+without the twin from 0.33 ns input slew at typ and from 1.26 ns at slow,
+by up to 8.84 ps (2.13 %) at typ and 9.96 ps (1.65 %) at slow, both at
+2.5 ns. At the nominal point the arc is 0.30 ps faster without the twin at
+typ and 1.97 ps faster at slow. The extracted pair shows L1's arc 3.86 ps
+slower without the twin at typ, but the same pair shows the rising arc from
+A, which L1 does not drive, 4.00 ps slower too. Most of the extracted shift
+therefore comes from the new layout, not from the twin.
+
+Where the twin costs
+~~~~~~~~~~~~~~~~~~~~
+
+In the schematic pair every arc through L2 is faster without the twin. The
+table gives the shift at the nominal point, 0.174 ns input slew and
+0.039 pF load. A negative shift means that the arc is faster without the
+twin.
+
+.. list-table:: Shift without the twin at the nominal point, ps (%)
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Arc
+     - Schematic, typ
+     - Schematic, slow
+     - Extracted, typ
+     - Extracted, slow
+   * - A to X, X falling (L1)
+     - -0.30 (-0.13)
+     - -1.97 (-0.58)
+     - +3.86 (+1.59)
+     - +5.65 (+1.59)
+   * - A to X, X rising
+     - -3.48 (-1.29)
+     - -5.31 (-1.32)
+     - +4.00 (+1.44)
+     - +6.63 (+1.59)
+   * - B to X, X falling
+     - -6.35 (-2.07)
+     - -10.97 (-2.38)
+     - -12.80 (-3.81)
+     - -20.58 (-4.04)
+   * - B to X, X rising
+     - -4.50 (-1.56)
+     - -7.92 (-1.83)
+     - -10.14 (-3.24)
+     - -16.75 (-3.52)
+
+In the schematic pair the twin costs 1.3 % to 2.4 % on the three arcs
+through L2 at the nominal point, and saves nothing on L1's arc there. The
+twin stays, because the synthesis rules require it.
+
+Planted fault three
+~~~~~~~~~~~~~~~~~~~
+
+signoff's ``rebuilt`` check flags a Liberty entry that differs from the
+committed one by more than 1 % and by more than 0.5 ps. In the extracted
+pair every delay table of ``exvalo_and2_1`` has such entries at both
+corners.
+
+.. list-table:: Delay tables of the extracted pair past 1 % and 0.5 ps
+   :header-rows: 1
+   :widths: 26 18 18 19 19
+
+   * - Table
+     - Entries, typ
+     - Entries, slow
+     - Largest shift, typ (ps)
+     - Largest shift, slow (ps)
+   * - A, ``cell_fall``
+     - 35 of 49
+     - 34 of 49
+     - +14.36
+     - +20.78
+   * - A, ``cell_rise``
+     - 31 of 49
+     - 31 of 49
+     - +13.74
+     - +20.57
+   * - B, ``cell_fall``
+     - 49 of 49
+     - 49 of 49
+     - -42.38
+     - -58.49
+   * - B, ``cell_rise``
+     - 46 of 49
+     - 49 of 49
+     - -37.88
+     - -51.29
+
+The transition tables have 1 to 6 entries past both limits, all at the 1 fF
+load. The Liberty also differs in area, 16.128 um^2 without the twin
+against 17.7408 um^2, and in leakage.
+
+Fault three is caught. ``signoff run signoff/exvalo.toml --only faults``,
+run in a clone of the project that held the fault's ``[[fault]]`` entry,
+reported it caught by ``rebuilt:lib/typ/exvalo_and2_1.lib`` with 21 entries
+that differ. The catch does not come from the twin's drive, though. At the
+nominal point L1's arc moves by 0.13 % at typ and 0.58 % at slow in the
+schematic pair, under the 1 % limit. The Liberty moves because ``not_X`` is
+lighter, which speeds B's arcs, and because the faulted cell gets a new
+layout.

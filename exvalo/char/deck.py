@@ -1,6 +1,7 @@
 """Characterisation decks"""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from .plan import SLEW_SHARE
 
@@ -196,6 +197,6 @@ def script(corner, decks):
              "* evaluate the models on one thread",
              "set num_threads=1"]
     for path in decks:
-        lines.append(f"source {path}")
+        lines += [f"echo @exvalo {Path(path).stem} {corner.name} loading", f"source {path}"]
     lines += [f"echo @exvalo corner {corner.name} finished", ".endc", ".end", ""]
     return "\n".join(lines)

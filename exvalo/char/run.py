@@ -39,6 +39,16 @@ def spice_folder(folder):
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
 
 
+def line_buffered():
+    """Return the command prefix that makes ngspice flush each line.
+
+    ngspice writes errors to stderr at once but buffers stdout in a pipe, so
+    an error could land among an earlier cell's lines; stdbuf keeps the two
+    in order where it is installed.
+    """
+    return ["stdbuf", "-oL", "-eL"] if shutil.which("stdbuf") else []
+
+
 def run_corner(folder, script_name, corner_name, echo=print):
     """Run one corner's script in its folder and return what ngspice printed.
 
@@ -51,7 +61,7 @@ def run_corner(folder, script_name, corner_name, echo=print):
     last = "before the first cell"
     finished = False
     with log.open("w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", script_name], cwd=folder, env=environment,
+        process = subprocess.Popen(line_buffered() + ["ngspice", "-b", script_name], cwd=folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
         lines = []

@@ -2,8 +2,13 @@
 
 from dataclasses import dataclass, field
 
+import re
+
 from .deck import SETTLED, node, window
-from .run import RunError
+from .run import RunError, errors_of, parse_values
+
+# the run number at the head of a measure's name
+RUN_NUMBER = re.compile(r"\br(\d+)_")
 
 
 @dataclass
@@ -37,6 +42,28 @@ def where(cell, corner, run):
         return f"{cell.name} at {corner.name}, leakage {state}"
     return (f"{cell.name} at {corner.name}, {run.event.label()}, slew {cell.slews[run.slew]:g} ns, "
             f"load {cell.loads[run.load]:g} pF")
+
+
+def read(cell, corner, runs, text):
+    """Return the values that one cell's deck printed at one corner.
+
+    An error line of ngspice, such as a failed measure, or a value line that
+    does not read as a number, fails naming the run's event and point where
+    the line names a run.
+    """
+    by_number = {run.index: run for run in runs}
+
+    def place(line):
+        match = RUN_NUMBER.search(line)
+        run = by_number.get(int(match.group(1))) if match else None
+        return where(cell, corner, run) if run else f"{cell.name} at {corner.name}"
+
+    for line in errors_of(text):
+        raise RunError(f"{place(line)}: ngspice: {line}")
+    try:
+        return parse_values(text, f"{cell.name} at {corner.name}")
+    except RunError as error:
+        raise RunError(f"{place(str(error))}: {error}") from None
 
 
 def value(values, name, cell, corner, run):

@@ -10,19 +10,20 @@ uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
 
 This landing holds the cell template, the layout generator, the first four
 cells, the sizing study, which re-derives in ngspice the width ratios of
-series devices, and the synthesiser, which builds and proves the
-transistor netlists of the DVL cells and their static CMOS twins.
-Characterisation and the routed block follow. What is not built yet is
-listed in `signoff/pending`.
+series devices, the synthesiser, which builds and proves the
+transistor netlists of the DVL cells and their static CMOS twins, and the
+characteriser, which gives the laid-out cells their Liberty and Verilog
+views at the typical and slow corners. The routed block follows. What is
+not built yet is listed in `signoff/pending`.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| exvalo_inv_1 | Y = !A | laid out, drawn checks pass |
+| exvalo_inv_1 | Y = !A | laid out and characterised, drawn and model checks pass |
 | exvalo_tap | NWell tie to VDD, substrate tie to VSS | laid out, drawn checks pass |
-| exvalo_and2_1 | X = A & B | laid out, drawn checks pass; pin B cannot yet be left on Metal2 (listed in `signoff/pending`) |
-| exvalo_xor2_1 | X = A ^ B | laid out, drawn checks pass; pin A cannot yet be left on Metal2 (listed in `signoff/pending`) |
+| exvalo_and2_1 | X = A & B | laid out and characterised, drawn and model checks pass; pin B cannot yet be left on Metal2 (listed in `signoff/pending`) |
+| exvalo_xor2_1 | X = A ^ B | laid out and characterised, drawn and model checks pass; pin A cannot yet be left on Metal2 (listed in `signoff/pending`) |
 | exvalo_f3_1 | Y = !(B & C) \| (A & B & C) | synthesised and proved, not laid out |
 | exvalo_maj3_1 | X = maj(A, B, C) | synthesised and proved, not laid out |
 | exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised and proved, not laid out |
@@ -62,11 +63,12 @@ Run the tests:
 
 `make` lays out every built cell into `build/` (`build/gds`, `build/mag`,
 `build/lef` and the Magic script `build/NAME.tcl`) with the system's
-`python3`. `make check` runs the unit tests, rebuilds the cells, lays out the
+`python3`, and then characterises every built cell that has a function
+with `exvalo char` (`build/lib` and `build/verilog`). `make check` runs the unit tests, rebuilds the cells, lays out the
 test netlists of `tests/cases` (a NAND2, an inverter at the synthesiser's
 narrow internal widths, an inverter folded into two fingers and a
 transmission gate with its control and data inverters) and runs `exvalo check` on them
-for DRC and LVS, re-runs the sizing study into `build/sizing` and compares its ratios
+for DRC and LVS, characterises the cells at both corners, re-runs the sizing study into `build/sizing` and compares its ratios
 with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
 over the whole library and prints `signoff/pending`. Before the layout it
 proves every committed netlist that has a function with `exvalo prove`.
@@ -123,13 +125,35 @@ writes, because a unit test fails when a committed netlist or cover report
 differs from a fresh run. `doc/synthesis.rst` describes the method, the
 sizes, the proof and the cover report.
 
+## Characterisation
+
+Characterise the built cells at both corners:
+
+    python3 -m exvalo.cli char --corners typ,slow
+
+`exvalo char` extracts each cell's layout with `signoff extract` into
+`build/extracted`, simulates the extracted netlist in ngspice with one
+process per corner, and writes one small Liberty library per cell and
+corner to `build/lib/CORNER/NAME.lib`, the merged library
+`build/lib/exvalo_CORNER.lib` and the Verilog model `build/verilog/NAME.v`.
+Name cells to characterise only those. It refuses a netlist in which an
+input pin reaches a source or drain, and names the pin and the device. The
+whole library takes about a minute on two cores. `doc/characterisation.rst`
+gives the method, the own checks and the time per cell.
+
+The committed views are `lib/typ/`, `lib/slow/` and `cells/NAME/NAME.v`.
+`make views` copies the built ones there, with the LEF files. signoff's
+`rebuilt` check compares each committed view with the one just built, so
+run `make views` and commit its output whenever a change is meant to move
+the figures.
+
 ## Reading the sign-off
 
 The last line of `signoff run` is the verdict. `SIGNOFF PASS` means every
 check passed and is the only verdict that signs the library off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`
-with its reason. Until characterisation and the routed block exist, a whole
-run ends `SIGNOFF OPEN`.
+with its reason. Until the routed block exists, a whole run ends
+`SIGNOFF OPEN`.
 
 ## Working on one cell
 
@@ -147,9 +171,9 @@ does for `tests/cases/nand2`. A name with no netlist at
 exit before `signoff run` starts.
 
 Generated views go to `build/` only. When a change is meant to move the
-committed LEF files, copy them by hand with `make views` and commit them;
-CI never does, so signoff's `rebuilt` check compares the committed views with
-the ones it has just built.
+committed LEF, Liberty or Verilog files, copy them by hand with `make views`
+and commit them. CI never does, so signoff's `rebuilt` check compares the
+committed views with the ones it has just built.
 
 ## Documents
 
@@ -157,5 +181,6 @@ the ones it has just built.
 |---|---|
 | `doc/template.rst` | the cell template, each value with its governing rule |
 | `doc/sizing.rst` | the sizing study: method, ratios at both corners, the choice of W0 and the hand check |
+| `doc/characterisation.rst` | the characteriser: method, own checks, time per cell and corner |
 | `doc/synthesis.rst` | the synthesiser: expressions, map and cover, branches, merge, sizes, proof, CMOS twin and the release cells' device counts |
 | `doc/design_review.rst` | the project's table of the design review's findings |
