@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This page is exvalo's own record of the findings in "Design review of the
-architecture" (R1 to R15) and of the four cases in "Cases from a second review of the plan", which is a
+architecture" (R1 to R15, and R16 to R19 of its second turn) and of the four cases in "Cases from a second review of the plan", which is a
 second reading of "exvalo architecture". Each row gives the failing
 case, its severity, the change made to the plan or the reason for none, and
 what covers the row in the project today. When you change a part that a
@@ -170,9 +170,11 @@ Findings R1 to R15
        updated by hand. ``[[rebuilt]]`` pairs each committed view with the
        one just built.
      - The ``rebuilt`` check runs in CI on every landing and compares
-       ``lef/`` with ``build/lef/``. The Liberty and Verilog pairs come
-       with characterisation, and fault three is not built yet. Pending
-       ``release1:characterisation`` and ``release1:fault:missing_twin``.
+       ``lef/`` with ``build/lef/``, ``lib/typ/`` and ``lib/slow/`` with
+       ``build/lib/typ/`` and ``build/lib/slow/``, and each cell's
+       ``cells/N/N.v`` with ``build/verilog/N.v``. ``exvalo char`` writes
+       under ``build/`` only, and ``make views`` copies by hand. Fault three
+       runs in every CI signoff run (R7).
    * - R7
      - Fault three removed the twin nMOS of a 1 loop in f3. f3's complement
        network is covered by two 0 loops and one pass loop and has no 1
@@ -181,12 +183,17 @@ Findings R1 to R15
      - Fault three rebuilds and characterises ``exvalo_and2_1``, whose
        complement network has two 1 loops. The sizing study reports the
        delay shift, and a shift under 1 % or 0.5 ps is listed as a miss.
-     - Not built yet. The synthesiser covers the complement of
-       ``exvalo_and2_1`` with one 1 loop and one pass loop, not two 1
-       loops, because the pass loop leaves the second 1 loop redundant
-       (``doc/synthesis.rst``). Fault three removes that one loop's twin.
-       Pending ``release1:fault:missing_twin`` and
-       ``release1:sizing_twin``.
+     - The synthesiser covers the complement of ``exvalo_and2_1`` with one
+       1 loop and one pass loop, not two 1 loops, because the pass loop
+       leaves the second 1 loop redundant (``doc/synthesis.rst``). Fault
+       three, ``tests/faults/missing_twin.patch``, removes that one loop's
+       twin. Its ``[[fault]]`` entry re-synthesises, lays out and
+       characterises ``exvalo_and2_1`` and expects
+       ``rebuilt:lib/typ/exvalo_and2_1.lib`` to fail, which it does in CI.
+       ``doc/sizing.rst`` ("Twin nMOS in exvalo_and2_1") shows that the
+       catch comes mostly from the lighter ``not_X`` node and the new
+       layout. The twin's own effect on its arc at the nominal point is
+       under 1 % in schematic runs.
    * - R8
      - Faults one and two stop ``exvalo synth`` at the proof, which signoff
        counts as no catch. Leakage can also hold an unassigned square at its
@@ -210,8 +217,12 @@ Findings R1 to R15
        delivers charge through a pass device. Where signoff's supply-only
        figure falls outside its 1.35 factor, ``differs.energy`` gives the
        reason, and one point is compared with the comparison bench.
-     - Not built yet. Cases 7.1 and 7.2 below change this fix.
-       Pending ``release1:characterisation``.
+     - Superseded by case 7.1. Input pins reach only gates, which
+       ``exvalo prove`` and ``exvalo char`` enforce, so no pin delivers
+       charge through a pass device and ``exvalo char`` meters the energy at
+       VDD alone. signoff's ``arcs`` check compares rise plus fall energy
+       with its own supply-only simulation for every pin and passes without
+       ``differs``.
    * - R10
      - ``tapcell -distance D`` places a row's own taps 2D apart with the
        first at D. Taking D as the pitch (about 39 um) leaves devices at the
@@ -242,8 +253,13 @@ Findings R1 to R15
      - Characterisation is timed on the full adder first, with transient
        windows sized per point and ended at settling. Its budget was raised
        to 15 minutes, and the comparison study got its own 5 minutes.
-     - Not built yet. Case 7.4 below shows that the raised budget is still
-       short. Pending ``release1:characterisation``.
+     - ``doc/characterisation.rst`` ("Run times") gives the measured time
+       per cell and corner, with the full adder's schematic timed first at
+       both corners (about 360 s per corner on a 5 by 5 grid), and projects
+       about 17 minutes for the release's cells at two corners on two
+       cores, against the 25 minutes that the architecture now budgets.
+       Windows are sized per point and every output must have settled at
+       the window's end. CI's printed total is the check.
    * - R13
      - With 0.44 um rails, only five interior Metal1 tracks stay free and
        contacts take most of them in a column. That leaves about two for a
@@ -264,7 +280,11 @@ Findings R1 to R15
      - No change to the rule, because the synthesis rules require the twin.
        The sizing study measures the twin's effect in ``exvalo_and2_1`` and
        records in ``doc/sizing.rst`` where it helps.
-     - Not built yet. Pending ``release1:sizing_twin``.
+     - ``doc/sizing.rst``, section "Twin nMOS in exvalo_and2_1", gives the
+       delay of the one 1 loop's arc with and without its twin at both
+       corners, schematic and extracted. Without the layout, the twin helps
+       only at light loads with slow inputs, by up to 2.1 %, and costs 1.3
+       to 2.4 % on the other arcs at the nominal point.
    * - R15
      - signoff's ``height_um`` figure is the GDS bounding box, 3.97 um for a
        3.36 um cell because of the NWell and rail overhang. A locked spec
@@ -276,14 +296,73 @@ Findings R1 to R15
        run.
 
 
+Findings R16 to R19
+-------------------
+
+The review of the changed plan added these findings, which the
+characteriser covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered now
+   * - R16
+     - The full adder's tables and the rest of the library would take 30
+       to 50 minutes of characterisation against a 15-minute budget.
+     - high
+     - Grids by cell size, 7 by 7 up to ten devices and 5 by 5 above, a
+       measured time per cell and corner, and a 25-minute budget.
+     - ``exvalo/char/plan.py`` picks the grid by device count.
+       ``doc/characterisation.rst`` gives the measured times and the
+       projection of about 17 minutes.
+   * - R17
+     - In a full adder transient where S falls and CO rises, subtracting
+       only the arc's own load leaves CO's CV^2 in the A to S entry.
+     - medium
+     - Subtract every switching output's load energy and split the rest
+       equally between the outputs that switched.
+     - ``exvalo/char/tables.py`` does so in every transient. The one-point
+       comparison with the comparison bench comes with the full adder's
+       layout and the comparison study, pending
+       ``release1:liberty:exvalo_fa_1`` and ``release1:comparison:report``.
+   * - R18
+     - Pin A of xor2 takes a different gate charge in its two side states,
+       so one state's figure can be optimistic.
+     - medium
+     - Pin capacitance is the largest over the side states, rise and fall
+       apart.
+     - ``tests/test_char.py``,
+       ``test_build_keeps_slower_side_state_and_larger_capacitance`` with
+       unequal values in both orders, and
+       ``test_xor2_pin_a_capacitance_is_the_larger_side_state`` on the
+       extracted exvalo_xor2_1 at slow (2.621 fF against 2.010 fF).
+   * - R19
+     - Nothing enforced the cell boundary, so a netlist with a pin on a
+       source or drain passed proof, LVS and signoff's arcs alike.
+     - medium
+     - ``exvalo prove`` and ``exvalo char`` refuse such a netlist and name
+       the pin and the device.
+     - ``tests/test_char.py``, ``test_prove_refuses_pin_on_drain`` and
+       ``test_char_refuses_pin_on_drain``, on
+       ``tests/cases/pin_on_drain``, a copy of exvalo_xor2_1 with one pass
+       terminal moved to pin B.
+
+
 Cases from the second review
 ----------------------------
 
-The second review raises four cases against the plan. Of the parts they touch,
-only the synthesiser is built, and case 7.1's rule now holds there. Each case below was
-reasoned from the plan's text and the figures given in the second review and in
-"exvalo architecture". Nothing was simulated or timed. The rule column says
-what the part must do when it is built.
+The second review raises four cases against the plan. Of the parts they
+touch, the synthesiser and the characteriser are built, and the flip-flop
+is not. The column "Does it hold for the plan" was reasoned from the plan's
+text and the figures given in the second review and in "exvalo
+architecture", and nothing was simulated or timed for it. The rule column
+says what the part must do, and the last column names the test or run that
+shows it today.
 
 .. list-table::
    :header-rows: 1
@@ -313,11 +392,12 @@ what the part must do when it is built.
        synthesis, proof and characterisation all work on those internal
        literals.
      - The synthesiser takes every pass literal from an internal inverter,
-       and ``exvalo prove`` refuses a netlist in which an input pin reaches
-       a source or drain (``tests/test_prove.py``,
-       ``test_pin_on_drain_is_refused``). The same refusal in
-       ``exvalo char`` comes with characterisation, pending
-       ``release1:characterisation``.
+       and ``exvalo prove`` and ``exvalo char`` refuse a netlist in which an
+       input pin reaches a source or drain (``tests/test_prove.py``,
+       ``test_pin_on_drain_is_refused``, and ``tests/test_char.py``,
+       ``test_prove_refuses_pin_on_drain`` and
+       ``test_char_refuses_pin_on_drain`` on
+       ``tests/cases/pin_on_drain``).
    * - 7.2
      - A switching pass input's charge is counted in its pin capacitance
        and again in the arc's internal energy. A power tool then reports
@@ -338,8 +418,14 @@ what the part must do when it is built.
        the input net's CV^2 with the comparison bench. Under the rule of
        case 7.1 no pin reaches a pass device, so no input source delivers
        charge and the energy is metered at VDD alone.
-     - Not built yet. Pending
-       ``release1:review:energy_double_count``.
+     - ``exvalo char`` meters arc energy at VDD alone and subtracts
+       leakage and the charge into each rising load. The switching input's
+       charge is measured apart, as pin capacitance, and is not in the arc
+       energy. ``tests/test_char_checks.py``,
+       ``test_inverter_energy_against_hand_calculation``, compares one
+       arc's rise and fall energy with a hand calculation. The comparison
+       with the comparison bench comes with the comparison study, pending
+       ``release1:comparison:report``.
    * - 7.3
      - Setup and hold are found by bisection with no limit on clock-to-Q,
        so the search converges on the edge of metastability. There the
@@ -382,8 +468,11 @@ what the part must do when it is built.
        adder's time measured on CI's two-core machine, so that the whole
        library at both corners fits in 15 minutes, and CI's total time is
        the check.
-     - Not built yet. Pending
-       ``release1:review:full_adder_budget``.
+     - ``exvalo char`` simulates each input edge in each side state once
+       and measures every output that it moves, so the full adder's S and
+       CO share their 24 transients per point (12 cases, two edges) on a 5
+       by 5 grid. ``doc/characterisation.rst`` gives its measured time on
+       the schematic at both corners and the projection for CI.
 
 
 Pending rows
@@ -407,29 +496,17 @@ this page names as not built yet.
    * - ``release1:template:track_count``
      - The free Metal1 tracks are counted and the rail width chosen when
        the full adder is drawn (R13).
-   * - ``release1:sizing_twin``
-     - The sizing study does not yet measure the twin nMOS's effect in
-       ``exvalo_and2_1``, which is not characterised (R7, R14).
-   * - ``release1:characterisation``
-     - Characterisation is not built, so Liberty and Verilog have no
-       ``rebuilt`` pairs yet, and ``exvalo char`` cannot yet refuse a
-       netlist whose input pin reaches a source or drain (R6, R9, R12, case
-       7.1).
+   * - ``release1:liberty:*``
+     - A cell without Liberty and Verilog views, one row per cell, until
+       it is laid out and characterised (R12).
    * - ``release1:comparison:report``
      - The comparison study and its report are not built (R3).
    * - ``release1:block``
      - The routed block with its own track file and tap distance is not
        built (R4, R10).
-   * - ``release1:fault:missing_twin``
-     - Fault three needs synthesis and characterisation of
-       ``exvalo_and2_1`` (R6, R7).
    * - ``release1:fault:layout_swapped_inputs``
      - Fault four needs ``exvalo_f3_1`` (R11).
-   * - ``release1:review:energy_double_count``
-     - Case 7.2 applies to characterisation, which is not built.
    * - ``release1:review:setup_hold_criterion``
      - Case 7.3 applies to the flip-flop's characterisation, which is not
        built.
-   * - ``release1:review:full_adder_budget``
-     - Case 7.4 applies to characterisation of the full adder, which is
-       not built.
+

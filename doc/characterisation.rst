@@ -1,0 +1,569 @@
+Characterisation
+================
+
+This page describes how ``exvalo char`` measures the library's cells in
+ngspice and writes their Liberty and Verilog views. It gives the method, the
+files you get, the time each cell takes and the cases that the command
+treats differently.
+
+Design
+------
+
+``exvalo char`` characterises the cells as they are laid out. It first runs
+``signoff extract signoff/exvalo.toml`` on the cells you name, which writes
+``build/extracted/N.spice`` for each of them. The command deletes the old
+netlists before it extracts, so a failed extraction cannot leave a stale one
+behind.
+
+It then writes one deck per cell and corner and starts one ngspice process
+per corner, all corners at once. The kit's compiled device models load once
+in each process, through ``.spiceinit``, and each deck reads the corner's
+model cards once for all its runs. Each process runs on one thread
+(``set num_threads=1`` in the run script and ``OMP_NUM_THREADS=1``), so the
+usual two corners need two cores. Each corner has its own run folder,
+``build/char/<corner>/``, which the command deletes and makes again at every
+run.
+
+.. list-table:: Files of a corner's run folder
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Holds
+   * - ``.spiceinit``
+     - A copy of the kit's ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit``
+   * - ``N.cir``
+     - One cell's deck. It loads the corner's section of
+       ``cornerMOSlv.lib``, sets the temperature and the simulator options,
+       includes the netlist, and places the supplies, one source per input
+       and one load per output. Its ``.control`` block holds every run of
+       the cell.
+   * - ``run.cir``
+     - The corner's script, which sources each cell's deck in turn in the
+       one ngspice process
+   * - ``ngspice.out``
+     - Everything that ngspice printed
+
+ngspice starts in the run folder with ``PDK=ihp-sg13g2`` and with HOME set
+to the run folder. The machine's default ``PDK`` names another kit, and
+ngspice keeps its command history in HOME.
+
+A run is one simulation in a deck's ``.control`` block. A leakage run is an
+operating point in one input state. A transient run switches one input in
+one side state at one grid point and measures every output that switches.
+The full adder's S and CO are therefore measured in the same transients.
+Each deck prints a progress line for every event, and ``exvalo char`` passes
+it on, followed by the time that each cell took at each corner.
+
+You run it on every built cell at both corners with::
+
+    make char
+
+which calls ``exvalo char --corners typ,slow``. Without names the command
+takes every cell that ``cells/library.toml`` marks as built and that has a
+function. You can name cells and corners yourself::
+
+    exvalo char exvalo_xor2_1 --corners typ
+
+.. list-table:: Options
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Option
+     - Meaning
+   * - ``NAME ...``
+     - Cells to characterise. The default is every built cell with a
+       function.
+   * - ``--corners``
+     - Corners of ``signoff/exvalo.limits.toml``, separated by commas. The
+       default is ``typ,slow``.
+   * - ``--folder``
+     - Folder that holds ``NAME/NAME.spice``, ``cells`` by default
+   * - ``--build``
+     - Folder for the outputs, ``build`` by default
+   * - ``--schematic``
+     - Simulate the schematics instead of the extracted layouts (see
+       Special cases)
+
+A failed run prints ``exvalo char:`` and its reason on stderr and exits
+with status 1. The reason names the cell, the corner, the event and the grid
+point where it can. A line of ngspice output that contains ``error``,
+``failed`` or ``fatal``, such as a failed measure, fails the cell's run at
+that corner and names the run where the line names one. A deck that
+ngspice cannot load is named by the progress line that the run script
+prints before it sources each deck. ngspice runs under ``stdbuf -oL`` where
+it is installed, so that its error lines stay in order with its other
+output.
+
+Method
+------
+
+Every value below is read from ``exvalo/char/``. The module and name are
+given where a constant holds it.
+
+.. list-table:: Method
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - Thresholds
+     - Delay from the input's 50 % point to the output's last 50 %
+       crossing. Slew between the output's last 20 % and 80 % crossings.
+       These are the kit's Liberty thresholds, and the Liberty header
+       states them.
+   * - Driver
+     - A straight ramp from rail to rail lasting slew / 0.6
+       (``plan.SLEW_SHARE``), starting 0.02 ns into the run
+       (``deck.LEAD``). The other inputs are held at their rails.
+   * - Simulator options
+     - ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``
+       (``deck.OPTIONS``), the options of signoff's own decks, with
+       ``abstol`` at 1 nA per volt of supply (``deck.ABSTOL_PER_VOLT``)
+   * - Slew index
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, the
+       kit's index points (``plan.SLEWS``)
+   * - Load index
+     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, the kit's index
+       points (``plan.LOADS``), times the cell's drive from
+       ``cells/library.toml``
+   * - Grid
+     - 7 by 7 for a cell of at most 10 devices in its schematic
+       (``plan.DEVICE_LIMIT``). A larger cell gets 5 by 5, the points 1, 3,
+       5, 6 and 7 of each index (``plan.COARSE``), which are 0.0186, 0.174,
+       0.6408, 1.263 and 2.5074 ns and 0.001, 0.039, 0.108, 0.18 and 0.3 pF
+       times drive.
+   * - Nominal point
+     - 0.174 ns and 0.039 pF times drive, in both grids
+   * - Side states
+     - Every single-input edge in every state of the other inputs. An edge
+       that switches an output runs at every grid point. An edge that
+       switches none runs at the nominal point only, for the pin
+       capacitance.
+   * - Delay and slew tables
+     - The slowest side state at each point. The slew entry comes from the
+       same run as the delay entry.
+   * - Transient window
+     - From ``deck.window``. The run ends at 0.02 ns + ramp +
+       3 × (1.2 V / VDD) × (0.25 ns + 25 ns/pF × load / drive + ramp). At
+       a thousandth of the window before its end, every output must lie
+       within 2 % of the swing from the rail that its function gives
+       (``deck.SETTLED``), or the run fails.
+   * - Time step
+     - A fixed count of 100 steps per window (``deck.STEPS``). The step is
+       both the print step and the largest step.
+   * - Pin capacitance
+     - The charge that the switching input's source delivers over the
+       window, over the swing, at the nominal point. Liberty gets the
+       largest over every side state, including the edges that switch no
+       output, with rise and fall apart. ``capacitance`` is the greater of
+       the two.
+   * - Leakage
+     - An operating point in every input state. Each ``leakage_power``
+       entry is the power from all sources, the supply's and that of every
+       input held high. ``cell_leakage_power`` is the mean over the states.
+   * - Energy
+     - The charge drawn from VDD over the window, times VDD, less the
+       leakage and less the charge into every rising output's load times
+       VDD. See below.
+   * - Timing sense
+     - From the function. S of the full adder is ``non_unate`` and CO is
+       ``positive_unate``.
+
+The energy of a transient is taken from the supply alone. Input pins reach
+only gates, so no input delivers charge to the cell's nodes through a pass
+device. The input's own charge belongs to its pin capacitance and is not
+counted again in the energy. The leakage subtracted is the supply current of
+the start state up to the middle of the ramp and that of the end state after
+it. The charge into each rising output's load is integrated on the same time
+points as the supply's charge, so that the two integration errors cancel.
+A load whose charge differs from its capacitance times VDD by more than
+2 % fails the run. What is left is split equally between the outputs that switched,
+because a power tool adds one internal energy entry for each output that
+toggles. The table holds the mean over the side states at each point.
+Liberty's ``rise_power`` and ``fall_power`` are keyed by the output's edge.
+
+Outputs
+-------
+
+.. list-table:: Views that exvalo char writes
+   :header-rows: 1
+   :widths: 35 65
+
+   * - File
+     - Holds
+   * - ``build/lib/<corner>/N.lib``
+     - One library per cell and corner, each with its own header, in ns,
+       pF, pJ for internal energy and pW for leakage
+   * - ``build/lib/exvalo_<corner>.lib``
+     - Every ``.lib`` file in ``build/lib/<corner>/`` merged into one
+       library for the block, with one header and each table template once
+   * - ``build/verilog/N.v``
+     - The cell's model, with a ``specify`` entry per arc. Its rise and
+       fall delays are the ``cell_rise`` and ``cell_fall`` entries at the
+       nominal slew of 0.174 ns and load of 0.039 pF times drive, from the
+       first corner given (typ by default), and a comment names the entry.
+
+The merged library takes every cell file in the corner's folder, so after a
+run on one cell it still holds the other cells from earlier runs.
+
+Nothing in ``build/`` is tracked. When a change is meant to move the
+committed views, you copy them with::
+
+    make views
+
+which puts ``build/lib/<corner>/N.lib`` into ``lib/<corner>/`` and
+``build/verilog/N.v`` into ``cells/N/N.v``, with the layouts' LEF. CI never
+runs it, so signoff's ``rebuilt`` check compares the committed views with
+the ones CI has just built.
+
+Run times
+---------
+
+Each time below is the cell's time at one corner as ``exvalo char`` prints
+it. It runs from the cell's first progress line to its last, so it leaves
+out Python and the reading of the deck. The corners ran at the same time, one
+ngspice process each on one thread.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Run
+     - Command
+     - Whole command
+   * - A
+     - ``exvalo char``, the default cells and corners, on the extracted
+       netlists
+     - 58.4 s for 3 cells at 2 corners
+   * - B
+     - ``exvalo char exvalo_fa_1 --schematic --corners typ --build
+       /tmp/fa_typ``, and the same with ``--corners slow --build
+       /tmp/fa_slow``, both at once (2026-12-21, ngspice-45)
+     - 359.7 s at typ and 358.7 s at slow
+   * - C
+     - ``exvalo char exvalo_inv_1 exvalo_and2_1 exvalo_xor2_1 --schematic
+       --corners typ --build /tmp/small_typ``, and the same with
+       ``--corners slow --build /tmp/small_slow``, both at once
+       (2026-12-21, ngspice-45)
+     - 62.1 s at typ and 56.0 s at slow
+
+.. list-table:: Measured time per cell and corner
+   :header-rows: 1
+   :widths: 18 14 11 11 13 11 11 11
+
+   * - Cell
+     - Netlist
+     - Devices
+     - Grid
+     - Transients
+     - typ (s)
+     - slow (s)
+     - Run
+   * - exvalo_inv_1
+     - extracted
+     - 2
+     - 7 by 7
+     - 98
+     - 3.5
+     - 2.1
+     - A
+   * - exvalo_and2_1
+     - extracted
+     - 10
+     - 7 by 7
+     - 200
+     - 26.9
+     - 25.3
+     - A
+   * - exvalo_xor2_1
+     - extracted
+     - 12
+     - 5 by 5
+     - 200
+     - 25.4
+     - 27.5
+     - A
+   * - exvalo_fa_1
+     - schematic
+     - 39
+     - 5 by 5
+     - 600
+     - 358.5
+     - 357.8
+     - B
+   * - exvalo_inv_1
+     - schematic
+     - 2
+     - 7 by 7
+     - 98
+     - 3.0
+     - 3.0
+     - C
+   * - exvalo_and2_1
+     - schematic
+     - 10
+     - 7 by 7
+     - 200
+     - 25.7
+     - 24.8
+     - C
+   * - exvalo_xor2_1
+     - schematic
+     - 12
+     - 5 by 5
+     - 200
+     - 32.9
+     - 27.7
+     - C
+
+The full adder's 600 transients are its 24 events (three inputs, four side
+states, two edges) at 25 points each. Every event switches S, and 12 of
+them switch CO as well. It took about 0.6 s per transient at either corner.
+
+The full adder is not laid out yet, so its time is the schematic's. Runs A
+and C put the same three cells through both netlists. The schematic took
+from 14 % less to 43 % more time than the extracted netlist, with no steady
+sign, so the extracted capacitors cost less than the spread between runs.
+The projection below takes the full adder's extracted time as equal to its
+schematic time.
+
+Projection for CI
+~~~~~~~~~~~~~~~~~
+
+The projection covers the release cells with arcs, at both corners in
+parallel on two cores. It takes the greater of the two corners where both
+were measured. An estimate scales with device count times transient count
+at 15.3 ms per device and transient, the full adder's rate in run B and
+the highest of the measured cells with more than two devices (10.6 to
+13.5 ms for and2 and xor2 in run A). Transient counts of exvalo_f3_1 and
+exvalo_maj3_1 come from ``deck.plan_runs`` on their committed schematics.
+Device counts of exvalo_inv_4 and exvalo_buf_2, whose netlists are not
+written yet, are those of their kit references.
+
+.. list-table:: Characterisation time per corner, release cells
+   :header-rows: 1
+   :widths: 16 10 16 14 12 32
+
+   * - Cell
+     - Devices
+     - Grid
+     - Transients
+     - Time (s)
+     - Basis
+   * - exvalo_inv_1
+     - 2
+     - 7 by 7
+     - 98
+     - 3.5
+     - Measured, run A, typ
+   * - exvalo_inv_4
+     - 2
+     - 7 by 7
+     - 98
+     - 3.5
+     - Estimate, as exvalo_inv_1. The loads scale with drive, so the
+       windows do not grow.
+   * - exvalo_buf_2
+     - 4
+     - 7 by 7
+     - 98
+     - 6.0
+     - Estimate, by device and transient count
+   * - exvalo_and2_1
+     - 10
+     - 7 by 7
+     - 200
+     - 26.9
+     - Measured, run A, typ
+   * - exvalo_xor2_1
+     - 12
+     - 5 by 5
+     - 200
+     - 27.5
+     - Measured, run A, slow
+   * - exvalo_f3_1
+     - 16
+     - 5 by 5
+     - 168
+     - 41.2
+     - Estimate, by device and transient count
+   * - exvalo_maj3_1
+     - 23
+     - 5 by 5
+     - 312
+     - 109.9
+     - Estimate, by device and transient count
+   * - exvalo_fa_1
+     - 39
+     - 5 by 5
+     - 600
+     - 358.5
+     - Measured on the schematic, run B, typ
+   * - exvalo_dff_1
+     - 32
+     - 5 by 5 clock to Q, 3 by 3 setup and hold
+     - about 430, each two edges long
+     - 421.6
+     - Estimate, by device and transient count, each transient counted
+       twice
+   * - Total
+     -
+     -
+     - about 2,200
+     - 998.6
+     - 16.6 min per corner
+
+The flip-flop's netlist and its setup and hold runs are not written yet.
+Its estimate takes the 32 devices of the kit's ``sg13g2_dfrbpq_1``, which
+has a reset that exvalo_dff_1 does not, so it errs long. Its runs are 50
+clock-to-Q transients (two edges at 25 points), 360 setup and hold steps
+(four tables at 9 points with an assumed 10 bisection steps each) and 20
+minimum pulse width steps. Each holds a data edge and a clock edge, so each
+is counted as two transients.
+
+With both corners in parallel, the command takes about as long as its
+slower corner, plus a few seconds for extraction and Python (run A took
+58.4 s against 55.8 s for its slower corner). The projection is therefore
+about 17 minutes against the 25 minutes that the CI budget gives
+characterisation. If every figure were 30 % slower, the widest spread
+between runs A and C on and2 and xor2, it would be about 22 minutes.
+Neither figure passes the 25-minute line, so CI stays within its 60 minutes
+as long as the other steps keep to their budgets, and no point is cut. The
+projection assumes that CI's cores are as fast as those that ran A, B and
+C.
+
+If a later measurement passes the line, you cut points, never a table or an
+arc. The first cut would be the full adder's and the flip-flop's, because
+together they are 78 % of the total.
+
+Full adder schematic at typ
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are schematic-level figures from run B at typ, read from its
+``exvalo_fa_1.lib`` at the nominal point of 0.174 ns and 0.039 pF. The
+delay is the slowest side state's. The energy is the mean over the side
+states and leaves out the load's CV^2.
+
+.. list-table:: exvalo_fa_1 schematic, typ, nominal point
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Arc
+     - Delay, output rising (ps)
+     - Delay, output falling (ps)
+     - Energy, output rising (fJ)
+     - Energy, output falling (fJ)
+   * - A to S
+     - 390.0
+     - 408.8
+     - 9.26
+     - 13.22
+   * - B to S
+     - 424.1
+     - 455.3
+     - 14.91
+     - 19.24
+   * - CI to S
+     - 573.5
+     - 589.1
+     - 17.01
+     - 20.11
+   * - A to CO
+     - 261.5
+     - 264.0
+     - 8.83
+     - 15.88
+   * - B to CO
+     - 316.2
+     - 293.7
+     - 10.24
+     - 18.14
+   * - CI to CO
+     - 315.8
+     - 305.8
+     - 13.16
+     - 18.79
+
+The same run gives pin capacitances of 9.87 fF on A, 10.35 fF on B and
+5.99 fF on CI, and a mean leakage of 649 pW.
+
+Own checks
+----------
+
+signoff's ``arcs`` check simulates every kind of table again at one point
+and compares it with ngspice, but it compares energy only as rise plus
+fall within a factor of 1.35 and does not judge which table entry a
+Verilog delay is. The project checks these figures itself, each at one
+point, in the unit tests of ``tests/test_char_checks.py``.
+
+.. list-table:: Own checks
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Check and result
+     - Test
+   * - Rise and fall energy
+     - exvalo_inv_1, A to Y, typ, 0.0186 ns and 0.001 pF. The hand value
+       is VDD^2 times the capacitance that the output switches, taken from
+       the extracted netlist. It adds the junctions of the two drains from
+       their extracted area and perimeter with the kit's JUNCAP2 values
+       (0.809 fF), the wiring capacitors to the supplies (0.373 fF), the
+       wiring capacitor to A counted twice (0.094 fF) and the gate-drain
+       overlap and fringe of both devices counted twice (1.630 fF). That is
+       2.906 fF and 4.185 fJ. Liberty's ``rise_power`` is 3.840 fJ, 0.917
+       of the hand value, inside the test's bound of 0.65 to 1.5. Its
+       ``fall_power`` is -0.381 fJ and must stay under a quarter of the
+       rise, so a factor of 2 or swapped rise and fall fails. The fall is
+       negative because the charge that A's rising edge couples into VDD
+       flows back into the supply.
+     - ``test_inverter_energy_against_hand_calculation``, on the committed
+       Liberty and on a fresh one-point run
+   * - Verilog delays
+     - Every ``specify`` delay of exvalo_inv_1, exvalo_and2_1 and
+       exvalo_xor2_1 equals, as written, the Liberty entry that its
+       comment names. The checker refuses a delay 1 ps off, swapped rise
+       and fall, a point that is not in the index and a missing path.
+     - ``test_specify_delays_are_the_named_liberty_entries`` and the
+       ``test_specify_checker_refuses_*`` tests
+   * - Delay against a finer step
+     - exvalo_inv_1 at typ, 0.174 ns and 0.039 pF, with 100 steps and with
+       1,000 steps per window. Rise 192.655 ps against 192.564 ps, fall
+       172.813 ps against 172.945 ps, inside the test's 1 % or 1 ps.
+     - ``test_delay_at_a_tenth_of_the_time_step``
+
+Pin capacitance has no own check, because signoff's ``arcs`` check
+compares it with charge over swing in ngspice in every side state. For
+exvalo_xor2_1 at slow, pin A takes 2.621 fF with B at 0 and 2.010 fF with B
+at 1, and Liberty carries the larger
+(``test_xor2_pin_a_capacitance_is_the_larger_side_state`` in
+``tests/test_char.py``). At typ the two states give 2.699 and 2.700 fF in
+signoff's run. The figures above come from the unit test runs of this
+change on the committed views.
+
+Special cases
+-------------
+
+Schematic runs
+~~~~~~~~~~~~~~
+
+With ``--schematic``, ``exvalo char`` simulates ``cells/N/N.spice`` instead
+of the extracted layout and runs no extraction. You use it to time a cell or
+look at its figures before it is laid out. Everything goes under
+``<build>/char/schematic/`` only, the run folders in ``<corner>/``, the
+Liberty in ``lib/`` and the Verilog in ``verilog/``, so ``make views`` never
+sees it. The cell has no LEF there, so its Liberty area is 0.
+
+Cell boundary
+~~~~~~~~~~~~~
+
+``exvalo char`` refuses a cell in which an input pin reaches the source or
+drain of a device, in the schematic or in the netlist it would simulate. It
+stops before it writes any deck. A copy of ``exvalo_inv_1`` whose nMOS
+source was moved from VSS to A, run with ``--schematic --folder``, gave::
+
+    exvalo char: /tmp/bad/exvalo_inv_1/exvalo_inv_1.spice: input pin A reaches the source of XMN; input pins may drive gates only
+
+and exit status 1. Input pins may drive gates only, so that every arc
+depends on the input slew and the output load alone.

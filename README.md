@@ -72,9 +72,11 @@ for DRC and LVS, characterises the cells at both corners, re-runs the sizing stu
 with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
 over the whole library and prints `signoff/pending`. Before the layout it
 proves every committed netlist that has a function with `exvalo prove`.
-The signoff run plants faults one and two of the architecture in a copy of
+The signoff run plants faults one to three of the architecture in a copy of
 the project and runs `python3 -m exvalo.cli synth` there, with
-`build/venv/bin` first on `PATH` so that the copy finds z3.
+`build/venv/bin` first on `PATH` so that the copy finds z3. For fault
+three the copy also lays out and characterises `exvalo_and2_1` again, and
+signoff's `rebuilt` check must find its typical Liberty changed.
 
 `make check` prepares its own Python environment first. It makes the virtual
 environment `build/venv` from `python3` (3.11 or newer), with the system's
