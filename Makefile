@@ -43,7 +43,7 @@ build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
 check: $(VENV_READY)
 	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
 
-check-steps: test prove layout cases char study-check signoff
+check-steps: prove layout cases char test study-check signoff
 
 # make the environment and install what is missing from it
 venv: $(VENV_READY)

@@ -202,7 +202,12 @@ Outputs
      - The cell's model, with a ``specify`` entry per arc. Its rise and
        fall delays are the ``cell_rise`` and ``cell_fall`` entries at the
        nominal slew of 0.174 ns and load of 0.039 pF times drive, from the
-       first corner given (typ by default), and a comment names the entry.
+       typ corner, and a comment names the entry. A run without typ leaves
+       the Verilog models alone.
+
+Before it simulates, ``exvalo char`` deletes the Liberty files of the cells
+and corners it is about to run, and their Verilog models when typ is among
+the corners, so a failed run leaves no old view behind.
 
 The merged library takes every cell file in the corner's folder, so after a
 run on one cell it still holds the other cells from earlier runs.

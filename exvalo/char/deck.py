@@ -16,9 +16,9 @@ LEAD = 0.02
 # fixed step count of every transient: the largest step is the window over this
 STEPS = 100
 
-# Window estimate, in ns: an intrinsic delay per device level, the load over
-# a drive's conductance and part of the ramp, times a margin. The settling
-# check at the window's end catches an estimate that is too short.
+# Window estimate, in ns: an intrinsic delay, the load over a drive's
+# conductance and the ramp, times a margin. The settling check at the
+# window's end catches an estimate that is too short.
 INTRINSIC = 0.25
 DRIVE_NS_PER_PF = 25.0
 RAMP_SHARE = 1.0
@@ -46,8 +46,9 @@ class Run:
 def window(cell, corner, slew, load):
     """Return the input edge's start, the ramp and the run's end, in ns.
 
-    The slow corner's lower supply and higher temperature are scaled in
-    through the supply alone, which errs long.
+    A corner is scaled by its supply alone. The margin covers the slow
+    corner's process and temperature, and the settling check catches a
+    window that is still too short.
     """
     ramp = slew / SLEW_SHARE
     scale = 1.2 / corner.vdd
@@ -177,7 +178,7 @@ def deck(cell, corner, runs):
             power = " + ".join([f"{corner.vdd:g} * i(vvdd)"] + [
                 f"{first:g} * i(vin_{node(pin)})" for pin, (first, _) in levels(cell, corner, run).items() if first])
             lines += ["reset", "op", f"let {run.prefix}_leak = i(vvdd)", f"print {run.prefix}_leak",
-                      f"let {run.prefix}_power = {power}", f"print {run.prefix}_power"]
+                      f"let {run.prefix}_power = {power}", f"print {run.prefix}_power", "destroy all"]
             continue
         start, ramp, stop = window(cell, corner, cell.slews[run.slew], cell.loads[run.load])
         step = stop / STEPS

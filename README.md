@@ -64,14 +64,19 @@ Run the tests:
 `make` lays out every built cell into `build/` (`build/gds`, `build/mag`,
 `build/lef` and the Magic script `build/NAME.tcl`) with the system's
 `python3`, and then characterises every built cell that has a function
-with `exvalo char` (`build/lib` and `build/verilog`). `make check` runs the unit tests, rebuilds the cells, lays out the
-test netlists of `tests/cases` (a NAND2, an inverter at the synthesiser's
-narrow internal widths, an inverter folded into two fingers and a
-transmission gate with its control and data inverters) and runs `exvalo check` on them
-for DRC and LVS, characterises the cells at both corners, re-runs the sizing study into `build/sizing` and compares its ratios
-with `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml`
-over the whole library and prints `signoff/pending`. Before the layout it
-proves every committed netlist that has a function with `exvalo prove`.
+with `exvalo char` (`build/lib` and `build/verilog`).
+
+`make check` first proves every committed netlist that has a function with
+`exvalo prove`. It then rebuilds the cells, lays out the test netlists of
+`tests/cases` (a NAND2, an inverter at the synthesiser's narrow internal
+widths, an inverter folded into two fingers and a transmission gate with
+its control and data inverters) and runs `exvalo check` on them for DRC and
+LVS, and characterises the cells at both corners. The unit tests run after
+that, because some of them simulate the extracted netlists that
+characterisation leaves in `build/extracted`. Last, `make check` re-runs the
+sizing study into `build/sizing` and compares its ratios with
+`studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml` over
+the whole library and prints `signoff/pending`.
 The signoff run plants faults one to three of the architecture in a copy of
 the project and runs `python3 -m exvalo.cli synth` there, with
 `build/venv/bin` first on `PATH` so that the copy finds z3. For fault
