@@ -124,12 +124,12 @@ def char_command(arguments):
     """Characterise cells at the corners and write their Liberty and Verilog views."""
     from . import library
     from .char import characterise
-    from .char.plan import PlanError
+    from .spice import SpiceError
     corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
     try:
         characterise(arguments.names or None, corners, build=arguments.build, folder=arguments.folder,
                      schematic=arguments.schematic)
-    except (PlanError, library.LibraryError) as error:
+    except (SpiceError, library.LibraryError) as error:
         print(f"exvalo char: {error}", file=sys.stderr)
         return 1
     return 0

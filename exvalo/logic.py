@@ -112,6 +112,32 @@ def tokens_of(text, start, where):
     return tokens
 
 
+def written(tree, syntax):
+    """Write a parsed tree in another tool's syntax.
+
+    syntax maps "not" to the complement's prefix, "and", "or" and "xor" to
+    their operators, and "1" and "0" to the constants. A majority of three
+    is written as the sum of its pairs.
+    """
+    kind = tree[0]
+    if kind == "var":
+        return tree[1]
+    if kind == "const":
+        return syntax["1"] if tree[1] else syntax["0"]
+    if kind == "not":
+        return syntax["not"] + written(tree[1], syntax)
+    branches = [written(branch, syntax) for branch in tree[1:]]
+    if kind in ("and", "or", "xor"):
+        return "(" + syntax[kind].join(branches) + ")"
+    if kind == "maj":
+        if len(branches) != 3:
+            raise ValueError("maj is written for three operands only")
+        pairs = [f"({branches[i]}{syntax['and']}{branches[j]})"
+                 for i in range(len(branches)) for j in range(i + 1, len(branches))]
+        return "(" + syntax["or"].join(pairs) + ")"
+    raise ValueError(f"unknown node {kind!r}")
+
+
 def merged(kind, branches):
     """Join branches under one node, flattening branches of the same operator."""
     if len(branches) == 1:

@@ -13,6 +13,7 @@ import pytest
 from exvalo import logic
 from exvalo.char import deck, liberty, plan, run_corners, tables, verilog
 from exvalo.char.plan import PlanError
+from exvalo.spice import SpiceError
 from exvalo.char.run import RunError, parse_values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -258,24 +259,24 @@ def test_corner_missing_from_specification_fails(tmp_path):
     limits.write_text('kind = "cells"\nkit = "nokit"\n\n[[corner]]\nname = "typ"\nprocess = "tt"\n'
                       'vdd = 1.2\ntemp = 25\n')
     assert [at.name for at in plan.read_corners(limits, ["typ"])] == ["typ"]
-    with pytest.raises(PlanError, match=f"corner slow missing from {re.escape(str(limits))}"):
+    with pytest.raises(SpiceError, match=f"corner slow missing from {re.escape(str(limits))}"):
         plan.read_corners(limits, ["typ", "slow"])
 
 
 def test_corner_without_supply_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
-    with pytest.raises(PlanError, match="corner typ of .* has no vdd"):
+    with pytest.raises(SpiceError, match="corner typ of .* has no vdd"):
         plan.read_corners(limits, ["typ"])
 
 
 def test_missing_specification_fails(tmp_path):
-    with pytest.raises(PlanError, match="specification missing"):
+    with pytest.raises(SpiceError, match="specification missing"):
         plan.read_corners(tmp_path / "limits.toml", ["typ"])
 
 
 def test_unknown_process_fails():
-    with pytest.raises(PlanError, match="corner nokit: unknown process 'nokit'"):
+    with pytest.raises(SpiceError, match="corner nokit: unknown process 'nokit'"):
         plan.Corner("nokit", "nokit", 1.2, 25).section
 
 

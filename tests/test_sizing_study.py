@@ -24,6 +24,7 @@ def load(name):
 study = load("study")
 plot = load("plot")
 StudyError = study.StudyError
+SpiceError = study.SpiceError
 
 
 # measure lines
@@ -91,25 +92,25 @@ def test_missing_inputs_fail(tmp_path):
 def test_missing_corner_in_specification_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
-    with pytest.raises(StudyError, match="corner slow missing"):
+    with pytest.raises(SpiceError, match="corner slow missing"):
         study.read_corners(path)
 
 
 def test_unknown_process_fails():
     corner = study.Corner("odd", "nokit_tt", 1.2, 25)
-    with pytest.raises(StudyError, match="unknown process"):
+    with pytest.raises(SpiceError, match="unknown process"):
         corner.section
 
 
 def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(StudyError, match="ngspice is not on PATH"):
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
         study.spice_environment(tmp_path)
 
 
 def test_kit_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(StudyError, match=r"\.spiceinit is missing"):
+    with pytest.raises(SpiceError, match=r"\.spiceinit is missing"):
         study.spice_environment(tmp_path)
 
 

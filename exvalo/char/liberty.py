@@ -2,10 +2,14 @@
 
 from pathlib import Path
 
+from .. import logic
 from .plan import LOADS, SLEWS
 
 # Liberty units: ns, pF, pJ for internal energy, pW for leakage
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+
+# function syntax
+SYNTAX = {"not": "!", "and": "&", "or": "|", "xor": "^", "1": "1", "0": "0"}
 
 
 def number(value):
@@ -20,24 +24,7 @@ def index(values):
 
 def expression(tree):
     """Write a parsed function in Liberty's syntax."""
-    kind = tree[0]
-    if kind == "var":
-        return tree[1]
-    if kind == "const":
-        return "1" if tree[1] else "0"
-    if kind == "not":
-        return f"!{expression(tree[1])}"
-    branches = [expression(branch) for branch in tree[1:]]
-    if kind in ("and", "or", "xor"):
-        operator = {"and": "&", "or": "|", "xor": "^"}[kind]
-        return "(" + operator.join(branches) + ")"
-    if kind == "maj":
-        pairs = [f"({branches[i]}&{branches[j]})"
-                 for i in range(len(branches)) for j in range(i + 1, len(branches))]
-        if len(branches) != 3:
-            raise ValueError("maj is written for three operands only")
-        return "(" + "|".join(pairs) + ")"
-    raise ValueError(f"unknown node {kind!r}")
+    return logic.written(tree, SYNTAX)
 
 
 def library_name(corner, cell=None):

@@ -1,11 +1,11 @@
 """Characterisation plan"""
 
 import itertools
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import library, logic
+from ..spice import Corner, SpiceError, read_corners  # noqa: F401
 
 # Liberty indices of the kit's tables, in ns and pF at drive 1
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -23,26 +23,8 @@ NOMINAL_LOAD = 2
 SLEW_SHARE = 0.6
 
 
-class PlanError(Exception):
+class PlanError(SpiceError):
     """A cell or corner that cannot be characterised, with the reason."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    """One corner of the specification."""
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def section(self):
-        """Return the section of the kit's MOS corner library."""
-        sections = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-        try:
-            return sections[self.process]
-        except KeyError:
-            raise PlanError(f"corner {self.name}: unknown process {self.process!r}") from None
 
 
 @dataclass(frozen=True)
@@ -124,25 +106,6 @@ class Cell:
         if all(edge != output_edge for edge, output_edge in edges):
             return "negative_unate"
         return "non_unate"
-
-
-def read_corners(path, names):
-    """Read the named corners from the specification's limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"specification missing: {path}")
-    with path.open("rb") as handle:
-        entries = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
-    corners = []
-    for name in names:
-        if name not in entries:
-            raise PlanError(f"corner {name} missing from {path}")
-        entry = entries[name]
-        try:
-            corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except KeyError as missing:
-            raise PlanError(f"corner {name} of {path} has no {missing.args[0]}") from None
-    return corners
 
 
 def read_subcircuit(path):

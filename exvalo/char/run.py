@@ -1,13 +1,13 @@
 """ngspice runs of the characterisation"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from ..spice import spice_folder
 from .plan import PlanError
 
 # a measure or print line: name, equals sign, value
@@ -19,24 +19,6 @@ MARK = "@exvalo "
 
 class RunError(PlanError):
     """A simulation that did not give its figures."""
-
-
-def spice_folder(folder):
-    """Put the kit's .spiceinit into a run folder and return ngspice's environment."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RunError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise RunError(f"the kit's .spiceinit is missing: {spiceinit}")
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    # ngspice keeps its command history in HOME, so it gets the run folder
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
 
 
 def line_buffered():

@@ -2,7 +2,11 @@
 
 from pathlib import Path
 
+from .. import logic
 from .liberty import NS, number
+
+# function syntax
+SYNTAX = {"not": "~", "and": " & ", "or": " | ", "xor": " ^ ", "1": "1'b1", "0": "1'b0"}
 
 # Verilog path operator by timing sense
 PATHS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
@@ -10,24 +14,7 @@ PATHS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 
 def expression(tree):
     """Write a parsed function as a Verilog expression."""
-    kind = tree[0]
-    if kind == "var":
-        return tree[1]
-    if kind == "const":
-        return "1'b1" if tree[1] else "1'b0"
-    if kind == "not":
-        return f"~{expression(tree[1])}"
-    branches = [expression(branch) for branch in tree[1:]]
-    if kind in ("and", "or", "xor"):
-        operator = {"and": " & ", "or": " | ", "xor": " ^ "}[kind]
-        return "(" + operator.join(branches) + ")"
-    if kind == "maj":
-        if len(branches) != 3:
-            raise ValueError("maj is written for three operands only")
-        pairs = [f"({branches[i]} & {branches[j]})"
-                 for i in range(len(branches)) for j in range(i + 1, len(branches))]
-        return "(" + " | ".join(pairs) + ")"
-    raise ValueError(f"unknown node {kind!r}")
+    return logic.written(tree, SYNTAX)
 
 
 def model(tables, generator):

@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -20,12 +18,11 @@ sys.path.insert(0, str(ROOT))
 
 from exvalo.layout import template  # noqa: E402
 from exvalo.layout.fold import finger_count  # noqa: E402
+from exvalo.spice import Corner, SpiceError, spice_folder  # noqa: E402
+from exvalo.spice import read_corners as read_specification_corners  # noqa: E402
 
 # device types, each with the output edges that its branch drives
 EDGES = {"nmos": ("fall",), "pmos": ("rise",), "tg": ("fall", "rise")}
-
-# process names of the specification, as sections of the kit's MOS corner library
-PROCESS_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 # a measure line as ngspice prints it
 MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -34,24 +31,8 @@ MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 PENDING_PREFIX = "release1:sizing:"
 
 
-class StudyError(Exception):
+class StudyError(SpiceError):
     """A study step that did not give its figure."""
-
-
-@dataclass
-class Corner:
-    """One corner of the specification."""
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def section(self):
-        try:
-            return PROCESS_SECTIONS[self.process]
-        except KeyError:
-            raise StudyError(f"corner {self.name}: unknown process {self.process!r}") from None
 
 
 @dataclass
@@ -81,18 +62,7 @@ def read_inputs(path=STUDY / "inputs.toml"):
 
 def read_corners(path=ROOT / "signoff" / "exvalo.limits.toml", names=("typ", "slow")):
     """Read the named corners from the specification."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"specification missing: {path}")
-    with open(path, "rb") as handle:
-        entries = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
-    corners = []
-    for name in names:
-        if name not in entries:
-            raise StudyError(f"corner {name} missing from {path}")
-        entry = entries[name]
-        corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    return corners
+    return read_specification_corners(path, names)
 
 
 def bands():
@@ -327,20 +297,7 @@ def scan_errors(text, where):
 
 def spice_environment(folder):
     """Put the kit's .spiceinit into a run folder and return ngspice's environment."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StudyError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise StudyError(f"the kit's .spiceinit is missing: {spiceinit}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice is not on PATH")
-
-    # find the models and OSDI libraries through PDK
-    shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-
-    # ngspice in pipe mode keeps its command history in HOME, so it gets the run folder
-    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", HOME=str(Path(folder).resolve()))
+    return spice_folder(folder)
 
 
 class Session:
@@ -848,7 +805,7 @@ def main(argv=None):
             with slots:
                 try:
                     results[corner.name] = run_corner(corner, inputs, widest, arguments.build)
-                except StudyError as error:
+                except SpiceError as error:
                     errors.append(str(error))
                 except Exception as error:  # a crash fails with its corner named
                     errors.append(f"corner {corner.name}: {type(error).__name__}: {error}")
@@ -894,7 +851,7 @@ def main(argv=None):
                       f"{100 * inputs['compare']['tolerance']:g} %", flush=True)
         if problems:
             raise StudyError("; ".join(problems))
-    except StudyError as error:
+    except SpiceError as error:
         print(f"sizing: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
     finally:
