@@ -10,6 +10,9 @@ MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
+# the line that records a function in a generated netlist
+FUNCTION_LINE = re.compile(r"^\*\s*function\s+(.+?)\s*$")
+
 
 class NetlistError(Exception):
     """A netlist that cannot be read, with the file and line."""
@@ -86,6 +89,26 @@ def logical_lines(text, where="netlist"):
             continue
         lines.append((number, stripped))
     return lines
+
+
+def recorded_functions(path):
+    """Return the functions that a netlist records in its comment lines."""
+    return [match.group(1) for line in Path(path).read_text().splitlines()
+            if (match := FUNCTION_LINE.match(line))]
+
+
+def boundary_refusal(devices, inputs):
+    """Return why a netlist breaks the cell boundary, or None where it keeps it.
+
+    devices are (name, drain, source) triples. Input pins may drive gates
+    only, so that every arc depends on the input slew and the output load
+    alone (architecture, "Cell boundary").
+    """
+    for name, drain, source in devices:
+        for terminal, net in (("drain", drain), ("source", source)):
+            if net in inputs:
+                return f"input pin {net} reaches the {terminal} of {name}; input pins may drive gates only"
+    return None
 
 
 def read_device(number, words, where):

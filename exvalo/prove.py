@@ -1,6 +1,5 @@
 """Proof of a cell's transistor netlist"""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,9 +13,6 @@ PROPERTIES = ("drive", "no fight", "function", "swing")
 # limits by count: conducting paths per stage and z3's resource budget per query
 PATH_LIMIT = 20000
 RESOURCE_LIMIT = 20_000_000
-
-# the line that records a function in a generated netlist
-FUNCTION_LINE = re.compile(r"^\*\s*function\s+(.+?)\s*$")
 
 
 class ProofError(Exception):
@@ -84,16 +80,11 @@ class Chain:
 
 
 def check_boundary(cell, inputs):
-    """Refuse a netlist in which an input pin reaches a source or drain.
-
-    Input pins may drive gates only, so that every arc depends on the input
-    slew and the output load alone (architecture, "Cell boundary").
-    """
-    for device in cell.devices:
-        for terminal, net in (("drain", device.drain), ("source", device.source)):
-            if net in inputs:
-                raise ProofError(f"input pin {net} reaches the {terminal} of {device.name}; "
-                                 f"input pins may drive gates only")
+    """Refuse a netlist in which an input pin reaches a source or drain."""
+    refusal = netlist.boundary_refusal([(device.name, device.drain, device.source) for device in cell.devices],
+                                       inputs)
+    if refusal:
+        raise ProofError(refusal)
 
 
 def restored_nets(cell):
@@ -318,12 +309,6 @@ def prove(cell, functions, inputs):
     return result
 
 
-def recorded_functions(path):
-    """Return the functions that a generated netlist records in its comment lines."""
-    return [match.group(1) for line in Path(path).read_text().splitlines()
-            if (match := FUNCTION_LINE.match(line))]
-
-
 def prove_file(path, texts=None, root=None):
     """Read a cell netlist and its functions and prove it.
 
@@ -337,7 +322,7 @@ def prove_file(path, texts=None, root=None):
 
     # take the functions
     if texts is None:
-        texts = recorded_functions(path)
+        texts = netlist.recorded_functions(path)
     if not texts and root is not None:
         texts = library.read(root).get(cell.name, {}).get("functions")
     if not texts:

@@ -4,7 +4,7 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import library, logic
+from .. import library, logic, netlist
 from ..spice import Corner, SpiceError, read_corners  # noqa: F401
 
 # Liberty indices of the kit's tables, in ns and pF at drive 1
@@ -111,29 +111,26 @@ class Cell:
 def read_subcircuit(path):
     """Read the ports and devices of a flat netlist, extracted or drawn.
 
-    Returns the ports and a list of (device, drain, gate, source) tuples. A
-    line that is neither a device, a capacitor, a comment nor a subcircuit
-    statement is refused.
+    Returns the name, the ports and a list of (device, drain, gate, source)
+    tuples. A line that is neither a device, a capacitor, a resistor, a
+    comment nor a subcircuit statement is refused.
     """
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"netlist missing: {path}")
+    try:
+        lines = netlist.logical_lines(path.read_text(), str(path))
+    except netlist.NetlistError as error:
+        raise PlanError(str(error)) from None
     ports, devices, name = None, [], None
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            joined.append(line)
-    for line in joined:
+    for _, line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             if ports is not None:
                 raise PlanError(f"{path}: a second .subckt")
             name, ports = words[1], words[2:]
-        elif head in (".ends", ".end"):
+        elif head in (".ends", ".end", "*.pininfo"):
             continue
         elif head[0] in "xm":
             positional = [word for word in words[1:] if "=" not in word]
@@ -150,26 +147,11 @@ def read_subcircuit(path):
 
 
 def check_boundary(path, inputs):
-    """Refuse a netlist in which an input pin reaches a source or drain.
-
-    Input pins may drive gates only, so that every arc depends on the input
-    slew and the output load alone (architecture, "Cell boundary").
-    """
+    """Refuse a netlist in which an input pin reaches a source or drain."""
     _, _, devices = read_subcircuit(path)
-    for device, drain, _, source in devices:
-        for terminal, net in (("drain", drain), ("source", source)):
-            if net in inputs:
-                raise PlanError(f"{path}: input pin {net} reaches the {terminal} of {device}; "
-                                f"input pins may drive gates only")
-
-
-def recorded_functions(path):
-    """Return the functions that a netlist records in its '* function' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"netlist missing: {path}")
-    return [line[len("* function "):].strip() for line in path.read_text().splitlines()
-            if line.startswith("* function ")]
+    refusal = netlist.boundary_refusal([(device, drain, source) for device, drain, _, source in devices], inputs)
+    if refusal:
+        raise PlanError(f"{path}: {refusal}")
 
 
 def lef_area(path, name):
@@ -192,7 +174,9 @@ def make_cell(name, netlist, schematic, lef, root="."):
 
     # functions from the cell list, else from the schematic's function lines
     entry = library.read(root).get(name) or {}
-    texts = entry.get("functions") or recorded_functions(schematic)
+    if not Path(schematic).is_file():
+        raise PlanError(f"netlist missing: {schematic}")
+    texts = entry.get("functions") or netlist.recorded_functions(schematic)
     if not texts:
         raise PlanError(f"{name}: has no function to characterise")
     functions, inputs = logic.parse_cell(texts, label=f"{name} function")
