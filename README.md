@@ -167,10 +167,16 @@ with its reason. Until the routed block exists, a whole run ends
 Lay out one cell and sign it off alone, with the tap beside it:
 
     python3 -m exvalo.cli layout exvalo_inv_1
+    python3 -m exvalo.cli char exvalo_inv_1
     python3 -m exvalo.cli check exvalo_inv_1
 
-After `pip install .` the same commands are `exvalo layout` and
-`exvalo check`. `exvalo check` passes any option that it does not know to
+`exvalo check` judges the Liberty that `exvalo char` left in
+`build/lib/typ` and `build/lib/slow`, so characterise the cell first when
+you want its logic, liberty and arcs checks. A routed block does not exist
+yet, so the single-cell run ends `SIGNOFF FAIL` on `routed` alone.
+
+After `pip install .` the same commands are `exvalo layout`, `exvalo char`
+and `exvalo check`. `exvalo check` passes any option that it does not know to
 `signoff run`, so `exvalo check exvalo_inv_1 --only drc,lvs` runs two checks.
 A netlist outside `cells/` takes `--folder` and `--build`, as `make check`
 does for `tests/cases/nand2`. A name with no netlist at
