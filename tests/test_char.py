@@ -483,6 +483,14 @@ def test_netlist_of_another_cell_fails():
         plan.make_cell("exvalo_inv_1", schematic("exvalo_xor2_1"), schematic("exvalo_inv_1"), None, root=ROOT)
 
 
+def test_cell_outside_the_library_takes_its_function_lines():
+    good = ROOT / "tests" / "cases" / "proof" / "good_and2.spice"
+    cell = plan.make_cell("and2", good, good, None, root=ROOT)
+    print(cell.inputs, cell.outputs, [function.text for function in cell.functions.values()])
+    assert (cell.inputs, cell.outputs) == (["A", "B"], ["X"])
+    assert cell.sense("A", "X") == "positive_unate"
+
+
 # Liberty and Verilog writers
 
 @pytest.mark.parametrize("text, written", [

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .. import logic
-from .plan import LOADS, SLEWS
+from .plan import SLEWS
 
 # Liberty units: ns, pF, pJ for internal energy, pW for leakage
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
@@ -32,8 +32,8 @@ def library_name(corner, cell=None):
     return f"{cell}_{corner.name}" if cell else f"exvalo_{corner.name}"
 
 
-def header(name, corner, slews=SLEWS, loads=LOADS):
-    """Return a library's opening lines, units, thresholds and templates."""
+def header(name, corner):
+    """Return a library's opening lines, units, thresholds and operating conditions."""
     lines = [f"library ({name}) {{",
              "  delay_model : table_lookup;",
              "  capacitive_load_unit (1,pf);",
@@ -83,9 +83,13 @@ def table(group, template, slews, loads, grid, scale):
     return lines
 
 
-def templates(slews, loads):
-    """Return the table templates of one grid, named by its size."""
-    size = f"{len(slews)}x{len(loads)}"
+def templates(slews, loads, drive=1):
+    """Return the table templates of one grid, named by its size and drive.
+
+    The drive is in the name because the load index scales with it, and the
+    merged library keeps one template of each name.
+    """
+    size = f"{len(slews)}x{len(loads)}" + (f"_x{drive}" if drive != 1 else "")
     delay, power = f"delay_{size}", f"power_{size}"
     lines = [f"  lu_table_template ({delay}) {{",
              "    variable_1 : input_net_transition;",
@@ -110,7 +114,7 @@ def state_when(state):
 def cell_group(tables):
     """Return one cell's group."""
     cell, corner = tables.cell, tables.corner
-    delay_template, power_template, _ = templates(cell.slews, cell.loads)
+    delay_template, power_template, _ = templates(cell.slews, cell.loads, cell.drive)
     leakages = [tables.leakage[state] * PW for state in sorted(tables.leakage)]
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(cell.area)};",
@@ -165,7 +169,7 @@ def write_cell(tables, path, generator):
     """Write one cell's library with its own header."""
     cell, corner = tables.cell, tables.corner
     name = library_name(corner, cell.name)
-    _, _, template_lines = templates(cell.slews, cell.loads)
+    _, _, template_lines = templates(cell.slews, cell.loads, cell.drive)
     lines = [f"/* {name}: {generator} */"] + header(name, corner) + template_lines + cell_group(tables) + ["}", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 """Characterisation plan"""
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library, logic, netlist
@@ -60,7 +60,6 @@ class Cell:
     slews: tuple = SLEWS
     loads: tuple = ()
     nominal: tuple = (0, 0)
-    extra: dict = field(default_factory=dict)
 
     def states(self):
         """Return every input state as a tuple of (pin, value) pairs."""
@@ -169,7 +168,7 @@ def lef_area(path, name):
     raise PlanError(f"{name}: no SIZE in {path}")
 
 
-def make_cell(name, netlist, schematic, lef, root="."):
+def make_cell(name, simulated, schematic, lef, root="."):
     """Describe one cell from the cell list, its schematic and the netlist to simulate."""
 
     # functions from the cell list, else from the schematic's function lines
@@ -184,17 +183,17 @@ def make_cell(name, netlist, schematic, lef, root="."):
 
     # pins of both netlists
     _, schematic_ports, schematic_devices = read_subcircuit(schematic)
-    cell_name, ports, devices = read_subcircuit(netlist)
+    cell_name, ports, devices = read_subcircuit(simulated)
     if cell_name != name:
-        raise PlanError(f"{netlist}: subcircuit {cell_name}, not {name}")
-    for path, pins in ((schematic, schematic_ports), (netlist, ports)):
+        raise PlanError(f"{simulated}: subcircuit {cell_name}, not {name}")
+    for path, pins in ((schematic, schematic_ports), (simulated, ports)):
         for pin in inputs + outputs + ["VDD", "VSS"]:
             if pin not in pins:
                 raise PlanError(f"{name}: pin {pin} is absent from {path}")
 
     # refuse pins that reach a source or drain, in both netlists
     check_boundary(schematic, inputs)
-    check_boundary(netlist, inputs)
+    check_boundary(simulated, inputs)
 
     # grid by size, loads by drive
     drive = int(entry.get("drive", 1))
@@ -204,5 +203,5 @@ def make_cell(name, netlist, schematic, lef, root="."):
     nominal = (slews.index(SLEWS[NOMINAL_SLEW]), loads.index(round(LOADS[NOMINAL_LOAD] * drive, 6)))
     return Cell(name=name, inputs=inputs, outputs=outputs,
                 functions={function.name: function for function in functions},
-                ports=ports, netlist=Path(netlist), drive=drive, devices=len(schematic_devices),
+                ports=ports, netlist=Path(simulated), drive=drive, devices=len(schematic_devices),
                 area=lef_area(lef, name) if lef else 0.0, slews=slews, loads=loads, nominal=nominal)

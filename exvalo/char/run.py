@@ -4,7 +4,6 @@ import math
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 from ..spice import spice_folder
@@ -102,4 +101,3 @@ def errors_of(text):
 def say(text):
     """Print one progress line at once."""
     print(text, flush=True)
-    sys.stdout.flush()

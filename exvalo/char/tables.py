@@ -1,8 +1,7 @@
 """Tables from measured runs"""
 
-from dataclasses import dataclass, field
-
 import re
+from dataclasses import dataclass, field
 
 from .deck import SETTLED, node, window
 from .run import RunError, errors_of, parse_values
@@ -25,14 +24,15 @@ class Arc:
 
 @dataclass
 class Tables:
-    """Everything that a cell's Liberty needs at one corner, in SI units."""
+    """Everything that a cell's Liberty needs at one corner, in SI units.
+
+    leakage holds the power from all sources in each input state, in W.
+    """
     cell: object
     corner: object
     arcs: list
     capacitance: dict
     leakage: dict
-
-    # leakage holds the power from all sources in each input state, in W
 
 
 def where(cell, corner, run):
