@@ -36,6 +36,14 @@ the input slew and the output load alone ("exvalo architecture", section
        ``~X``, and the output inverter restores ``X``.
    * - ``not_X_1``, ``not_X_2``
      - Internal nodes of the series branches of ``X``'s network.
+   * - ``node_N``
+     - The network node of internal node ``N``, synthesised for ``~N``.
+   * - ``N``
+     - Internal node ``N``, restored by the node's own inverter from
+       ``node_N``. It drives gates and carries the pass literal ``N``.
+   * - ``not_N``
+     - Output of an inverter behind ``N``, present only where a network
+       uses ``~N``.
 
 The internal inverters are shared by all outputs of a cell.
 
@@ -48,7 +56,7 @@ Synthesise a cell from its functions:
 
    python3 -m exvalo.cli synth --func "Y = !(B & C) | (A & B & C)" --name f3
    python3 -m exvalo.cli synth --func "Y = A ^ B" --style cmos --name xor2_cmos
-   python3 -m exvalo.cli synth --func "S = A ^ B ^ CI" --func "CO = maj(A, B, CI)" --name fa
+   python3 -m exvalo.cli synth --node "X = A ^ B" --func "S = X ^ CI" --func "CO = maj(A, B, CI)" --name fa
 
 Each run writes ``cells/NAME/NAME.spice`` and ``cells/NAME/NAME.cover.md``.
 Give ``--func`` once per output. ``--inputs A,B,C`` fixes the pin order,
@@ -105,6 +113,45 @@ An error names the function and the column, as in
 an output name that is repeated, reserved (``VDD``, ``VSS``, ``maj``) or
 used as an input, a variable outside ``--inputs``, a variable that no
 output depends on and a constant output are all errors.
+
+Shared internal nodes
+---------------------
+
+``--node "N = expression"`` declares an internal node that the networks
+after it may use as a variable. A node's expression uses the inputs and
+earlier nodes, and each function may use every node, in its text or not.
+The node is synthesised first, like an output, and its own inverter
+restores it. Later networks then see ``N`` as one more variable of their
+map. ``N`` drives gates directly and is passed as the true literal, because
+the node's inverter is an inverter inside the cell as the cell boundary
+asks. The complement ``~N`` comes from an inverter behind ``N``.
+
+The map of a network that uses a node has a square for every value of the
+inputs and the node. A square whose node bit disagrees with the node's
+function of its input bits is never reached, and it is a don't care: loops
+may cover it, but the cover only has to assign the other squares. Loops are
+still ranked by their size, don't cares included.
+
+Each network is covered twice, over the inputs alone and over the inputs
+and the nodes. The cover that adds fewer devices is kept, counting the new
+internal inverters that it needs, and a tie keeps the inputs alone. A node
+that no later network uses is left out of the netlist and the cover report
+says so. The netlist records each node as a ``* node N = expression`` line
+before its function lines, so that ``exvalo prove`` proves it again.
+
+The proof checks the node's inverter stage against the node's function
+and every output against the inputs. A node whose line names a wrong
+function fails with ``function fails at N`` and a vector. Nodes are for the
+``dvl`` style. The inputs and the nodes together may number at most four,
+the map's limit.
+
+The full adder is the reason for nodes. With ``X = A ^ B``, the complement
+of S is ``CI -> X`` and ``~CI -> ~X``, and the complement of CO is
+``X -> ~CI`` and ``~X -> ~A``, two pass loops each. By hand, the cell takes
+the node's network (4) and inverter (2), four internal inverters for
+``not_A``, ``not_B``, ``true_B`` and ``not_CI`` and one for ``not_X`` (10),
+the networks of S and CO (4 each) and two output inverters (4), which is 28
+devices. ``exvalo synth`` finds the same 28, against 39 without the node.
 
 Map, loops and cover
 --------------------
@@ -264,8 +311,8 @@ Release cells
 -------------
 
 The counts below are those of the committed cover reports, which
-``make synth`` wrote. The cells are not laid out yet, so they are not in
-the sign-off cell list.
+``make synth`` wrote. A cell enters the sign-off cell list when it is laid
+out.
 
 .. list-table::
    :header-rows: 1
@@ -302,18 +349,20 @@ the sign-off cell list.
      - 23
      - 14
    * - ``exvalo_fa_1``
-     - S by four pass loops, CO as ``exvalo_maj3_1``
-     - 27
+     - node X as ``exvalo_xor2_1``, S and CO by two pass loops each
      - 12
-     - 39
+     - 16
+     - 28
      - 42
 
 The inverters column counts the internal and the output inverters. The
 twin of ``exvalo_f3_1`` has 8 devices, as many as the kit's
 ``sg13g2_nand3b_1``. The complement of ``exvalo_and2_1`` is covered by one
 1 loop and one pass loop, because the pass loop leaves the second 1 loop
-redundant, so the cell has one twin nMOS. Without a shared XOR node the full
-adder has 39 devices. The shared node comes with the full adder's layout.
+redundant, so the cell has one twin nMOS. The full adder's network column
+counts the networks of its node X and of S and CO, and its inverters column
+the node's inverter too. Without the shared XOR node the full adder has 39
+devices.
 
 Planted faults
 --------------

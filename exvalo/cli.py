@@ -62,7 +62,7 @@ def synth_command(arguments):
     from .synth import SynthesisError, synthesise, write
 
     # take the functions from the command line, else from the cell list
-    texts, style, inputs = arguments.func, arguments.style, arguments.inputs
+    texts, style, inputs, node_texts = arguments.func, arguments.style, arguments.inputs, arguments.node
     if not texts:
         try:
             entry = library.read().get(arguments.name)
@@ -74,12 +74,13 @@ def synth_command(arguments):
                   f"{library.LIBRARY}", file=sys.stderr)
             return 1
         texts, style = entry["functions"], style or entry["style"]
+        node_texts = node_texts or entry.get("nodes", [])
     inputs = [name.strip() for name in inputs.split(",")] if inputs else None
 
     # synthesise and prove; a failed proof writes nothing
     print(f"exvalo synth: {arguments.name}, style {style or 'dvl'}", flush=True)
     try:
-        result = synthesise(arguments.name, texts, style or "dvl", inputs)
+        result = synthesise(arguments.name, texts, style or "dvl", inputs, node_texts=node_texts)
     except SynthesisError as error:
         print(f"exvalo synth: {error}", file=sys.stderr)
         if error.result is not None:
@@ -154,9 +155,11 @@ def main(argv=None):
     check.add_argument("--build", default="build", help="folder that holds the cell's GDS and LEF")
     check.set_defaults(run=check_command)
 
-    # exvalo synth --func F [--func G] --name N
+    # exvalo synth [--node X=E] --func F [--func G] --name N
     synth = commands.add_parser("synth", help="synthesise a cell and prove it")
     synth.add_argument("--func", action="append", default=[], help="an output's function, NAME = expression")
+    synth.add_argument("--node", action="append", default=[],
+                       help="an internal node, NAME = expression, that later functions may use")
     synth.add_argument("--name", required=True, help="cell name, also its folder and subcircuit")
     synth.add_argument("--style", choices=("dvl", "cmos"), help="DVL network or static CMOS twin (default dvl)")
     synth.add_argument("--inputs", help="input pins in order, comma-separated (default: the variables, sorted)")

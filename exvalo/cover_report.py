@@ -20,17 +20,19 @@ def number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def map_section(network, inputs):
+def map_section(network):
     """Return the pseudo Karnaugh map of an output's complement with its loops."""
+    inputs = network.variables
     count = len(inputs)
-    table_of = logic.truth_table(network.function, inputs)
-    complement = [not value for value in table_of]
+    complement = network.table
     rows, columns, row_codes, column_codes = kmap.grid(count)
     labels = {id(loop): f"L{position}" for position, loop in enumerate(network.loops, start=1)}
 
     # one square: the value the covering loop gives, and the loops that cover it
     def square_text(minterm):
         covering = [loop for loop in network.loops if minterm in loop.squares]
+        if complement[minterm] is None:
+            return "-"
         if not covering:
             return f"{int(complement[minterm])} (none)"
         first = covering[0]
@@ -46,13 +48,29 @@ def map_section(network, inputs):
     return table(header, body)
 
 
-def dvl_sections(network, inputs):
-    """Return the map, loops, branches and merges of one DVL output."""
+def dvl_sections(network):
+    """Return the choice of variables, map, loops, branches and merges of one DVL network."""
     name = network.function.name
-    lines = [f"### Pseudo Karnaugh map of ~{name}", "",
-             f"Each square gives the value that its first covering loop assigns to ~{name} "
-             f"and the loops that cover it.", ""]
-    lines += map_section(network, inputs)
+    inputs = network.variables
+    lines = []
+
+    # variables: the inputs alone, or with the nodes
+    if network.choices:
+        lines += ["### Variables", "",
+                  f"The network was covered over the inputs alone and over the inputs and the nodes, "
+                  f"and the one that adds fewer devices, counting new internal inverters, is kept "
+                  f"(variables {', '.join(inputs)}).", ""]
+        lines += table(["variables", "devices added"], [[option, count] for option, count in network.choices.items()])
+        lines.append("")
+
+    # map
+    lines += [f"### Pseudo Karnaugh map of ~{name}", "",
+              f"Each square gives the value that its first covering loop assigns to ~{name} "
+              f"and the loops that cover it."]
+    if None in network.table:
+        lines[-1] += " A dash marks a don't care, a square whose node bits disagree with its input bits."
+    lines.append("")
+    lines += map_section(network)
 
     # loops
     lines += ["", "### Loops", ""]
@@ -111,10 +129,21 @@ def cover_report(result):
                   "restores it. Pass literals come from internal inverters: `not_V` is the input "
                   "inverter of input V and `true_V` the second inverter behind it."]
 
-    # one section per output
+    # nodes
+    if result.nodes:
+        names = ", ".join(f"`{node.name} = {node.text}`" for node in result.nodes)
+        lines += ["", f"Internal nodes {names} are synthesised first. Each node's network drives `node_N`, "
+                  "the node's inverter restores N, and later networks use N as a control or as a pass "
+                  "literal: the true literal is N itself and the complement `not_N` comes from an "
+                  "inverter behind it."]
+    for node in result.dropped:
+        lines += ["", f"Node {node.name} is used by no later network, so it is left out of the netlist."]
+
+    # one section per node and output
     for network in result.networks:
-        lines += ["", f"## Output {network.function.name}", ""]
-        lines += dvl_sections(network, result.inputs) if result.style == "dvl" else cmos_sections(network, result.inputs)
+        role = "Node" if network.is_node else "Output"
+        lines += ["", f"## {role} {network.function.name}", ""]
+        lines += dvl_sections(network) if result.style == "dvl" else cmos_sections(network, result.inputs)
 
     # the netlist's devices
     lines += ["", "## Devices", "",
@@ -130,15 +159,24 @@ def cover_report(result):
     inverters = [d for d in cell.devices if d.name.startswith(("XMN_not_", "XMP_not_", "XMN_true_", "XMP_true_"))]
     rows = [["internal inverters", len(inverters)]]
     for network in result.networks:
-        rows.append([f"network of {network.function.name}", len(network.devices)])
-        rows.append([f"output inverter of {network.function.name}", 2 if network.inverted else 0])
+        name = network.function.name
+        rows.append([f"network of {'node ' if network.is_node else ''}{name}", len(network.devices)])
+        if network.is_node:
+            rows.append([f"inverter of node {name}", 2])
+        else:
+            rows.append([f"output inverter of {name}", 2 if network.inverted else 0])
     rows.append(["total", len(cell.devices)])
     lines += ["", "## Device count", ""] + table(["part", "devices"], rows)
+    if result.without_nodes is not None:
+        lines += ["", f"Without the nodes, each network covered over the inputs alone, the cell takes "
+                  f"{result.without_nodes} devices."]
 
     # proof
     lines += ["", "## Proof", "",
               "z3 proved each property for every input vector on the netlist as written, stage by stage. "
-              "The function is proved at the outputs only." if result.proof.passed
+              + ("The function is proved at each node against the node's function and at the outputs "
+                 "against the inputs." if result.nodes else "The function is proved at the outputs only.")
+              if result.proof.passed
               else "The proof failed, so no netlist was written.", ""]
     order = []
     marks = {}

@@ -13,6 +13,7 @@ RESERVED = ("VDD", "VSS", "maj")
 SUPPLIES = ("VDD", "VSS")
 
 OPERATORS = "~!&^|(),"
+ARTICLES = {"output": "an", "node": "a"}
 BINARY = {"|": "or", "^": "xor", "&": "and"}
 
 
@@ -274,8 +275,11 @@ class Parser:
         return ("maj", *arguments)
 
 
-def read_function(text, where):
-    """Parse NAME = expression and return the function with its columns."""
+def read_function(text, where, role="output"):
+    """Parse NAME = expression and return the function with its columns.
+
+    role names what NAME is, an output or a node, in the messages.
+    """
 
     # split at the first '='
     equals = text.find("=")
@@ -285,12 +289,12 @@ def read_function(text, where):
     # check the output name
     name = text[:equals].strip()
     if not name:
-        raise error(where, 1, "missing output name before '='")
+        raise error(where, 1, f"missing {role} name before '='")
     name_column = len(text) - len(text.lstrip()) + 1
     if not NAME.fullmatch(name):
-        raise error(where, name_column, f"output name {name!r} is not an identifier")
+        raise error(where, name_column, f"{role} name {name!r} is not an identifier")
     if name in RESERVED:
-        raise error(where, name_column, f"{name} is reserved and cannot name an output")
+        raise error(where, name_column, f"{name} is reserved and cannot name {ARTICLES[role]} {role}")
 
     # check the expression is there
     expression = text[equals + 1:].strip()
@@ -362,26 +366,74 @@ def sort_names(names):
     return sorted(names, key=name_key)
 
 
+def substituted(tree, trees):
+    """Replace every variable that names a node by the node's tree."""
+    kind = tree[0]
+    if kind == "var":
+        return trees.get(tree[1], tree)
+    if kind == "const":
+        return tree
+    return (kind, *[substituted(branch, trees) for branch in tree[1:]])
+
+
+def variables_of(tree):
+    """Return the variables of a tree in the order they first appear."""
+    if tree[0] == "var":
+        return (tree[1],)
+    if tree[0] == "const":
+        return ()
+    found = []
+    for branch in tree[1:]:
+        for name in variables_of(branch):
+            if name not in found:
+                found.append(name)
+    return tuple(found)
+
+
+def expanded(function, trees):
+    """Return a function with its nodes replaced by their trees; its text stays as written."""
+    tree = substituted(function.tree, trees)
+    return Function(name=function.name, text=function.text, tree=tree, variables=variables_of(tree))
+
+
 def parse_cell(texts, inputs=None, label="--func"):
     """Parse a cell's functions and settle its inputs.
 
     Returns the functions and the inputs: the given list, or else the
     variables in natural order. Every input must change some output.
     """
+    _, functions, inputs = parse_design((), texts, inputs, label)
+    return functions, inputs
 
-    # parse each function
+
+def parse_design(node_texts, texts, inputs=None, label="--func"):
+    """Parse a cell's internal nodes and functions and settle its inputs.
+
+    A node is NAME = expression over the inputs and earlier nodes, and the
+    functions may use every node. Returns the nodes, the functions and the
+    inputs. Each node's and function's tree is written over the inputs
+    alone, with the nodes replaced by their trees, while its text stays as
+    given. Every input must change some output. A node need not appear in
+    a function's text: synthesis may use it wherever it saves devices.
+    """
+
+    # parse each node and function
     if not texts:
         raise error(label, 1, "no function given")
+    parsed_nodes = [read_function(text, f"--node {number}", role="node")
+                    for number, text in enumerate(node_texts, start=1)]
     parsed = [read_function(text, f"{label} {number}") for number, text in enumerate(texts, start=1)]
-    functions = [function for function, _ in parsed]
+    node_names = [function.name for function, _ in parsed_nodes]
 
-    # check output names
+    # check node and output names
     defined = {}
-    for function, source in parsed:
+    for function, source in parsed_nodes + parsed:
+        role = "node" if source.where.startswith("--node") else "output"
         if function.name in defined:
             raise error(source.where, source.name_column,
-                        f"output {function.name} is defined twice, first in {defined[function.name]}")
+                        f"{role} {function.name} is defined twice, first in {defined[function.name]}")
         defined[function.name] = source.where
+    outputs = {function.name for function, _ in parsed}
 
     # check the given inputs
     if inputs is not None:
@@ -390,44 +442,61 @@ def parse_cell(texts, inputs=None, label="--func"):
                 raise error("--inputs", 1, f"{name} is listed twice")
             if not NAME.fullmatch(name) or name in RESERVED:
                 raise error("--inputs", 1, f"{name!r} cannot name an input")
-            if name in defined:
+            if name in outputs:
                 raise error("--inputs", 1, f"{name} is an output of the cell")
+            if name in node_names:
+                raise error("--inputs", 1, f"{name} is a node of the cell")
 
-    # check each variable
-    for function, source in parsed:
+    # check each variable: a node uses inputs and earlier nodes, a function inputs and nodes
+    for position, (function, source) in enumerate(parsed_nodes + parsed):
+        allowed = set(node_names[:position])
         for name in function.variables:
-            if name in defined:
+            if name in outputs:
                 raise error(source.where, source.uses[name], f"output {name} is used as an input")
-            if inputs is not None and name not in inputs:
+            if name in node_names and name not in allowed:
+                raise error(source.where, source.uses[name], f"node {name} is used before it is defined")
+            if inputs is not None and name not in inputs and name not in allowed:
                 raise error(source.where, source.uses[name],
                             f"{name} is not among the inputs {', '.join(inputs)}")
 
+    # write every tree over the inputs
+    trees = {}
+    nodes = []
+    for function, _ in parsed_nodes:
+        node = expanded(function, trees)
+        trees[node.name] = node.tree
+        nodes.append(node)
+    functions = [expanded(function, trees) for function, _ in parsed]
+
     # settle the inputs
     if inputs is None:
-        inputs = sort_names({name for function in functions for name in function.variables})
+        inputs = sort_names({name for function, _ in parsed_nodes + parsed for name in function.variables}
+                            - set(node_names))
     else:
         inputs = list(inputs)
 
-    # refuse constant outputs
+    # refuse constant nodes and outputs
     tables = [truth_table(function, inputs) for function in functions]
-    for (function, source), table in zip(parsed, tables):
+    for (function, source), table in zip(parsed_nodes + parsed,
+                                         [truth_table(node, inputs) for node in nodes] + tables):
         if all(table) or not any(table):
             raise error(source.where, source.expression_column,
-                        f"output {function.name} is constant {int(table[0])}")
+                        f"{'node' if function.name in node_names else 'output'} {function.name} "
+                        f"is constant {int(table[0])}")
 
     # find the inputs that change some output
     count = len(inputs)
     used = {name for index, name in enumerate(inputs)
             if any(depends_on(table, index, count) for table in tables)}
 
-    # refuse variables without effect
-    for function, source in parsed:
+    # refuse input variables without effect
+    for function, source in parsed_nodes + parsed:
         for name in function.variables:
-            if name not in used:
+            if name not in node_names and name not in used:
                 raise error(source.where, source.uses[name], f"{name} has no effect on any output")
 
     # refuse given inputs without effect
     for name in inputs:
         if name not in used:
             raise error("--inputs", 1, f"{name} has no effect on any output")
-    return functions, inputs
+    return nodes, functions, inputs

@@ -12,6 +12,7 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf
 
 # the line that records a function in a generated netlist
 FUNCTION_LINE = re.compile(r"^\*\s*function\s+(.+?)\s*$")
+NODE_LINE = re.compile(r"^\*\s*node\s+(.+?)\s*$")
 
 
 class NetlistError(Exception):
@@ -95,6 +96,12 @@ def recorded_functions(path):
     """Return the functions that a netlist records in its comment lines."""
     return [match.group(1) for line in Path(path).read_text().splitlines()
             if (match := FUNCTION_LINE.match(line))]
+
+
+def recorded_nodes(path):
+    """Return the internal nodes that a netlist records in its comment lines."""
+    return [match.group(1) for line in Path(path).read_text().splitlines()
+            if (match := NODE_LINE.match(line))]
 
 
 def boundary_refusal(devices, inputs):

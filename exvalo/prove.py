@@ -271,22 +271,29 @@ def prove_stage(stage, values, expected, inputs, symbols, result):
         result.findings.append(Finding(stage.name, node, "swing", *holds(claim, inputs, symbols)))
 
 
-def prove(cell, functions, inputs):
+def prove(cell, functions, inputs, nodes=()):
     """Prove every property of every stage of a cell; return the findings.
 
     functions are exvalo.logic functions whose names are the cell's outputs.
+    nodes are functions whose names are internal nets: each node's stage is
+    proved against its function, and every output against the inputs. The
+    trees of both are over the inputs.
     """
     outputs = [function.name for function in functions]
     for name in inputs + outputs:
         if name not in cell.ports:
             raise ProofError(f"{name} is not a port of subcircuit {cell.name}")
+    nets = {net for device in cell.devices for net in (device.drain, device.gate, device.source)}
+    for node in nodes:
+        if node.name in cell.ports or node.name not in nets:
+            raise ProofError(f"node {node.name} is not an internal net of subcircuit {cell.name}")
     check_boundary(cell, inputs)
 
     # input symbols and the supplies
     symbols = {name: z3.Bool(name) for name in inputs}
     values = dict(symbols)
     values.update({net: z3.BoolVal(level) for net, level in SUPPLIES.items()})
-    expected = {function.name: expression(function.tree, symbols) for function in functions}
+    expected = {function.name: expression(function.tree, symbols) for function in list(nodes) + list(functions)}
     result = Result(cell.name, list(inputs))
 
     # prove the stages in the order their gates and sources become known
@@ -302,32 +309,35 @@ def prove(cell, functions, inputs):
             prove_stage(stage, values, expected, inputs, symbols, result)
             pending.remove(stage)
 
-    # every output must be the observed node of a stage
-    for name in outputs:
-        if name not in values:
-            raise ProofError(f"output {name} is driven by no device")
+    # every output and node must be the observed node of a stage
+    for role, names in (("output", outputs), ("node", [node.name for node in nodes])):
+        for name in names:
+            if name not in values:
+                raise ProofError(f"{role} {name} is driven by no device")
     return result
 
 
-def prove_file(path, texts=None, root=None):
+def prove_file(path, texts=None, root=None, node_texts=()):
     """Read a cell netlist and its functions and prove it.
 
     The functions are texts where given, else the netlist's own function
-    lines, else the cell's functions in cells/library.toml under root. The
-    inputs are the netlist's input pins.
+    and node lines, else the cell's functions and nodes in
+    cells/library.toml under root. The inputs are the netlist's input pins.
     """
     cell = netlist.read(path)
     if not cell.directions:
         raise ProofError(f"{path}: no *.PININFO line, so the input pins are unknown")
 
-    # take the functions
+    # take the functions and nodes
+    node_texts = netlist.recorded_nodes(path) if texts is None else list(node_texts)
     if texts is None:
         texts = netlist.recorded_functions(path)
     if not texts and root is not None:
-        texts = library.read(root).get(cell.name, {}).get("functions")
+        entry = library.read(root).get(cell.name, {})
+        texts, node_texts = entry.get("functions"), entry.get("nodes", [])
     if not texts:
         raise ProofError(f"{path}: no function lines and no functions given")
 
     inputs = [port for port in cell.ports if cell.directions.get(port) == "input"]
-    functions, inputs = logic.parse_cell(texts, inputs, label="function")
-    return prove(cell, functions, inputs)
+    nodes, functions, inputs = logic.parse_design(node_texts, texts, inputs, label="function")
+    return prove(cell, functions, inputs, nodes)

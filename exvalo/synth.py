@@ -39,6 +39,11 @@ class Network:
     products: tuple = ()
     inverted: bool = True
     options: dict = field(default_factory=dict)
+    variables: list = field(default_factory=list)
+    table: tuple = ()
+    needs: set = field(default_factory=set)
+    is_node: bool = False
+    choices: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -53,6 +58,9 @@ class Synthesis:
     text: str = ""
     proof: prove.Result = None
     report: str = ""
+    nodes: list = field(default_factory=list)
+    dropped: list = field(default_factory=list)
+    without_nodes: int | None = None
 
 
 def device_line(device):
@@ -67,34 +75,79 @@ def make_device(name, kind, drain, gate, source, width, sizes):
                           w=width, l=LENGTH, nf=sizes.fingers(kind, width))
 
 
-def dvl_network(function, inputs, sizes, present):
-    """Cover, emit, size and merge the network of one output's complement."""
-    table = tuple(not value for value in logic.truth_table(function, inputs))
-    loops = cover.choose(table, len(inputs), present)
+def map_table(function, inputs, nodes):
+    """Return the complement's map over the inputs and then the nodes.
+
+    A square whose node bits disagree with the nodes' functions of its
+    input bits is never reached and is a don't care (None).
+    """
+    count = len(inputs) + len(nodes)
+    table = []
+    for row in range(2 ** count):
+        bits = [bool(row >> (count - 1 - index) & 1) for index in range(count)]
+        values = dict(zip(inputs, bits))
+        reached = all(node.evaluate(values) == bit for node, bit in zip(nodes, bits[len(inputs):]))
+        table.append(not function.evaluate(values) if reached else None)
+    return tuple(table)
+
+
+def dvl_network(function, inputs, nodes, sizes, present, is_node=False):
+    """Cover, emit, size and merge the network of one output's or node's complement.
+
+    The map's variables are the inputs and then the nodes. present holds
+    the internal inverters that the cell has so far, and is not changed.
+    """
+    variables = list(inputs) + [node.name for node in nodes]
+    node_names = frozenset(node.name for node in nodes)
+    table = map_table(function, inputs, nodes)
+    loops = cover.choose(table, len(variables), present)
+    needs = set()
     for loop in loops:
-        present |= cover.inverters(loop)
+        needs |= cover.inverters(loop)
 
     # a function that is one literal needs no devices: its node is the literal's net
     if len(loops) == 1 and not loops[0].controls:
-        return Network(function, emit.pass_net(inputs, loops[0]), [], loops)
+        return Network(function, emit.pass_net(variables, loops[0], node_names), [], loops,
+                       variables=variables, table=table, needs=needs, is_node=is_node)
 
     # emit and size the branches
-    node = f"not_{function.name}"
-    devices = emit.emit(loops, inputs, node)
+    node = f"node_{function.name}" if is_node else f"not_{function.name}"
+    devices = emit.emit(loops, variables, node, node_names)
     for device in devices:
         device.width = sizes.branch_width(device.kind, device.ratio, device.series)
     branches = [emit.Transistor(**vars(device)) for device in devices]
 
     # merge parallel devices with the same gate
-    terminals = {"VDD", "VSS", node} | literal_nets(inputs) | set(inputs)
+    terminals = {"VDD", "VSS", node} | literal_nets(variables, node_names) | set(variables)
     devices, merges = merge.merge(devices, terminals)
-    return Network(function, node, devices, loops, branches, merges)
+    return Network(function, node, devices, loops, branches, merges, variables=variables, table=table,
+                   needs=needs, is_node=is_node)
 
 
-def literal_nets(inputs):
-    """Return every internal inverter's output net."""
-    return ({emit.complement_net(inputs, i) for i in range(len(inputs))}
-            | {emit.true_net(inputs, i) for i in range(len(inputs))})
+def added_devices(network, present):
+    """Return the devices that a network adds to a cell with the given inverters."""
+    return len(network.devices) + cover.INVERTER_DEVICES * len(network.needs - present)
+
+
+def best_network(function, inputs, nodes, sizes, present, is_node=False):
+    """Return the network with fewer added devices, without the nodes or with them.
+
+    A tie keeps the network without the nodes, whose paths are shorter.
+    """
+    plain = dvl_network(function, inputs, [], sizes, present, is_node)
+    if not nodes:
+        return plain
+    shared = dvl_network(function, inputs, nodes, sizes, present, is_node)
+    plain_count, shared_count = added_devices(plain, present), added_devices(shared, present)
+    chosen = shared if shared_count < plain_count else plain
+    chosen.choices = {"inputs only": plain_count, "with " + ", ".join(node.name for node in nodes): shared_count}
+    return chosen
+
+
+def literal_nets(variables, nodes=frozenset()):
+    """Return every internal inverter's output net and every node's restored net."""
+    return ({emit.complement_net(variables, i) for i in range(len(variables))}
+            | {emit.true_net(variables, i, nodes) for i in range(len(variables))})
 
 
 def cmos_network(function, inputs, sizes, available):
@@ -126,15 +179,27 @@ def inverter_devices(inputs, used, sizes):
         complement = emit.complement_net(inputs, index)
         true = emit.true_net(inputs, index)
         if complement in used or true in used:
-            devices.append(make_device(f"XMN_{complement}", "n", complement, name, "VSS",
-                                       sizes.internal_inverter("n"), sizes))
-            devices.append(make_device(f"XMP_{complement}", "p", complement, name, "VDD",
-                                       sizes.internal_inverter("p"), sizes))
+            devices += inverter(complement, name, sizes)
         if true in used:
-            devices.append(make_device(f"XMN_{true}", "n", true, complement, "VSS",
-                                       sizes.internal_inverter("n"), sizes))
-            devices.append(make_device(f"XMP_{true}", "p", true, complement, "VDD",
-                                       sizes.internal_inverter("p"), sizes))
+            devices += inverter(true, complement, sizes)
+    return devices
+
+
+def inverter(output, gate, sizes, name=None):
+    """Return the two devices of an internal inverter."""
+    name = name or output
+    return [make_device(f"XM{kind.upper()}_{name}", kind, output, gate, BODY[kind],
+                        sizes.internal_inverter(kind), sizes) for kind in ("n", "p")]
+
+
+def node_devices(network, sizes, used):
+    """Return a node's network, the inverter that restores the node and its complement's inverter."""
+    name = network.function.name
+    devices = network_devices(network, sizes)
+    devices += inverter(name, network.node, sizes)
+    complement = f"not_{name}"
+    if complement in used:
+        devices += inverter(complement, name, sizes)
     return devices
 
 
@@ -147,65 +212,112 @@ def network_devices(network, sizes):
         counts[device.kind] += 1
         devices.append(make_device(f"XM{device.kind.upper()}_{output}_{counts[device.kind]}", device.kind,
                                    device.drain, device.gate, device.source, device.width, sizes))
-    if network.inverted:
+    if network.inverted and not network.is_node:
         for kind in ("n", "p"):
             devices.append(make_device(f"XM{kind.upper()}_{output}", kind, output, network.node, BODY[kind],
                                        OUTPUT_INVERTER[kind], sizes))
     return devices
 
 
-def check_names(name, inputs, functions):
+def check_names(name, inputs, functions, nodes=()):
     """Refuse a cell or pin name that clashes with the nets that synthesis makes."""
     if not NAME.match(name):
         raise SynthesisError(f"cell name {name!r} is not a plain identifier")
     made = literal_nets(inputs) | {f"not_{function.name}" for function in functions}
+    for node in nodes:
+        made |= {f"node_{node.name}", f"not_{node.name}"}
     for pin in inputs + [function.name for function in functions]:
-        if pin in made or re.match(r"^not_.+_\d+$", pin):
+        if pin in made or re.match(r"^(not|node)_.+_\d+$", pin):
             raise SynthesisError(f"pin name {pin} clashes with a net that synthesis makes")
 
 
-def synthesise(name, texts, style="dvl", inputs=None, root="."):
-    """Synthesise a cell from its functions, prove it and return the result.
+def used_nets(networks):
+    """Return every net that the devices and nodes of the networks touch."""
+    used = {net for network in networks for device in network.devices
+            for net in (device.gate, device.drain, device.source)}
+    return used | {network.node for network in networks}
 
-    Raises SynthesisError when the proof fails or cannot run. Nothing is
-    written here.
+
+def assemble(style, inputs, nodes, functions, sizes):
+    """Build the networks and devices of a cell.
+
+    Returns the nodes' networks that later networks use, the nodes left
+    unused, the outputs' networks and every device in netlist order.
     """
-    if style not in STYLES:
-        raise SynthesisError(f"unknown style {style!r}; use {' or '.join(STYLES)}")
-    functions, inputs = logic.parse_cell(texts, inputs)
-    check_names(name, inputs, functions)
-    if style == "dvl" and len(inputs) > MAP_INPUTS:
-        raise SynthesisError(f"{len(inputs)} inputs: the pseudo Karnaugh map takes at most {MAP_INPUTS}")
-    sizes = Sizes(root=root)
 
-    # one network per output, sharing the internal inverters
+    # the nodes' networks, then one network per output, sharing the internal inverters
+    present = {("true", len(inputs) + position) for position in range(len(nodes))}
+    node_networks = []
+    for position, node in enumerate(nodes):
+        network = best_network(node, inputs, nodes[:position], sizes, present, is_node=True)
+        if not network.devices:
+            raise SynthesisError(f"node {node.name} is one literal; use that literal's input instead")
+        node_networks.append(network)
+        present |= network.needs
     networks = []
-    present = set()
     for function in functions:
         if style == "dvl":
-            networks.append(dvl_network(function, inputs, sizes, present))
+            network = best_network(function, inputs, nodes, sizes, present)
+            present |= network.needs
+            networks.append(network)
         else:
             networks.append(cmos_network(function, inputs, sizes, present))
 
-    # inverters first, then each output's network and output inverter
-    used = {net for network in networks for device in network.devices
-            for net in (device.gate, device.drain, device.source)}
-    used |= {network.node for network in networks}
+    # keep the nodes that a later network uses, latest first
+    used = used_nets(networks)
+    kept = []
+    for network in reversed(node_networks):
+        if network.function.name in used or f"not_{network.function.name}" in used:
+            kept.insert(0, network)
+            used |= used_nets([network])
+    dropped = [network.function for network in node_networks if network not in kept]
+
+    # inverters first, then each node's network and inverters, then each output's
     devices = inverter_devices(inputs, used, sizes)
+    for network in kept:
+        devices += node_devices(network, sizes, used)
     for network in networks:
         devices += network_devices(network, sizes)
+    return kept, dropped, networks, devices
+
+
+def synthesise(name, texts, style="dvl", inputs=None, root=".", node_texts=()):
+    """Synthesise a cell from its functions, prove it and return the result.
+
+    node_texts declare internal nodes, NAME = expression, that the DVL
+    networks of later nodes and of the outputs may use as variables where
+    that saves devices. Raises SynthesisError when the proof fails or
+    cannot run. Nothing is written here.
+    """
+    if style not in STYLES:
+        raise SynthesisError(f"unknown style {style!r}; use {' or '.join(STYLES)}")
+    nodes, functions, inputs = logic.parse_design(node_texts, texts, inputs)
+    check_names(name, inputs, functions, nodes)
+    if nodes and style != "dvl":
+        raise SynthesisError("internal nodes are for the dvl style only")
+    if style == "dvl" and len(inputs) + len(nodes) > MAP_INPUTS:
+        raise SynthesisError(f"{len(inputs)} inputs and {len(nodes)} nodes: the pseudo Karnaugh map "
+                             f"takes at most {MAP_INPUTS} variables")
+    sizes = Sizes(root=root)
+    kept, dropped, networks, devices = assemble(style, inputs, nodes, functions, sizes)
     outputs = [function.name for function in functions]
     cell = netlist.Subcircuit(name=name, ports=inputs + outputs + ["VDD", "VSS"], devices=devices,
                               directions={**{pin: "input" for pin in inputs},
                                           **{pin: "output" for pin in outputs},
                                           "VDD": "inout", "VSS": "inout"})
-    result = Synthesis(name, style, inputs, functions, networks, cell)
+    kept_nodes = [network.function for network in kept]
+    result = Synthesis(name, style, inputs, functions, kept + networks, cell, nodes=kept_nodes,
+                       dropped=dropped)
     result.text = write_netlist(result)
+
+    # count the cell without its nodes, for the cover report
+    if nodes:
+        result.without_nodes = len(assemble(style, inputs, [], functions, sizes)[3])
 
     # prove the netlist as written
     result.cell = netlist.read_text(result.text, f"{name}.spice")
     try:
-        result.proof = prove.prove(result.cell, functions, inputs)
+        result.proof = prove.prove(result.cell, functions, inputs, kept_nodes)
     except prove.ProofError as error:
         raise SynthesisError(f"{name}: proof cannot run: {error}") from None
     result.report = cover_report(result)
@@ -219,6 +331,7 @@ def write_netlist(result):
     cell = result.cell
     lines = [f"* {result.name} generated by exvalo synth (style {result.style}); "
              f"edit the functions and run exvalo synth again",
+             *[f"* node {node.name} = {node.text}" for node in result.nodes],
              *[f"* function {function.name} = {function.text}" for function in result.functions],
              f".subckt {cell.name} {' '.join(cell.ports)}",
              "*.PININFO " + " ".join(f"{pin}:{DIRECTION_LETTERS[cell.directions[pin]]}" for pin in cell.ports)]

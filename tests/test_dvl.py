@@ -200,3 +200,42 @@ def test_cover_keeps_present_inverters_over_the_whole_cover(work_tree):
     chosen = [loop.name(["A", "B"]) for loop in cover.choose(table, 2, {("not", 0), ("true", 0)})]
     met = chosen == ["B -> A", "~B -> ~A"]
     assert met != listed, f"cover {chosen}; the pending row {key} must be listed exactly while this misses"
+
+
+# don't cares from node variables
+def xnor_with_node():
+    """Return ~S over A, B, CI and X = A ^ B, None where X disagrees with A and B."""
+    table = []
+    for m in range(16):
+        a, b, ci, x = (kmap.bit(m, i, 4) for i in range(4))
+        table.append(None if x != (a ^ b) else not (x ^ ci))
+    return tuple(table)
+
+
+def test_dont_cares_widen_pass_loops():
+    loops = {loop.name(["A", "B", "CI", "X"]): loop for loop in kmap.loops(xnor_with_node(), 4)}
+    assert loops["CI -> X"].kind == "x" and loops["CI -> X"].size == 8
+    assert loops["~CI -> ~X"].kind == "~x"
+
+
+def test_loop_of_dont_cares_alone_has_no_class():
+    # A & ~B & ~X and ~A & ~B & X never occur
+    table = xnor_with_node()
+    assert kmap.classify(table, 4, ((0, True), (1, False), (3, False)),
+                         [m for m in range(16) if kmap.bit(m, 0, 4) and not kmap.bit(m, 1, 4)
+                          and not kmap.bit(m, 3, 4)]) is None
+
+
+def test_cover_leaves_dont_cares_and_keeps_two_loops():
+    # the node's true literal is its own net, so present holds it from the start
+    chosen = cover.choose(xnor_with_node(), 4, {("true", 3)})
+    assert [loop.name(["A", "B", "CI", "X"]) for loop in chosen] == ["CI -> X", "~CI -> ~X"]
+
+
+def test_drop_redundant_ignores_dont_cares_in_both_orders():
+    # two loops that share every needed square: the later one goes
+    first = kmap.Loop(((0, True),), "1", None, frozenset({0, 1}))
+    second = kmap.Loop(((1, True),), "1", None, frozenset({1, 2}))
+    assert cover.drop_redundant([first, second], needed={1}) == [first]
+    assert cover.drop_redundant([second, first], needed={1}) == [second]
+    assert cover.drop_redundant([first, second]) == [first, second]

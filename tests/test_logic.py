@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from exvalo.logic import LogicError, expression_of, parse, parse_cell, sort_names, truth_table
+from exvalo.logic import LogicError, expression_of, parse, parse_cell, parse_design, sort_names, truth_table
 
 A, B, C, D = (("var", name) for name in "ABCD")
 
@@ -182,3 +182,48 @@ def test_bad_cell_names_the_column(texts, inputs, where, column, problem):
 def test_variable_used_by_a_later_output_has_effect():
     functions, inputs = parse_cell(["X = A | C & ~C", "Y = C"])
     assert inputs == ["A", "C"]
+
+
+# internal nodes
+def test_nodes_are_written_over_the_inputs():
+    nodes, functions, inputs = parse_design(["X = A ^ B"], ["S = X ^ CI", "CO = maj(A, B, CI)"])
+    assert inputs == ["A", "B", "CI"]
+    assert [node.name for node in nodes] == ["X"]
+    assert functions[0].text == "X ^ CI"
+    assert functions[0].variables == ("A", "B", "CI")
+    assert truth_table(functions[0], inputs) == tuple(bool(m in (1, 2, 4, 7)) for m in range(8))
+
+
+def test_later_node_uses_an_earlier_one():
+    nodes, functions, inputs = parse_design(["X = A ^ B", "Z = X & C"], ["Y = Z | D"])
+    assert inputs == ["A", "B", "C", "D"]
+    assert nodes[1].variables == ("A", "B", "C")
+
+
+# nodes, functions, given inputs, where, column and a piece of the message
+BAD_NODES = [
+    pytest.param(["X = Z ^ B", "Z = A"], ["Y = X & Z"], None, "--node 1", 5, "node Z is used before it is defined",
+                 id="node-before-definition"),
+    pytest.param(["X = A ^ B", "X = A & B"], ["Y = X"], None, "--node 2", 1, "node X is defined twice",
+                 id="repeated-node"),
+    pytest.param(["X = A ^ B"], ["X = A & B"], None, "--func 1", 1, "output X is defined twice, first in --node 1",
+                 id="node-and-output"),
+    pytest.param(["X = A & ~A"], ["Y = X ^ B"], None, "--node 1", 5, "node X is constant 0",
+                 id="constant-node"),
+    pytest.param(["X = A ^ Y"], ["Y = A"], None, "--node 1", 9, "output Y is used as an input",
+                 id="node-uses-output"),
+    pytest.param(["X = A ^ B"], ["Y = X"], ["A", "B", "X"], "--inputs", 1, "X is a node of the cell",
+                 id="node-as-input"),
+    pytest.param(["maj = A ^ B"], ["Y = A"], None, "--node 1", 1, "maj is reserved and cannot name a node",
+                 id="reserved-node"),
+    pytest.param(["X = "], ["Y = A"], None, "--node 1", 4, "empty expression", id="empty-node"),
+]
+
+
+@pytest.mark.parametrize("node_texts, texts, inputs, where, column, problem", BAD_NODES)
+def test_bad_node_names_the_column(node_texts, texts, inputs, where, column, problem):
+    with pytest.raises(LogicError) as caught:
+        parse_design(node_texts, texts, inputs)
+    message = str(caught.value)
+    assert message.startswith(f"{where}, column {column}: ")
+    assert problem in message

@@ -124,3 +124,58 @@ def test_path_limit_is_a_failure(work_tree, monkeypatch):
     monkeypatch.setattr(prove, "PATH_LIMIT", 0)
     with pytest.raises(ProofError, match="more than 0 paths"):
         prove_file(work_tree / CASES / "good_and2.spice")
+
+
+# the full adder with its shared XOR node
+FULL_ADDER = "cells/exvalo_fa_1/exvalo_fa_1.spice"
+
+
+def full_adder_copy(work_tree, tmp_path, change):
+    """Write a copy of the full adder's netlist with one change to its lines."""
+    lines = (work_tree / FULL_ADDER).read_text().splitlines()
+    path = tmp_path / "exvalo_fa_1.spice"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_full_adder_proves_node_and_outputs(work_tree):
+    result = prove_file(work_tree / FULL_ADDER)
+    assert result.passed
+    functions = {finding.node for finding in result.findings if finding.property == "function"}
+    assert functions == {"X", "S", "CO"}
+
+
+def test_wrong_node_function_fails_at_the_node(work_tree, tmp_path):
+    # the netlist makes A ^ B, but its node line says A & B
+    path = full_adder_copy(work_tree, tmp_path,
+                           lambda lines: [line.replace("* node X = A ^ B", "* node X = A & B") for line in lines])
+    result = prove_file(path)
+    assert ("function", "X") in failed(result)
+    finding = next(f for f in result.failures() if f.node == "X")
+    assert finding.stage == "X"
+    assert finding.text().startswith("function fails at X for A=")
+
+
+def test_full_adder_without_one_pass_device_fails(work_tree, tmp_path):
+    # without the nMOS that passes X to not_S, a 0 on X reaches not_S through the pMOS alone
+    path = full_adder_copy(work_tree, tmp_path,
+                           lambda lines: [line for line in lines if not line.startswith("XMN_S_1 ")])
+    result = prove_file(path)
+    assert ("swing", "not_S") in failed(result)
+    finding = next(f for f in result.failures() if f.property == "swing")
+    assert finding.stage == "not_S"
+    assert "CI=1" in finding.vector
+
+
+def test_node_missing_from_the_netlist_fails(work_tree, tmp_path):
+    path = full_adder_copy(work_tree, tmp_path,
+                           lambda lines: [line.replace("* node X = A ^ B", "* node Z = A ^ B") for line in lines])
+    with pytest.raises(ProofError, match="node Z is not an internal net"):
+        prove_file(path)
+
+
+def test_garbled_node_line_fails(work_tree, tmp_path):
+    path = full_adder_copy(work_tree, tmp_path,
+                           lambda lines: [line.replace("* node X = A ^ B", "* node X = A ^") for line in lines])
+    with pytest.raises(logic.LogicError, match="--node 1"):
+        prove_file(path)

@@ -81,6 +81,96 @@ def test_full_adder_proves_both_outputs(work_tree):
     assert names.count("XMN_not_A") == 1
 
 
+# the full adder's shared XOR node, as the architecture writes the command
+FULL_ADDER_NODES = ["X = A ^ B"]
+FULL_ADDER = ["S = X ^ CI", "CO = maj(A, B, CI)"]
+
+
+def test_full_adder_with_node_proves_both_outputs(work_tree):
+    result = synth.synthesise("fa", FULL_ADDER, root=work_tree, node_texts=FULL_ADDER_NODES)
+    functions = {f.node for f in result.proof.findings if f.property == "function" and f.holds}
+    assert functions == {"X", "S", "CO"}
+    assert result.proof.passed
+    assert result.inputs == ["A", "B", "CI"]
+    assert [node.name for node in result.nodes] == ["X"]
+
+    # the node's inverter drives X, and X reaches S and CO
+    by_name = {device.name: device for device in result.cell.devices}
+    assert by_name["XMN_X"].drain == "X" and by_name["XMN_X"].gate == "node_X"
+    uses = {device.name for device in result.cell.devices if "X" in (device.gate, device.source)}
+    assert any(name.startswith("XMN_S_") or name.startswith("XMP_S_") for name in uses)
+    assert any(name.startswith("XMN_CO_") or name.startswith("XMP_CO_") for name in uses)
+
+
+def test_full_adder_with_node_count_by_hand(work_tree):
+    # ~X = A ? B : ~B, two pass loops of two devices each. With X, ~S is
+    # CI ? X : ~X and ~CO is X ? ~CI : ~A, two pass loops each. Inverters:
+    # not_A, not_B, true_B, not_CI, the node's own X and not_X behind it,
+    # six of two devices. Two output inverters.
+    result = synth.synthesise("fa", FULL_ADDER, root=work_tree, node_texts=FULL_ADDER_NODES)
+    assert count_row(result.report, "network of node X") == 4
+    assert count_row(result.report, "inverter of node X") == 2
+    assert count_row(result.report, "network of S") == 4
+    assert count_row(result.report, "network of CO") == 4
+    assert count_row(result.report, "internal inverters") == 5 * 2
+    assert count_row(result.report, "total") == 4 + 2 + 4 + 2 + 4 + 2 + 10 == len(result.cell.devices)
+    assert result.without_nodes == 39
+    assert "Without the nodes, each network covered over the inputs alone, the cell takes 39 devices." \
+        in result.report
+
+
+def test_full_adder_node_in_output_text_or_not_gives_one_netlist(work_tree):
+    # S written over the inputs may use X just as S = X ^ CI does
+    written = synth.synthesise("fa", FULL_ADDER, root=work_tree, node_texts=FULL_ADDER_NODES)
+    expanded = synth.synthesise("fa", ["S = A ^ B ^ CI", "CO = maj(A, B, CI)"], root=work_tree,
+                                node_texts=FULL_ADDER_NODES)
+    lines = lambda text: [line for line in text.splitlines() if not line.startswith("* function")]
+    assert lines(written.text) == lines(expanded.text)
+
+
+def test_node_that_saves_nothing_is_left_out(work_tree):
+    # X = A ^ B cannot help Y = A & B & C by enough to pay for itself
+    result = synth.synthesise("and3", ["Y = A & B & C"], root=work_tree, node_texts=["X = A ^ B"])
+    assert result.nodes == []
+    assert [node.name for node in result.dropped] == ["X"]
+    assert not any(device.name.startswith("XMN_X") for device in result.cell.devices)
+    assert "Node X is used by no later network" in result.report
+    assert "* node" not in result.text
+
+
+def test_node_with_cmos_style_fails(work_tree):
+    with pytest.raises(synth.SynthesisError, match="dvl style only"):
+        synth.synthesise("fa_cmos", FULL_ADDER, "cmos", root=work_tree, node_texts=FULL_ADDER_NODES)
+
+
+def test_node_of_one_literal_fails(work_tree):
+    with pytest.raises(synth.SynthesisError, match="node X is one literal"):
+        synth.synthesise("odd", ["Y = X ^ B"], root=work_tree, node_texts=["X = ~A"])
+
+
+def test_inputs_and_nodes_over_four_fail(work_tree):
+    with pytest.raises(synth.SynthesisError, match="4 inputs and 1 nodes"):
+        synth.synthesise("wide", ["Y = X ^ C ^ D"], root=work_tree, node_texts=["X = A ^ B"])
+
+
+def test_node_net_clashing_with_a_pin_fails(work_tree):
+    with pytest.raises(synth.SynthesisError, match="clashes"):
+        synth.synthesise("clash", ["node_X = X ^ CI"], root=work_tree, node_texts=["X = A ^ B"])
+
+
+def test_synth_command_takes_nodes(tmp_path, monkeypatch, work_tree, capsys):
+    monkeypatch.chdir(work_tree)
+    status = cli.main(["synth", "--node", "X = A ^ B", "--func", "S = X ^ CI", "--func", "CO = maj(A, B, CI)",
+                       "--name", "exvalo_fa_1", "--folder", str(tmp_path)])
+    assert status == 0
+    text = (tmp_path / "exvalo_fa_1" / "exvalo_fa_1.spice").read_text()
+    assert "* node X = A ^ B" in text.splitlines()
+    assert "28 devices, proof passed" in capsys.readouterr().out
+
+    # the written netlist proves again from its own node and function lines
+    assert cli.main(["prove", "exvalo_fa_1", "--folder", str(tmp_path)]) == 0
+
+
 def test_full_adder_twin_proves_both_outputs(work_tree):
     result = synth.synthesise("fa_cmos", ["S = A ^ B ^ CI", "CO = maj(A, B, CI)"], "cmos", root=work_tree)
     assert result.proof.passed
@@ -127,7 +217,8 @@ def test_committed_schematics_are_rebuilt_unchanged(work_tree):
     for name, entry in cells.items():
         if entry.get("style") not in ("dvl", "cmos"):
             continue
-        result = synth.synthesise(name, entry["functions"], entry["style"], root=work_tree)
+        result = synth.synthesise(name, entry["functions"], entry["style"], root=work_tree,
+                                  node_texts=entry.get("nodes", ()))
         folder = work_tree / "cells" / name
         assert (folder / f"{name}.spice").read_text() == result.text, f"{name}.spice differs; run make synth"
         assert (folder / f"{name}.cover.md").read_text() == result.report, f"{name}.cover.md differs"

@@ -52,7 +52,7 @@ def greedy(table, count, present=frozenset()):
     """
     candidates = loops(table, count)
     order = {id(loop): position for position, loop in enumerate(candidates)}
-    uncovered = set(range(1 << count))
+    uncovered = cared(table)
     have = set(present)
     chosen = []
     while uncovered:
@@ -65,19 +65,33 @@ def greedy(table, count, present=frozenset()):
     return chosen
 
 
-def drop_redundant(chosen):
-    """Drop loops whose squares the other loops cover, latest first."""
+def cared(table):
+    """Return the squares that are not don't cares."""
+    return {m for m, value in enumerate(table) if value is not None}
+
+
+def drop_redundant(chosen, needed=None):
+    """Drop loops whose needed squares the other loops cover, latest first.
+
+    needed is the set of squares that are not don't cares, every square
+    when it is None.
+    """
     chosen = list(chosen)
     for loop in list(reversed(chosen)):
         others = set()
         for other in chosen:
             if other is not loop:
                 others |= other.squares
-        if loop.squares <= others:
+        own = loop.squares if needed is None else loop.squares & needed
+        if own <= others:
             chosen.remove(loop)
     return chosen
 
 
 def choose(table, count, present=frozenset()):
-    """Cover a function's map and return the loops of its branches."""
-    return drop_redundant(greedy(table, count, present))
+    """Cover a function's map and return the loops of its branches.
+
+    An entry of None in the table is a don't care, a square that the
+    inputs never reach because a node variable disagrees with its inputs.
+    """
+    return drop_redundant(greedy(table, count, present), cared(table))

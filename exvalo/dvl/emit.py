@@ -28,8 +28,14 @@ def complement_net(inputs, index):
     return f"not_{inputs[index]}"
 
 
-def true_net(inputs, index):
-    """Return the second inverter's output net, the restored true literal."""
+def true_net(inputs, index, nodes=frozenset()):
+    """Return the net of a restored true literal.
+
+    An input's comes from the second inverter behind its input inverter. A
+    node's is the node's own net, which the node's inverter restores.
+    """
+    if inputs[index] in nodes:
+        return inputs[index]
     return f"true_{inputs[index]}"
 
 
@@ -45,10 +51,10 @@ def pmos_gate(inputs, literal):
     return complement_net(inputs, index) if polarity else inputs[index]
 
 
-def pass_net(inputs, loop):
+def pass_net(inputs, loop, nodes=frozenset()):
     """Return the net that carries a pass loop's literal."""
     if loop.kind == "x":
-        return true_net(inputs, loop.passed)
+        return true_net(inputs, loop.passed, nodes)
     return complement_net(inputs, loop.passed)
 
 
@@ -76,13 +82,14 @@ def series(kind, gates, node, end, ratio, branch, namer):
     return chain
 
 
-def emit(loops, inputs, node):
+def emit(loops, inputs, node, nodes=frozenset()):
     """Return the devices of the branches of the chosen loops, driving node.
 
     A 0 loop gives an nMOS series on the true literals to VSS. A 1 loop
     gives a pMOS series on the complements to VDD and its twin nMOS series
     on the true literals to VDD. A pass loop gives an nMOS series and a pMOS
-    series that both end at the pass literal's net.
+    series that both end at the pass literal's net. inputs are the map's
+    variables, and nodes names those of them that are internal nodes.
     """
     namer = Namer(node)
     devices = []
@@ -98,7 +105,7 @@ def emit(loops, inputs, node):
             devices += series("p", pgates, node, "VDD", "pmos", branch, namer)
             devices += series("n", ngates, node, "VDD", "nmos", branch, namer)
         else:
-            end = pass_net(inputs, loop)
+            end = pass_net(inputs, loop, nodes)
             devices += series("n", ngates, node, end, "tg", branch, namer)
             devices += series("p", pgates, node, end, "tg", branch, namer)
     return devices

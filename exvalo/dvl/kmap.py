@@ -66,10 +66,18 @@ def bit(minterm, index, count):
 
 
 def classify(table, count, controls, squares):
-    """Return the class and pass input of a cube, or None when it has none."""
+    """Return the class and pass input of a cube, or None when it has none.
+
+    A square whose table entry is None is a don't care: the inputs never
+    reach it, so only the other squares decide the class. A cube of don't
+    cares alone has no class.
+    """
+    cared = [m for m in squares if table[m] is not None]
+    if not cared:
+        return None
 
     # constant loops
-    values = {table[m] for m in squares}
+    values = {table[m] for m in cared}
     if values == {False}:
         return "0", None
     if values == {True}:
@@ -80,9 +88,9 @@ def classify(table, count, controls, squares):
     for index in range(count):
         if index in fixed:
             continue
-        if all(table[m] == bit(m, index, count) for m in squares):
+        if all(table[m] == bit(m, index, count) for m in cared):
             return "x", index
-        if all(table[m] != bit(m, index, count) for m in squares):
+        if all(table[m] != bit(m, index, count) for m in cared):
             return "~x", index
     return None
 
@@ -90,8 +98,9 @@ def classify(table, count, controls, squares):
 def loops(table, count):
     """Return every loop of a function's map in a fixed order.
 
-    The order is by size, largest first, then by the control literals. A
-    loop with no controls exists only when the function is one literal.
+    The order is by size, don't cares included, largest first, then by the
+    control literals. A loop with no controls exists only when the function
+    is one literal.
     """
     if len(table) != 1 << count:
         raise ValueError(f"a map of {count} inputs has {1 << count} squares, not {len(table)}")

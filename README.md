@@ -121,9 +121,13 @@ when a re-derived ratio differs from the committed one by more than 1 %.
 
 Synthesise a cell, prove it and write its netlist and cover report:
 
-    python3 -m exvalo.cli synth --func "S = A ^ B ^ CI" --func "CO = maj(A, B, CI)" --name fa
+    python3 -m exvalo.cli synth --node "X = A ^ B" --func "S = X ^ CI" --func "CO = maj(A, B, CI)" --name fa
     python3 -m exvalo.cli synth --func "Y = A ^ B" --style cmos --name xor2_cmos
     python3 -m exvalo.cli prove exvalo_fa_1
+
+`--node` declares an internal node, here the XOR that S and CO share. The
+node is synthesised first and restored by its own inverter, and each later
+network uses it where that saves devices.
 
 Both commands need z3, so run them with `build/venv/bin/python` or an
 interpreter that has `z3-solver`. `make synth` re-synthesises every `dvl`

@@ -5,108 +5,122 @@ Style dvl, inputs A, B, CI, functions `S = A ^ B ^ CI`, `CO = maj(A, B, CI)`.
 
 Each output's network drives the complement of the output, and an output inverter restores it. Pass literals come from internal inverters: `not_V` is the input inverter of input V and `true_V` the second inverter behind it.
 
+Internal nodes `X = A ^ B` are synthesised first. Each node's network drives `node_N`, the node's inverter restores N, and later networks use N as a control or as a pass literal: the true literal is N itself and the complement `not_N` comes from an inverter behind it.
+
+## Node X
+
+### Pseudo Karnaugh map of ~X
+
+Each square gives the value that its first covering loop assigns to ~X and the loops that cover it.
+
+| A \ BCI | 00 | 01 | 11 | 10 |
+|---|---|---|---|---|
+| 0 | ~B (L2) | ~B (L2) | ~B (L2) | ~B (L2) |
+| 1 | B (L1) | B (L1) | B (L1) | B (L1) |
+
+### Loops
+
+| loop | cube and value | class | squares | devices |
+|---|---|---|---|---|
+| L1 | `A -> B` | pass (01) | 4 | 2 |
+| L2 | `~A -> ~B` | pass (10) | 4 | 2 |
+
+### Branches
+
+| loop | type | drain | gate | source | series | ratio | width (um) |
+|---|---|---|---|---|---|---|---|
+| `A -> B` | nMOS | node_X | A | true_B | 1 | tg | 0.24 |
+| `A -> B` | pMOS | node_X | not_A | true_B | 1 | tg | 0.36 |
+| `~A -> ~B` | nMOS | node_X | not_A | not_B | 1 | tg | 0.24 |
+| `~A -> ~B` | pMOS | node_X | A | not_B | 1 | tg | 0.36 |
+
+### Merges
+
+No two parallel devices share a gate and a drain.
+
 ## Output S
+
+### Variables
+
+The network was covered over the inputs alone and over the inputs and the nodes, and the one that adds fewer devices, counting new internal inverters, is kept (variables A, B, CI, X).
+
+| variables | devices added |
+|---|---|
+| inputs only | 16 |
+| with X | 8 |
 
 ### Pseudo Karnaugh map of ~S
 
-Each square gives the value that its first covering loop assigns to ~S and the loops that cover it.
+Each square gives the value that its first covering loop assigns to ~S and the loops that cover it. A dash marks a don't care, a square whose node bits disagree with its input bits.
 
-| A \ BCI | 00 | 01 | 11 | 10 |
+| AB \ CIX | 00 | 01 | 11 | 10 |
 |---|---|---|---|---|
-| 0 | ~CI (L4) | ~CI (L4) | CI (L2) | CI (L2) |
-| 1 | CI (L1) | CI (L1) | ~CI (L3) | ~CI (L3) |
+| 00 | ~X (L2) | - | - | X (L1) |
+| 01 | - | ~X (L2) | X (L1) | - |
+| 11 | ~X (L2) | - | - | X (L1) |
+| 10 | - | ~X (L2) | X (L1) | - |
 
 ### Loops
 
 | loop | cube and value | class | squares | devices |
 |---|---|---|---|---|
-| L1 | `A & ~B -> CI` | pass (01) | 2 | 4 |
-| L2 | `~A & B -> CI` | pass (01) | 2 | 4 |
-| L3 | `A & B -> ~CI` | pass (10) | 2 | 4 |
-| L4 | `~A & ~B -> ~CI` | pass (10) | 2 | 4 |
+| L1 | `CI -> X` | pass (01) | 8 | 2 |
+| L2 | `~CI -> ~X` | pass (10) | 8 | 2 |
 
 ### Branches
 
 | loop | type | drain | gate | source | series | ratio | width (um) |
 |---|---|---|---|---|---|---|---|
-| `A & ~B -> CI` | nMOS | not_S | A | not_S_1 | 2 | tg | 0.6 |
-| `A & ~B -> CI` | nMOS | not_S_1 | not_B | true_CI | 2 | tg | 0.6 |
-| `A & ~B -> CI` | pMOS | not_S | not_A | not_S_2 | 2 | tg | 0.905 |
-| `A & ~B -> CI` | pMOS | not_S_2 | B | true_CI | 2 | tg | 0.905 |
-| `~A & B -> CI` | nMOS | not_S | not_A | not_S_3 | 2 | tg | 0.6 |
-| `~A & B -> CI` | nMOS | not_S_3 | B | true_CI | 2 | tg | 0.6 |
-| `~A & B -> CI` | pMOS | not_S | A | not_S_4 | 2 | tg | 0.905 |
-| `~A & B -> CI` | pMOS | not_S_4 | not_B | true_CI | 2 | tg | 0.905 |
-| `A & B -> ~CI` | nMOS | not_S | A | not_S_5 | 2 | tg | 0.6 |
-| `A & B -> ~CI` | nMOS | not_S_5 | B | not_CI | 2 | tg | 0.6 |
-| `A & B -> ~CI` | pMOS | not_S | not_A | not_S_6 | 2 | tg | 0.905 |
-| `A & B -> ~CI` | pMOS | not_S_6 | not_B | not_CI | 2 | tg | 0.905 |
-| `~A & ~B -> ~CI` | nMOS | not_S | not_A | not_S_7 | 2 | tg | 0.6 |
-| `~A & ~B -> ~CI` | nMOS | not_S_7 | not_B | not_CI | 2 | tg | 0.6 |
-| `~A & ~B -> ~CI` | pMOS | not_S | A | not_S_8 | 2 | tg | 0.905 |
-| `~A & ~B -> ~CI` | pMOS | not_S_8 | B | not_CI | 2 | tg | 0.905 |
+| `CI -> X` | nMOS | not_S | CI | X | 1 | tg | 0.24 |
+| `CI -> X` | pMOS | not_S | not_CI | X | 1 | tg | 0.36 |
+| `~CI -> ~X` | nMOS | not_S | not_CI | not_X | 1 | tg | 0.24 |
+| `~CI -> ~X` | pMOS | not_S | CI | not_X | 1 | tg | 0.36 |
 
 ### Merges
 
-| type | gate | drain | widths (um) | merged (um) | joined nodes |
-|---|---|---|---|---|---|
-| nMOS | A | not_S | 0.6 + 0.6 | 1.2 | not_S_5 = not_S_1 |
-| pMOS | not_A | not_S | 0.905 + 0.905 | 1.81 | not_S_6 = not_S_2 |
-| nMOS | not_A | not_S | 0.6 + 0.6 | 1.2 | not_S_7 = not_S_3 |
-| pMOS | A | not_S | 0.905 + 0.905 | 1.81 | not_S_8 = not_S_4 |
+No two parallel devices share a gate and a drain.
 
 ## Output CO
 
+### Variables
+
+The network was covered over the inputs alone and over the inputs and the nodes, and the one that adds fewer devices, counting new internal inverters, is kept (variables A, B, CI, X).
+
+| variables | devices added |
+|---|---|
+| inputs only | 15 |
+| with X | 4 |
+
 ### Pseudo Karnaugh map of ~CO
 
-Each square gives the value that its first covering loop assigns to ~CO and the loops that cover it.
+Each square gives the value that its first covering loop assigns to ~CO and the loops that cover it. A dash marks a don't care, a square whose node bits disagree with its input bits.
 
-| A \ BCI | 00 | 01 | 11 | 10 |
+| AB \ CIX | 00 | 01 | 11 | 10 |
 |---|---|---|---|---|
-| 0 | 1 (L4, L5, L6) | 1 (L4) | 0 (L3) | 1 (L5) |
-| 1 | 1 (L6) | 0 (L2) | 0 (L1, L2, L3) | 0 (L1) |
+| 00 | ~A (L2) | - | - | ~A (L2) |
+| 01 | - | ~CI (L1) | ~CI (L1) | - |
+| 11 | ~A (L2) | - | - | ~A (L2) |
+| 10 | - | ~CI (L1) | ~CI (L1) | - |
 
 ### Loops
 
 | loop | cube and value | class | squares | devices |
 |---|---|---|---|---|
-| L1 | `A & B -> 0` | 0 | 2 | 2 |
-| L2 | `A & CI -> 0` | 0 | 2 | 2 |
-| L3 | `B & CI -> 0` | 0 | 2 | 2 |
-| L4 | `~A & ~B -> 1` | 1 | 2 | 4 |
-| L5 | `~A & ~CI -> 1` | 1 | 2 | 4 |
-| L6 | `~B & ~CI -> 1` | 1 | 2 | 4 |
+| L1 | `X -> ~CI` | pass (10) | 8 | 2 |
+| L2 | `~X -> ~A` | pass (10) | 8 | 2 |
 
 ### Branches
 
 | loop | type | drain | gate | source | series | ratio | width (um) |
 |---|---|---|---|---|---|---|---|
-| `A & B -> 0` | nMOS | not_CO | A | not_CO_1 | 2 | nmos | 0.525 |
-| `A & B -> 0` | nMOS | not_CO_1 | B | VSS | 2 | nmos | 0.525 |
-| `A & CI -> 0` | nMOS | not_CO | A | not_CO_2 | 2 | nmos | 0.525 |
-| `A & CI -> 0` | nMOS | not_CO_2 | CI | VSS | 2 | nmos | 0.525 |
-| `B & CI -> 0` | nMOS | not_CO | B | not_CO_3 | 2 | nmos | 0.525 |
-| `B & CI -> 0` | nMOS | not_CO_3 | CI | VSS | 2 | nmos | 0.525 |
-| `~A & ~B -> 1` | pMOS | not_CO | A | not_CO_4 | 2 | pmos | 0.865 |
-| `~A & ~B -> 1` | pMOS | not_CO_4 | B | VDD | 2 | pmos | 0.865 |
-| `~A & ~B -> 1` | nMOS | not_CO | not_A | not_CO_5 | 2 | nmos | 0.525 |
-| `~A & ~B -> 1` | nMOS | not_CO_5 | not_B | VDD | 2 | nmos | 0.525 |
-| `~A & ~CI -> 1` | pMOS | not_CO | A | not_CO_6 | 2 | pmos | 0.865 |
-| `~A & ~CI -> 1` | pMOS | not_CO_6 | CI | VDD | 2 | pmos | 0.865 |
-| `~A & ~CI -> 1` | nMOS | not_CO | not_A | not_CO_7 | 2 | nmos | 0.525 |
-| `~A & ~CI -> 1` | nMOS | not_CO_7 | not_CI | VDD | 2 | nmos | 0.525 |
-| `~B & ~CI -> 1` | pMOS | not_CO | B | not_CO_8 | 2 | pmos | 0.865 |
-| `~B & ~CI -> 1` | pMOS | not_CO_8 | CI | VDD | 2 | pmos | 0.865 |
-| `~B & ~CI -> 1` | nMOS | not_CO | not_B | not_CO_9 | 2 | nmos | 0.525 |
-| `~B & ~CI -> 1` | nMOS | not_CO_9 | not_CI | VDD | 2 | nmos | 0.525 |
+| `X -> ~CI` | nMOS | not_CO | X | not_CI | 1 | tg | 0.24 |
+| `X -> ~CI` | pMOS | not_CO | not_X | not_CI | 1 | tg | 0.36 |
+| `~X -> ~A` | nMOS | not_CO | not_X | not_A | 1 | tg | 0.24 |
+| `~X -> ~A` | pMOS | not_CO | X | not_A | 1 | tg | 0.36 |
 
 ### Merges
 
-| type | gate | drain | widths (um) | merged (um) | joined nodes |
-|---|---|---|---|---|---|
-| nMOS | A | not_CO | 0.525 + 0.525 | 1.05 | not_CO_2 = not_CO_1 |
-| pMOS | A | not_CO | 0.865 + 0.865 | 1.73 | not_CO_6 = not_CO_4 |
-| nMOS | not_A | not_CO | 0.525 + 0.525 | 1.05 | not_CO_7 = not_CO_5 |
+No two parallel devices share a gate and a drain.
 
 ## Devices
 
@@ -118,39 +132,28 @@ Widths are W0 times the sizing study's ratio for the branch's series count, summ
 | XMP_not_A | pMOS | not_A | A | VDD | 0.36 | 1 |
 | XMN_not_B | nMOS | not_B | B | VSS | 0.24 | 1 |
 | XMP_not_B | pMOS | not_B | B | VDD | 0.36 | 1 |
+| XMN_true_B | nMOS | true_B | not_B | VSS | 0.24 | 1 |
+| XMP_true_B | pMOS | true_B | not_B | VDD | 0.36 | 1 |
 | XMN_not_CI | nMOS | not_CI | CI | VSS | 0.24 | 1 |
 | XMP_not_CI | pMOS | not_CI | CI | VDD | 0.36 | 1 |
-| XMN_true_CI | nMOS | true_CI | not_CI | VSS | 0.24 | 1 |
-| XMP_true_CI | pMOS | true_CI | not_CI | VDD | 0.36 | 1 |
-| XMN_S_1 | nMOS | not_S | A | not_S_1 | 1.2 | 2 |
-| XMN_S_2 | nMOS | not_S_1 | not_B | true_CI | 0.6 | 1 |
-| XMP_S_1 | pMOS | not_S | not_A | not_S_2 | 1.81 | 2 |
-| XMP_S_2 | pMOS | not_S_2 | B | true_CI | 0.905 | 1 |
-| XMN_S_3 | nMOS | not_S | not_A | not_S_3 | 1.2 | 2 |
-| XMN_S_4 | nMOS | not_S_3 | B | true_CI | 0.6 | 1 |
-| XMP_S_3 | pMOS | not_S | A | not_S_4 | 1.81 | 2 |
-| XMP_S_4 | pMOS | not_S_4 | not_B | true_CI | 0.905 | 1 |
-| XMN_S_5 | nMOS | not_S_1 | B | not_CI | 0.6 | 1 |
-| XMP_S_5 | pMOS | not_S_2 | not_B | not_CI | 0.905 | 1 |
-| XMN_S_6 | nMOS | not_S_3 | not_B | not_CI | 0.6 | 1 |
-| XMP_S_6 | pMOS | not_S_4 | B | not_CI | 0.905 | 1 |
+| XMN_X_1 | nMOS | node_X | A | true_B | 0.24 | 1 |
+| XMP_X_1 | pMOS | node_X | not_A | true_B | 0.36 | 1 |
+| XMN_X_2 | nMOS | node_X | not_A | not_B | 0.24 | 1 |
+| XMP_X_2 | pMOS | node_X | A | not_B | 0.36 | 1 |
+| XMN_X | nMOS | X | node_X | VSS | 0.24 | 1 |
+| XMP_X | pMOS | X | node_X | VDD | 0.36 | 1 |
+| XMN_not_X | nMOS | not_X | X | VSS | 0.24 | 1 |
+| XMP_not_X | pMOS | not_X | X | VDD | 0.36 | 1 |
+| XMN_S_1 | nMOS | not_S | CI | X | 0.24 | 1 |
+| XMP_S_1 | pMOS | not_S | not_CI | X | 0.36 | 1 |
+| XMN_S_2 | nMOS | not_S | not_CI | not_X | 0.24 | 1 |
+| XMP_S_2 | pMOS | not_S | CI | not_X | 0.36 | 1 |
 | XMN_S | nMOS | S | not_S | VSS | 0.74 | 1 |
 | XMP_S | pMOS | S | not_S | VDD | 1.12 | 1 |
-| XMN_CO_1 | nMOS | not_CO | A | not_CO_1 | 1.05 | 2 |
-| XMN_CO_2 | nMOS | not_CO_1 | B | VSS | 0.525 | 1 |
-| XMN_CO_3 | nMOS | not_CO_1 | CI | VSS | 0.525 | 1 |
-| XMN_CO_4 | nMOS | not_CO | B | not_CO_3 | 0.525 | 1 |
-| XMN_CO_5 | nMOS | not_CO_3 | CI | VSS | 0.525 | 1 |
-| XMP_CO_1 | pMOS | not_CO | A | not_CO_4 | 1.73 | 2 |
-| XMP_CO_2 | pMOS | not_CO_4 | B | VDD | 0.865 | 1 |
-| XMN_CO_6 | nMOS | not_CO | not_A | not_CO_5 | 1.05 | 2 |
-| XMN_CO_7 | nMOS | not_CO_5 | not_B | VDD | 0.525 | 1 |
-| XMP_CO_3 | pMOS | not_CO_4 | CI | VDD | 0.865 | 1 |
-| XMN_CO_8 | nMOS | not_CO_5 | not_CI | VDD | 0.525 | 1 |
-| XMP_CO_4 | pMOS | not_CO | B | not_CO_8 | 0.865 | 1 |
-| XMP_CO_5 | pMOS | not_CO_8 | CI | VDD | 0.865 | 1 |
-| XMN_CO_9 | nMOS | not_CO | not_B | not_CO_9 | 0.525 | 1 |
-| XMN_CO_10 | nMOS | not_CO_9 | not_CI | VDD | 0.525 | 1 |
+| XMN_CO_1 | nMOS | not_CO | X | not_CI | 0.24 | 1 |
+| XMP_CO_1 | pMOS | not_CO | not_X | not_CI | 0.36 | 1 |
+| XMN_CO_2 | nMOS | not_CO | not_X | not_A | 0.24 | 1 |
+| XMP_CO_2 | pMOS | not_CO | X | not_A | 0.36 | 1 |
 | XMN_CO | nMOS | CO | not_CO | VSS | 0.74 | 1 |
 | XMP_CO | pMOS | CO | not_CO | VDD | 1.12 | 1 |
 
@@ -158,24 +161,31 @@ Widths are W0 times the sizing study's ratio for the branch's series count, summ
 
 | part | devices |
 |---|---|
-| internal inverters | 8 |
-| network of S | 12 |
+| internal inverters | 10 |
+| network of node X | 4 |
+| inverter of node X | 2 |
+| network of S | 4 |
 | output inverter of S | 2 |
-| network of CO | 15 |
+| network of CO | 4 |
 | output inverter of CO | 2 |
-| total | 39 |
+| total | 28 |
+
+Without the nodes, each network covered over the inputs alone, the cell takes 39 devices.
 
 ## Proof
 
-z3 proved each property for every input vector on the netlist as written, stage by stage. The function is proved at the outputs only.
+z3 proved each property for every input vector on the netlist as written, stage by stage. The function is proved at each node against the node's function and at the outputs against the inputs.
 
 | stage | node | drive | no fight | function | swing |
 |---|---|---|---|---|---|
 | not_A | not_A | holds | holds | n/a | holds |
 | not_B | not_B | holds | holds | n/a | holds |
 | not_CI | not_CI | holds | holds | n/a | holds |
-| true_CI | true_CI | holds | holds | n/a | holds |
+| true_B | true_B | holds | holds | n/a | holds |
+| node_X | node_X | holds | holds | n/a | holds |
+| X | X | holds | holds | holds | holds |
+| not_X | not_X | holds | holds | n/a | holds |
 | not_CO | not_CO | holds | holds | n/a | holds |
-| CO | CO | holds | holds | holds | holds |
 | not_S | not_S | holds | holds | n/a | holds |
+| CO | CO | holds | holds | holds | holds |
 | S | S | holds | holds | holds | holds |
