@@ -1,6 +1,7 @@
 """Router tests"""
 
 import os
+import random
 import subprocess
 import sys
 
@@ -8,7 +9,7 @@ import pytest
 
 from exvalo.layout import magic, route
 from exvalo.layout.cell import rails
-from exvalo.layout.geometry import box
+from exvalo.layout.geometry import Rules, Shape, box, distance
 
 # build one cell in a fresh interpreter and write its script
 BUILD_SCRIPT = """
@@ -90,3 +91,137 @@ def test_blocked_net_routes_over_metal2(template_values):
 
     # check that A crossed on Metal2
     assert any(shape.layer == "metal2" and shape.net == "A" for shape in routed.shapes)
+
+
+# The tests below hold the router's quick paths to the plain computations
+# they replace, on random shapes, because a layout must not move when the
+# router gets faster.
+
+def cut_away(area, shapes):
+    """Tell whether rectangles cover an area, cutting it by each in turn without a quick path."""
+    rest = [area]
+    for shape in shapes:
+        pieces = []
+        for x1, y1, x2, y2 in rest:
+            if shape.x2 <= x1 or shape.x1 >= x2 or shape.y2 <= y1 or shape.y1 >= y2:
+                pieces.append((x1, y1, x2, y2))
+                continue
+            if shape.x1 > x1:
+                pieces.append((x1, y1, shape.x1, y2))
+            if shape.x2 < x2:
+                pieces.append((shape.x2, y1, x2, y2))
+            low, high = max(x1, shape.x1), min(x2, shape.x2)
+            if shape.y1 > y1:
+                pieces.append((low, y1, high, shape.y1))
+            if shape.y2 < y2:
+                pieces.append((low, shape.y2, high, y2))
+        rest = pieces
+        if not rest:
+            return True
+    return not rest
+
+
+def random_shape(chance, layer="metal1", net="A", span=10, size=8):
+    """Return a shape with random corners on a small grid, possibly flat."""
+    x1, y1 = chance.randint(0, span), chance.randint(0, span)
+    return Shape(layer, x1, y1, x1 + chance.randint(0, size), y1 + chance.randint(0, size), net)
+
+
+def test_covered_agrees_with_plain_cutting():
+    chance = random.Random(1)
+
+    # cover gaps between shapes, flat ones too, in every order
+    print("covering 20000 random gaps", flush=True)
+    for _ in range(20000):
+        a, b = random_shape(chance), random_shape(chance)
+        area = route.gap(a, b) if not a.touches(b) else (2, 2, 2 + chance.randint(0, 3), 2 + chance.randint(0, 3))
+        shapes = [random_shape(chance) for _ in range(chance.randint(0, 4))]
+        expected = cut_away(area, shapes)
+        assert route.covered(area, shapes) is expected, (area, shapes)
+        assert route.covered(area, shapes[::-1]) is expected, (area, shapes)
+
+
+def test_too_close_agrees_with_distance_and_required(template_values):
+    rules = Rules(template_values["rules"])
+    chance = random.Random(2)
+
+    # draw pairs around the spacings and the wide Metal1 width
+    print("comparing 20000 random pairs", flush=True)
+    sizes = [0, 1, 160, 200, 300, 301, 400, 1200]
+    for _ in range(20000):
+        layer = chance.choice(sorted(rules.space))
+        a, b = (Shape(layer, x, y, x + chance.choice(sizes), y + chance.choice(sizes), chance.choice("AB"))
+                for x, y in ((chance.randint(0, 2000), chance.randint(0, 2000)) for _ in range(2)))
+        assert rules.too_close(a, b) is (distance(a, b) < rules.required(a, b) - 1e-6), (a, b)
+        assert rules.conflict(a, b) is (a.touches(b) and not (a.net == b.net and a.net)
+                                        or not a.touches(b) and distance(a, b) < rules.required(a, b) - 1e-6)
+
+
+def test_gather_finds_every_shape_within_reach():
+    chance = random.Random(3)
+    print("gathering from 200 random indexes", flush=True)
+    for _ in range(200):
+        bins = route.Bins()
+        shapes = [random_shape(chance, net=chance.choice("AB"), span=4000, size=900) for _ in range(40)]
+        for shape in shapes:
+            bins.add("metal1", shape)
+
+        # compare with every shape closer than reach in x and y
+        probe = random_shape(chance, span=4000, size=300)
+        reach = chance.choice([0, 180, 220, 400])
+        within = [s for s in shapes if s.x1 < probe.x2 + reach and s.x2 > probe.x1 - reach
+                  and s.y1 < probe.y2 + reach and s.y2 > probe.y1 - reach]
+        assert sorted(map(id, bins.gather("metal1", probe, reach))) == sorted(map(id, within))
+
+
+def test_soft_conflicts_count_each_other_net_once(template_values):
+    rules = Rules(template_values["rules"])
+    chance = random.Random(4)
+    print("counting crossings of 300 random probes", flush=True)
+    for _ in range(300):
+        routes = {net: [random_shape(chance, net=net, span=3000, size=600) for _ in range(8)] for net in "BCD"}
+        occupancy = route.Occupancy(rules, [])
+        occupancy.soft = route.SoftRoutes(route.bins_of(shapes) for shapes in routes.values())
+        probes = [random_shape(chance, net=chance.choice("AB"), span=3000, size=300) for _ in range(2)]
+        expected = {other.net for probe in probes for shapes in routes.values() for other in shapes
+                    if other.net != probe.net and rules.conflict(probe, other)}
+
+        # ask twice, the second time from kept answers
+        assert occupancy.soft_conflicts(probes) == len(expected)
+        assert occupancy.soft_conflicts(probes) == len(expected)
+
+
+def test_trail_from_parent_matches_trail_walked_back(template_values):
+    grid = route.Grid(template_values, 5.28, [0.24, 0.96, 1.68])
+    chance = random.Random(5)
+    print("growing 40 random search trees", flush=True)
+    for _ in range(40):
+        # grow a tree of parents from a random root, parents first
+        root = (route.METAL1, chance.randrange(len(grid.xs)), chance.randrange(len(grid.ys)))
+        parent, order, frontier = {}, [root], [root]
+        while frontier and len(order) < 200:
+            node = frontier.pop(chance.randrange(len(frontier)))
+            for following, _, _ in grid.steps(node):
+                if following not in parent and following != root and chance.random() < 0.7:
+                    parent[following] = node
+                    frontier.append(following)
+                    order.append(following)
+
+        # make each trail from its parent's and compare
+        trails = {}
+        for node in order:
+            made = route.step_context(grid, node, "A", parent, trails)
+            walked = route.step_context(grid, node, "A", parent)
+            assert list(made) == list(walked)
+            for layer in ("metal1", "metal2", "via1", "poly", "contact"):
+                assert made.on_layer(layer) == walked.on_layer(layer)
+                assert made.of_net(layer, "A") == walked.of_net(layer, "A")
+
+
+def test_route_error_keeps_its_nets_through_pickle():
+    # parts of a large cell are routed in a process pool, which pickles errors
+    import pickle
+    error = route.RouteError(["not_X", "X"], "after 1 pass")
+    again = pickle.loads(pickle.dumps(error))
+    assert again.nets == ["X", "not_X"]
+    assert str(again) == str(error) == "unrouted nets: X, not_X (after 1 pass)"

@@ -39,6 +39,16 @@ class Shape:
         """Return the shape shifted by dx, dy."""
         return Shape(self.layer, self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy, self.net)
 
+    def __eq__(self, other):
+        """Tell whether every field agrees, testing a corner first, which tells most shapes apart soonest.
+
+        The dataclass still makes __hash__ from every field.
+        """
+        if other.__class__ is not Shape:
+            return NotImplemented
+        return (self.x1 == other.x1 and self.y1 == other.y1 and self.x2 == other.x2 and self.y2 == other.y2
+                and self.layer == other.layer and self.net == other.net)
+
     def touches(self, other):
         """Tell whether two rectangles overlap or share an edge."""
         return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
@@ -96,6 +106,10 @@ class Rules:
             "metal1": (nm(rules["M1_e_w"]), nm(rules["M1_e_cr"]), nm(rules["M1_e"])),
         }
 
+        # the largest space of each layer, beyond which nothing is too close
+        self.reach = {layer: max(space, self.wide[layer][2] if layer in self.wide else 0)
+                      for layer, space in self.space.items()}
+
         # routed poly and poly contacts against diffusion and its contacts
         self.to_diffusion = {"poly": nm(rules["Gat_d"]), "contact": nm(rules["Cnt_e"])}
         self.poly_to_contact = nm(rules["Cnt_f"])
@@ -110,6 +124,43 @@ class Rules:
                 need = max(need, wide_space)
         return need
 
+    def too_close(self, a, b):
+        """Tell whether two shapes of one layer lie closer than the least space, which a's layer sets.
+
+        Shapes that touch count as too close. This is distance against
+        required written out, because the router asks it millions of times.
+        """
+        gx = a.x1 - b.x2
+        if b.x1 - a.x2 > gx:
+            gx = b.x1 - a.x2
+        gy = a.y1 - b.y2
+        if b.y1 - a.y2 > gy:
+            gy = b.y1 - a.y2
+
+        # find the distance as distance does
+        if gx <= 0:
+            space = 0.0 if gy <= 0 else float(gy)
+        elif gy <= 0:
+            space = float(gx)
+        else:
+            space = math.hypot(gx, gy)
+
+        # find the least space as required does
+        need = self.space[a.layer]
+        wide = self.wide.get(a.layer)
+        if wide is not None:
+            wide_width, run, wide_space = wide
+            if min(a.x2 - a.x1, a.y2 - a.y1) > wide_width or min(b.x2 - b.x1, b.y2 - b.y1) > wide_width:
+                if gx > 0 and gy <= 0:
+                    facing = min(a.y2, b.y2) - max(a.y1, b.y1)
+                elif gy > 0 and gx <= 0:
+                    facing = min(a.x2, b.x2) - max(a.x1, b.x1)
+                else:
+                    facing = 0
+                if facing > run:
+                    need = max(need, wide_space)
+        return space < need - 1e-6
+
     def conflict(self, a, b, same_layer=False):
         """Tell whether two shapes of one layer break spacing.
 
@@ -120,8 +171,6 @@ class Rules:
         """
         if a.layer != b.layer and not same_layer:
             return False
-        if a.touches(b) and a.net == b.net and a.net:
-            return False
         if a.touches(b):
-            return True
-        return distance(a, b) < self.required(a, b) - 1e-6
+            return not (a.net == b.net and a.net)
+        return self.too_close(a, b)

@@ -28,7 +28,7 @@ GATE_LANE_FACTOR = 4
 ITERATIONS = 70
 METAL1_ITERATIONS = 4
 
-# column width of the shape index, and the reach of a lookup beyond a
+# side of a square of the shape index, and the reach of a lookup beyond a
 # shape, over the widest spacing that the router keeps
 BIN_WIDTH = 500
 NEAR_MARGIN = 400
@@ -52,7 +52,12 @@ class RouteError(Exception):
 
     def __init__(self, nets, detail=""):
         self.nets = sorted(nets)
+        self.detail = detail
         super().__init__(f"unrouted nets: {', '.join(self.nets)}" + (f" ({detail})" if detail else ""))
+
+    def __reduce__(self):
+        # rebuild from the nets and detail, so that the error crosses a process pool whole
+        return (RouteError, (self.nets, self.detail))
 
 
 @dataclass
@@ -114,20 +119,53 @@ class Grid:
         self.margin = {"poly": nm(template["edge"]["poly"]), "metal1": nm(template["edge"]["metal1"]),
                        "metal2": nm(r["Mn_b"] / 2)}
 
+        # cache shapes and steps
+        self.node_cache = {}
+        self.edge_cache = {}
+        self.step_cache = {}
+        self.centre_cache = {}
+
     def point(self, node):
         """Return the um coordinates of a node."""
         layer, xi, yi = node
         return self.xs[xi] / 1000, self.ys[yi] / 1000
 
+    def centre(self, node):
+        """Return the nanometre coordinates of a node."""
+        centre = self.centre_cache.get(node)
+        if centre is None:
+            centre = self.centre_cache[node] = tuple(nm(value) for value in self.point(node))
+        return centre
+
     def node_shapes(self, node, net):
         """Return the shapes that a node adds."""
-        layer, xi, yi = node
-        x, y = self.point(node)
-        size = self.size[layer]
-        return [centred(LAYER_NAMES[layer], x, y, size, size, net)]
+        return list(self.node_piece(node, net))
+
+    def node_piece(self, node, net):
+        """Return the shapes that a node adds, as a shared tuple that callers must not change."""
+        key = (node, net)
+        piece = self.node_cache.get(key)
+        if piece is None:
+            layer, xi, yi = node
+            x, y = self.point(node)
+            size = self.size[layer]
+            piece = self.node_cache[key] = (centred(LAYER_NAMES[layer], x, y, size, size, net),)
+        return piece
 
     def edge_shapes(self, a, b, net):
         """Return the shapes that an edge between two nodes adds."""
+        return list(self.edge_piece(a, b, net))
+
+    def edge_piece(self, a, b, net):
+        """Return the shapes that an edge adds, as a shared tuple that callers must not change."""
+        key = (a, b, net)
+        piece = self.edge_cache.get(key)
+        if piece is None:
+            piece = self.edge_cache[key] = tuple(self.new_edge_shapes(a, b, net))
+        return piece
+
+    def new_edge_shapes(self, a, b, net):
+        """Draw the shapes of an edge between two nodes."""
         if a[0] != b[0]:
             low, high = sorted((a, b))
             return self.via_shapes(low, high, net)
@@ -188,6 +226,21 @@ class Grid:
             result.append((METAL1, xi, yi))
         return result
 
+    def steps(self, node):
+        """List each node one step away with the step's cost and whether its shapes stay inside.
+
+        The list is in the order of neighbours. The shapes are drawn without
+        a net, because the margins do not depend on it.
+        """
+        steps = self.step_cache.get(node)
+        if steps is None:
+            steps = []
+            for following in self.neighbours(node):
+                shapes = self.edge_piece(node, following, "") + self.node_piece(following, "")
+                steps.append((following, self.step_cost(node, following), all(self.inside(s) for s in shapes)))
+            self.step_cache[node] = steps = tuple(steps)
+        return steps
+
     def step_cost(self, a, b):
         """Return the cost of one step."""
         if a[0] != b[0]:
@@ -213,84 +266,237 @@ CHECK_LAYERS = {"polycont": "contact", "ndiffc": "contact", "pdiffc": "contact",
                 "ndiff": "diffusion", "pdiff": "diffusion"}
 
 
-def far_apart(a, b):
-    """Tell whether two shapes lie farther apart than any spacing the router keeps."""
-    return (a.x1 - b.x2 > NEAR_MARGIN or b.x1 - a.x2 > NEAR_MARGIN or
-            a.y1 - b.y2 > NEAR_MARGIN or b.y1 - a.y2 > NEAR_MARGIN)
+# layers that clear_of_diffusion holds to spacing from the devices
+DIFFUSION_CHECKED = ("poly", "polycont")
 
 
 class Bins:
-    """Shapes by layer and by 0.5 um column, for quick lookup of near shapes."""
+    """Shapes by layer and by 0.5 um square, for quick lookup of near shapes.
+
+    The answers about a shape are kept until the shapes change, because a
+    search asks about the same rectangles over and over.
+    """
 
     def __init__(self):
         self.cells = {}
         self.count = 0
+        self.crossed = {}
+        self.verdicts = {}
+
+        # Keep the box around each layer's shapes, which a removal leaves
+        # as it was, so that it may be too large but never too small.
+        self.bounds = {}
 
     def __bool__(self):
         return self.count > 0
 
-    def columns(self, low, high):
-        return range(low // BIN_WIDTH, high // BIN_WIDTH + 1)
+    @staticmethod
+    def squares(layer, x1, y1, x2, y2):
+        """List the keys of the squares that a rectangle meets."""
+        rows = range(y1 // BIN_WIDTH, y2 // BIN_WIDTH + 1)
+        return [(layer, column, row) for column in range(x1 // BIN_WIDTH, x2 // BIN_WIDTH + 1) for row in rows]
 
     def add(self, layer, shape):
-        for column in self.columns(shape.x1, shape.x2):
-            self.cells.setdefault((layer, column), []).append(shape)
+        for key in self.squares(layer, shape.x1, shape.y1, shape.x2, shape.y2):
+            self.cells.setdefault(key, []).append(shape)
         self.count += 1
+        self.forget()
+
+        # grow the layer's box
+        box = self.bounds.get(layer)
+        if box is None:
+            self.bounds[layer] = [shape.x1, shape.y1, shape.x2, shape.y2]
+        else:
+            box[:] = min(box[0], shape.x1), min(box[1], shape.y1), max(box[2], shape.x2), max(box[3], shape.y2)
 
     def remove(self, layer, shape):
-        for column in self.columns(shape.x1, shape.x2):
-            self.cells[(layer, column)].remove(shape)
+        for key in self.squares(layer, shape.x1, shape.y1, shape.x2, shape.y2):
+            self.cells[key].remove(shape)
         self.count -= 1
+        self.forget()
+
+    def forget(self):
+        """Drop the kept answers after a change."""
+        if self.crossed or self.verdicts:
+            self.crossed.clear()
+            self.verdicts.clear()
 
     def near(self, layer, shape):
-        """Return the shapes of a layer within the search margin of a shape, each once, in a fixed order."""
+        """Return the shapes of a layer in the squares within the search margin of a shape, each once."""
+        if layer not in self.bounds:
+            return []
         found = {}
-        for column in self.columns(shape.x1 - NEAR_MARGIN, shape.x2 + NEAR_MARGIN):
-            for other in self.cells.get((layer, column), ()):
+        for key in self.squares(layer, shape.x1 - NEAR_MARGIN, shape.y1 - NEAR_MARGIN,
+                                shape.x2 + NEAR_MARGIN, shape.y2 + NEAR_MARGIN):
+            for other in self.cells.get(key, ()):
                 found.setdefault(id(other), other)
         return list(found.values())
+
+    def gather(self, layer, shape, reach):
+        """Return the shapes of a layer closer than reach to a shape in both x and y, each once.
+
+        Shapes of one layer beyond the layer's largest space neither touch
+        nor break its spacing, and cannot overlap the gap between a shape
+        and another within that reach, so the spacing checks leave them
+        out. The order differs from near, which no caller minds.
+        """
+        if reach > NEAR_MARGIN:
+            raise ValueError(f"reach {reach} nm beyond the search margin")
+        left, right = shape.x1 - reach, shape.x2 + reach
+        bottom, top = shape.y1 - reach, shape.y2 + reach
+
+        # skip a layer out of reach
+        box = self.bounds.get(layer)
+        if box is None or box[0] >= right or box[2] <= left or box[1] >= top or box[3] <= bottom:
+            return ()
+
+        cells = self.cells
+        found = {}
+        for key in self.squares(layer, left, bottom, right, top):
+            for other in cells.get(key, ()):
+                if other.x1 < right and other.x2 > left and other.y1 < top and other.y2 > bottom:
+                    found.setdefault(id(other), other)
+        return tuple(found.values())
+
+    def crossed_nets(self, rules, layer, probe):
+        """Return the nets whose shapes here break spacing with a probe on a check layer.
+
+        The probe's own net counts as another, which the caller takes out.
+        Shapes of two nets conflict alike whatever the nets, so the kept
+        answer serves every probe net.
+        """
+        key = (layer, probe.x1, probe.y1, probe.x2, probe.y2)
+        nets = self.crossed.get(key)
+        if nets is None:
+            stranger = Shape(probe.layer, probe.x1, probe.y1, probe.x2, probe.y2, None)
+            found = set()
+            for other in self.gather(layer, probe, rules.reach[layer]):
+                if other.net not in found and rules.conflict(stranger, other, same_layer=True):
+                    found.add(other.net)
+            nets = self.crossed[key] = frozenset(found)
+        return nets
+
+    def clear_of_diffusion(self, rules, shape):
+        """Tell whether a routed poly or poly contact shape keeps off the devices here."""
+        if shape.layer == "poly":
+            space = rules.to_diffusion["poly"]
+            for contact in self.near("contact", shape):
+                if contact.layer != "polycont" and distance(contact, shape) < rules.poly_to_contact - 1e-6:
+                    return False
+        elif shape.layer == "polycont":
+            space = rules.to_diffusion["contact"]
+        else:
+            return True
+        for diffusion in self.near("diffusion", shape):
+            if diffusion.touches(shape) or distance(diffusion, shape) < space - 1e-6:
+                return False
+        return True
+
+    def verdict(self, rules, shape, layer, probe, key):
+        """Judge a new shape against the shapes here, apart from the gaps that the path may fill.
+
+        Returns None when the shape comes too close to the devices or
+        breaks spacing with another net. Otherwise returns the shapes of its own
+        net that it comes too close to, each with the gap between them,
+        and the shapes of its net here that may fill such a gap. The
+        answer is kept under key, which holds every field of the shape.
+        """
+        answer = self.verdicts.get(key, False)
+        if answer is not False:
+            return answer
+
+        # check the devices, then each near shape
+        answer = None
+        if shape.layer not in DIFFUSION_CHECKED or self.clear_of_diffusion(rules, shape):
+            nearby = self.gather(layer, probe, rules.reach[layer])
+            notches = []
+            for other in nearby:
+                if other.net != shape.net:
+                    if rules.conflict(probe, other, same_layer=True):
+                        break
+                    continue
+                if other.touches(probe) or not rules.too_close(probe, other):
+                    continue
+                notches.append((other, gap(probe, other)))
+            else:
+                answer = (tuple(notches), tuple(other for other in nearby if other.net == shape.net))
+        self.verdicts[key] = answer
+        return answer
+
+
+class SoftRoutes:
+    """Other nets' routes, which a path may cross at a cost, one Bins to each.
+
+    A route keeps its Bins, and so the Bins' answers, from the pass that
+    routed it to the next, and every net searched in between shares them.
+    The nets that a rectangle crosses over all the routes are kept too.
+    The groups must not change once made.
+    """
+
+    def __init__(self, groups=()):
+        self.groups = [bins for bins in groups if bins]
+        self.crossed = {}
+
+    def __bool__(self):
+        return bool(self.groups)
+
+
+def bins_of(shapes):
+    """Return a Bins that holds shapes on their check layers."""
+    bins = Bins()
+    for shape in shapes:
+        bins.add(Occupancy.check_layer(shape.layer), shape)
+    return bins
 
 
 class Occupancy:
     """Shapes placed so far, by layer, for spacing checks."""
 
-    def __init__(self, rules, rails):
+    def __init__(self, rules, rails, placed=None):
         self.rules = rules
-        self.layers = {}
-        self.index = Bins()
         self.rails = rails
-        self.soft = Bins()
+        self.soft = SoftRoutes()
+
+        # Shapes that stay through a whole negotiation come in placed, which
+        # the occupancies of every net share and must not change, so that
+        # its kept answers serve every net and pass. Shapes added here go
+        # to the index.
+        self.placed = Bins() if placed is None else placed
+        self.index = Bins()
 
     def add_soft(self, shapes):
         """Add other nets' routes, which a path may cross at a cost."""
-        for shape in shapes:
-            self.soft.add(self.check_layer(shape.layer), shape)
+        self.soft = SoftRoutes(self.soft.groups + [bins_of(shapes)])
 
     def soft_conflicts(self, shapes):
         """Count the other nets whose routed shapes the new shapes break spacing with."""
         nets = set()
         for shape in shapes:
-            layer = self.check_layer(shape.layer)
+            layer = CHECK_LAYERS.get(shape.layer, shape.layer)
             if layer not in self.rules.space:
                 continue
-            probe = Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
-            for other in self.soft.near(layer, probe):
-                if other.net != shape.net and other.net not in nets and not far_apart(other, probe) \
-                        and self.rules.conflict(probe, other, same_layer=True):
-                    nets.add(other.net)
+
+            # ask each route's kept answers
+            key = (layer, shape.x1, shape.y1, shape.x2, shape.y2)
+            crossed = self.soft.crossed.get(key)
+            if crossed is None:
+                probe = probe_shape(shape, layer)
+                crossed = set()
+                for bins in self.soft.groups:
+                    found = bins.crossed.get(key)
+                    crossed.update(bins.crossed_nets(self.rules, layer, probe) if found is None else found)
+                crossed = self.soft.crossed[key] = frozenset(crossed)
+            if crossed:
+                nets.update(crossed - {shape.net} if shape.net in crossed else crossed)
         return len(nets)
 
     def add(self, shapes):
         for shape in shapes:
-            layer = self.check_layer(shape.layer)
-            self.layers.setdefault(layer, []).append(shape)
-            self.index.add(layer, shape)
+            self.index.add(self.check_layer(shape.layer), shape)
 
     def remove(self, shapes):
         for shape in shapes:
-            layer = self.check_layer(shape.layer)
-            self.layers[layer].remove(shape)
-            self.index.remove(layer, shape)
+            self.index.remove(self.check_layer(shape.layer), shape)
 
     @staticmethod
     def check_layer(layer):
@@ -303,19 +509,7 @@ class Occupancy:
         and keeps Gat.d from it and Cnt.f from its contacts. A poly contact
         keeps Cnt.e from diffusion.
         """
-        if shape.layer == "poly":
-            space = self.rules.to_diffusion["poly"]
-            for contact in self.index.near("contact", shape):
-                if contact.layer != "polycont" and distance(contact, shape) < self.rules.poly_to_contact - 1e-6:
-                    return False
-        elif shape.layer == "polycont":
-            space = self.rules.to_diffusion["contact"]
-        else:
-            return True
-        for diffusion in self.index.near("diffusion", shape):
-            if diffusion.touches(shape) or distance(diffusion, shape) < space - 1e-6:
-                return False
-        return True
+        return self.placed.clear_of_diffusion(self.rules, shape) and self.index.clear_of_diffusion(self.rules, shape)
 
     def clear(self, shapes, own=(), ignore=()):
         """Tell whether new shapes keep spacing from everything placed.
@@ -327,38 +521,156 @@ class Occupancy:
         ignore are not held to that, because the path is still on its way to
         them; the whole path is checked again when it arrives.
         """
+        # Judge every shape against placed and added shapes first, from
+        # kept answers, because that is quick and fails most steps that fail.
+        rules = self.rules
+        judged = []
         for shape in shapes:
-            if not self.clear_of_diffusion(shape):
-                return False
-            layer = self.check_layer(shape.layer)
-            if layer not in self.rules.space:
-                continue
-            probe = Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
-            behind = [o for o in own if not far_apart(o, probe) and self.check_layer(o.layer) == layer
-                      and o not in shapes]
-            nearby = self.index.near(layer, probe)
-            for other in nearby + behind:
-                if far_apart(other, probe):
-                    continue
-                if other.net != shape.net:
-                    if self.rules.conflict(probe, other, same_layer=True):
-                        return False
-                    continue
-                if other.touches(probe) or distance(other, probe) >= self.rules.required(probe, other) - 1e-6:
-                    continue
-                if other in ignore:
-                    continue
-                filling = [j for j in list(shapes) + list(own) + nearby
-                           if j.net == shape.net and self.check_layer(j.layer) == layer]
-                if not covered(gap(probe, other), filling):
+            layer = CHECK_LAYERS.get(shape.layer, shape.layer)
+            if layer not in rules.space:
+                if shape.layer in DIFFUSION_CHECKED and not self.clear_of_diffusion(shape):
                     return False
+                continue
+            probe = probe_shape(shape, layer)
+            key = (shape.layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
+            placed = self.placed.verdicts.get(key, False)
+            if placed is False:
+                placed = self.placed.verdict(rules, shape, layer, probe, key)
+            if placed is None:
+                return False
+            notches, fill = placed
+            if self.index:
+                added = self.index.verdicts.get(key, False)
+                if added is False:
+                    added = self.index.verdict(rules, shape, layer, probe, key)
+                if added is None:
+                    return False
+                notches, fill = notches + added[0], fill + added[1]
 
             # keep long horizontal Metal1 away from the wide rails (M1.e)
             if layer == "metal1" and shape.width > shape.height:
                 for rail in self.rails:
-                    if rail.net != shape.net and distance(rail, shape) < self.rules.wide["metal1"][2] - 1e-6:
+                    if rail.net != shape.net and distance(rail, shape) < rules.wide["metal1"][2] - 1e-6:
                         return False
+            judged.append((shape, layer, probe, notches, fill))
+
+        if judged and not isinstance(own, Trail):
+            own = Trail(own)
+        for shape, layer, probe, notches, fill in judged:
+            # fill each notch with the net's metal
+            filling = None
+            for other, area in notches:
+                if other in ignore:
+                    continue
+                if filling is None:
+                    filling = self.filling(shape, layer, shapes, own, fill)
+                if not covered(area, filling):
+                    return False
+
+            # Check own shapes within reach alike. The bounds test is the
+            # one in Bins.gather and the touch test is Shape.touches, both
+            # written out because this loop runs too often to afford the
+            # calls. A test that would fail the shape asks last whether the
+            # other shape is exempt, being one of the new shapes or in
+            # ignore, because those lookups cost more and seldom hold on
+            # the path.
+            reach = rules.reach[layer]
+            left, right = probe.x1 - reach, probe.x2 + reach
+            bottom, top = probe.y1 - reach, probe.y2 + reach
+            for other in own.on_layer(layer):
+                if other.x1 >= right or other.x2 <= left or other.y1 >= top or other.y2 <= bottom:
+                    continue
+                if other.net != shape.net:
+                    if rules.conflict(probe, other, same_layer=True) and other not in shapes:
+                        return False
+                    continue
+                if (other.x1 <= probe.x2 and probe.x1 <= other.x2 and other.y1 <= probe.y2
+                        and probe.y1 <= other.y2) or not rules.too_close(probe, other):
+                    continue
+                if filling is None:
+                    filling = self.filling(shape, layer, shapes, own, fill)
+                if not covered(gap(probe, other), filling) and other not in ignore and other not in shapes:
+                    return False
         return True
+
+    @staticmethod
+    def filling(shape, layer, shapes, own, fill):
+        """Return the shapes of a shape's net and check layer that may fill a notch beside it.
+
+        They are the new shapes, the path behind and the placed ones in
+        fill. The placed ones are only those within reach, because covered
+        does not depend on the order of its shapes and no others can
+        overlap the gap.
+        """
+        found = [other for other in shapes if other.net == shape.net
+                 and CHECK_LAYERS.get(other.layer, other.layer) == layer]
+        found += own.of_net(layer, shape.net)
+        found += fill
+        return found
+
+
+class Trail(list):
+    """Shapes of the path behind a new piece, with those of each check layer and net sorted out once.
+
+    A trail made from its parent node's trail holds that trail as origin,
+    the count of its own new shapes in front and the origin's shapes that
+    it dropped at the back, and sorts out its shapes from the origin's.
+    The lists sorted out are kept, so a trail must not change once made.
+    """
+
+    def __init__(self, shapes=(), origin=None, fresh=0, dropped=()):
+        super().__init__(shapes)
+        self.layers = {}
+        self.nets = {}
+        self.origin = origin
+        self.fresh = fresh
+        self.dropped = dropped
+
+        # shapes in each step behind the first shape, newest first
+        self.units = ()
+
+    def on_layer(self, layer):
+        """Return the shapes on a check layer, in order."""
+        found = self.layers.get(layer)
+        if found is None:
+            origin = self.origin
+            if origin is not None and layer in origin.layers:
+                # take the new shapes, then the origin's less those dropped
+                base = origin.layers[layer]
+                drop = sum(1 for shape in self.dropped if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
+                found = tuple(shape for shape in self[:self.fresh]
+                              if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
+                found += base[:len(base) - drop]
+            else:
+                found = tuple(shape for shape in self if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
+            self.layers[layer] = found
+        return found
+
+    def of_net(self, layer, net):
+        """Return the shapes of a net on a check layer, in order."""
+        key = (layer, net)
+        found = self.nets.get(key)
+        if found is None:
+            origin = self.origin
+            if origin is not None and key in origin.nets:
+                # take the new shapes, then the origin's less those dropped
+                base = origin.nets[key]
+                drop = sum(1 for shape in self.dropped
+                           if shape.net == net and CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
+                found = tuple(shape for shape in self[:self.fresh]
+                              if shape.net == net and CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
+                found += base[:len(base) - drop]
+            else:
+                found = tuple(shape for shape in self.on_layer(layer) if shape.net == net)
+            self.nets[key] = found
+        return found
+
+
+def probe_shape(shape, layer):
+    """Return a shape on its check layer, the shape itself when the names agree."""
+    if shape.layer == layer:
+        return shape
+    return Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
 
 
 def free_of_notches(occupancy, shapes):
@@ -384,6 +696,16 @@ def gap(a, b):
 
 def covered(area, shapes):
     """Tell whether the rectangles cover an area completely."""
+    # Look first for one rectangle that overlaps and holds the whole area,
+    # which is the common case, without cutting. Such a rectangle holds
+    # and overlaps every piece that cutting by the others would leave.
+    x1, y1, x2, y2 = area
+    for shape in shapes:
+        if (shape.x1 <= x1 and shape.x2 >= x2 and shape.y1 <= y1 and shape.y2 >= y2
+                and shape.x2 > x1 and shape.x1 < x2 and shape.y2 > y1 and shape.y1 < y2):
+            return True
+
+    # cut the area by each rectangle in turn
     rest = [area]
     for shape in shapes:
         pieces = []
@@ -447,27 +769,36 @@ def route_passes(grid, fixed, terminals, pins, order, iterations, negotiation=No
     """
     present, growth, history, _ = negotiation or NEGOTIATIONS[0]
     rails = [s for s in fixed if s.layer == "metal1" and s.net in ("VDD", "VSS") and s.width >= grid.width]
+    placed = bins_of(fixed)
     for terminal in terminals:
         terminal.nodes = terminal_nodes(grid, terminal)
     grid.history = {}
     routes = {}
+    crossing = {}
+    kept = {}
     failed = []
     for iteration in range(iterations):
         grid.present = present * growth ** iteration
         failed = []
         for net in order:
             routes.pop(net, None)
-            occupancy = Occupancy(grid.rules, rails)
-            occupancy.add(fixed)
-            occupancy.add_soft([shape for other in routes.values() for shape in other[0]])
+            crossing.pop(net, None)
+            occupancy = Occupancy(grid.rules, rails, placed)
+            occupancy.soft = SoftRoutes(crossing.values())
             result = route_net(grid, occupancy, net, [t for t in terminals if t.net == net], net in pins)
             if result is None:
                 failed.append(net)
                 continue
             routes[net] = result
 
+            # reuse an unchanged route's Bins
+            shapes = tuple(result[0])
+            if net not in kept or kept[net][0] != shapes:
+                kept[net] = (shapes, bins_of(shapes))
+            crossing[net] = kept[net][1]
+
         # find the clashes left between nets
-        clashing = clashes(grid.rules, routes)
+        clashing = clashes(grid.rules, routes, crossing)
         print(f"exvalo route: pass {iteration + 1}{' with Metal2' if grid.allow_metal2 else ''}: "
               f"{len(failed)} nets without a path, {len({net for net, _ in clashing})} nets clashing",
               flush=True)
@@ -480,17 +811,20 @@ def route_passes(grid, fixed, terminals, pins, order, iterations, negotiation=No
                 if node_inside(grid, node, shape):
                     grid.history[node] = grid.history.get(node, 0) + history
         order = failed + [n for n in order if n not in failed]
-    raise RouteError(failed or sorted({net for net, _ in clashes(grid.rules, routes)}))
+    raise RouteError(failed or sorted({net for net, _ in clashes(grid.rules, routes, crossing)}))
 
 
-def clashes(rules, routes):
-    """List each routed shape, with its net, that breaks spacing with another net's route."""
+def clashes(rules, routes, crossing=None):
+    """List each routed shape, with its net, that breaks spacing with another net's route.
+
+    crossing may hold each route's shapes in a Bins already.
+    """
+    if crossing is None:
+        crossing = {net: bins_of(route[0]) for net, route in routes.items()}
     checker = Occupancy(rules, [])
     found = []
     for net, (shapes, _, _) in sorted(routes.items()):
-        others = [shape for other, route in routes.items() if other != net for shape in route[0]]
-        checker.soft = Bins()
-        checker.add_soft(others)
+        checker.soft = SoftRoutes(crossing[other] for other in routes if other != net)
         for shape in shapes:
             if checker.soft_conflicts([shape]):
                 found.append((net, shape))
@@ -499,7 +833,7 @@ def clashes(rules, routes):
 
 def node_inside(grid, node, shape):
     """Tell whether a node's centre lies on a shape."""
-    x, y = (nm(value) for value in grid.point(node))
+    x, y = grid.centre(node)
     return shape.x1 <= x <= shape.x2 and shape.y1 <= y <= shape.y2
 
 
@@ -594,7 +928,7 @@ def search_through(grid, occupancy, net, tree, targets, ahead):
     crossing costs steer onto another path can miss a legal one. The path
     found here may clash, which the next pass settles.
     """
-    soft, occupancy.soft = occupancy.soft, Bins()
+    soft, occupancy.soft = occupancy.soft, SoftRoutes()
     try:
         return search(grid, occupancy, net, tree, targets, ahead=ahead)
     finally:
@@ -642,21 +976,29 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=(), strict=True
     heapq.heapify(heap)
     parent = {}
     arrivals = {}
+    trails = {}
+    history = grid.history
+    infinity = float("inf")
     while heap:
         cost, _, node, previous = heapq.heappop(heap)
         arriving = targets is not None and node in targets and node not in tree
-        if cost > best.get(node, float("inf")) and not arriving:
+        if cost > best.get(node, infinity) and not arriving:
             continue
+
+        # Take the path's last steps once for all the node's neighbours. No
+        # step from here changes the parents behind the node, because they
+        # all cost less than the node itself.
+        context = None
         reached = False
         if pin:
             layer, xi, yi = node
             if layer == METAL1 and grid.xs[xi] in grid.tracks and node not in tree:
-                context = step_context(grid, node, net, parent)
+                context = step_context(grid, node, net, parent, trails)
                 reached = any(all(grid.inside(s) for s in shapes) and occupancy.clear(shapes, context)
                               and not (strict and occupancy.soft and occupancy.soft_conflicts(shapes))
                               for shapes in (grid.access_shapes(node, net, variant)
                                              for variant in range(ACCESS_VARIANTS)))
-        elif targets is not None and node in targets and node not in tree:
+        elif arriving:
             reached = True
         if reached:
             nodes = [node]
@@ -667,25 +1009,27 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=(), strict=True
             nodes.reverse()
             shapes = []
             for a, b in zip(nodes, nodes[1:]):
-                shapes += grid.edge_shapes(a, b, net)
+                shapes += grid.edge_piece(a, b, net)
             for a in nodes:
                 if a not in tree:
-                    shapes += grid.node_shapes(a, net)
+                    shapes += grid.node_piece(a, net)
             if occupancy.clear(shapes) and free_of_notches(occupancy, shapes):
                 return nodes, shapes
             if arriving:
                 continue
-        for following in grid.neighbours(node):
+        for following, step, inside in grid.steps(node):
             if following in tree:
                 continue
-            new_cost = cost + grid.step_cost(node, following) + grid.history.get(following, 0)
+            new_cost = cost + step + history.get(following, 0)
             target = targets is not None and following in targets
-            if new_cost >= best.get(following, float("inf")) and not target:
+            if new_cost >= best.get(following, infinity) and not target:
                 continue
-            shapes = grid.edge_shapes(node, following, net) + grid.node_shapes(following, net)
-            if not all(grid.inside(s) for s in shapes):
+            if not inside:
                 continue
-            if not occupancy.clear(shapes, step_context(grid, node, net, parent), ahead):
+            shapes = grid.edge_piece(node, following, net) + grid.node_piece(following, net)
+            if context is None:
+                context = step_context(grid, node, net, parent, trails)
+            if not occupancy.clear(shapes, context, ahead):
                 continue
             if occupancy.soft:
                 new_cost += grid.present * occupancy.soft_conflicts(shapes)
@@ -696,11 +1040,11 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=(), strict=True
                 arrivals[following] = arrivals.get(following, 0) + 1
                 if arrivals[following] > TARGET_ARRIVALS:
                     continue
-                best[following] = min(new_cost, best.get(following, float("inf")))
+                best[following] = min(new_cost, best.get(following, infinity))
                 heapq.heappush(heap, (new_cost, counter, following, node))
                 counter += 1
                 continue
-            if new_cost >= best.get(following, float("inf")):
+            if new_cost >= best.get(following, infinity):
                 continue
             best[following] = new_cost
             parent[following] = node
@@ -709,17 +1053,44 @@ def search(grid, occupancy, net, tree, targets, pin=False, ahead=(), strict=True
     return None
 
 
-def step_context(grid, node, net, parent):
+def step_context(grid, node, net, parent, trails=None):
     """Return the shapes of the last steps of the path to a node, which a step may touch.
 
     Only the last few steps are returned, because a notch with an earlier
-    part of the path is caught when the whole path arrives.
+    part of the path is caught when the whole path arrives. trails may
+    hold the trails already made in this search by node, and gets this
+    one. A node's trail then comes from its parent's, whose path no
+    longer changes once the parent has been expanded.
     """
-    shapes = grid.node_shapes(node, net)
-    for _ in range(CONTEXT_STEPS):
-        if node not in parent:
-            break
-        previous = parent[node]
-        shapes += grid.edge_shapes(previous, node, net) + grid.node_shapes(previous, net)
-        node = previous
-    return shapes
+    previous = parent.get(node)
+    if trails is not None and previous in trails:
+        # extend the parent's trail
+        behind = trails[previous]
+        edge = grid.edge_piece(previous, node, net)
+        units = (len(edge) + 1,) + behind.units
+        kept = len(behind)
+        if len(units) > CONTEXT_STEPS:
+            kept -= units[-1]
+            units = units[:-1]
+        fresh = [*grid.node_piece(node, net), *edge]
+        trail = Trail(fresh + behind[:kept], behind, len(fresh), behind[kept:])
+        trail.units = units
+    else:
+        # walk back from the node
+        shapes = list(grid.node_piece(node, net))
+        units = []
+        later = node
+        for _ in range(CONTEXT_STEPS):
+            previous = parent.get(later)
+            if previous is None:
+                break
+            edge = grid.edge_piece(previous, later, net)
+            shapes += edge
+            shapes += grid.node_piece(previous, net)
+            units.append(len(edge) + 1)
+            later = previous
+        trail = Trail(shapes)
+        trail.units = tuple(units)
+    if trails is not None:
+        trails[node] = trail
+    return trail
