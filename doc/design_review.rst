@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This page is exvalo's own record of the findings in "Design review of the
-architecture" (R1 to R15, and R16 to R19 of its second turn) and of the four cases in "Cases from a second review of the plan", which is a
+architecture" (R1 to R15, and R16 to R20 of its second turn) and of the four cases in "Cases from a second review of the plan", which is a
 second reading of "exvalo architecture". Each row gives the failing
 case, its severity, the change made to the plan or the reason for none, and
 what covers the row in the project today. When you change a part that a
@@ -113,9 +113,12 @@ Findings R1 to R15
        two fingers each), the ``inv_narrow`` case with its dog-bone
        contacts and the ``tgate`` case, and checks every diffusion piece
        against its band. ``make check`` lays out the ``folded`` case and
-       passes it through DRC and LVS with ``exvalo check``. The layout test
-       on ``exvalo_inv_4`` and on the full adder is not built yet, because
-       neither cell exists. Pending ``release1:cell:exvalo_inv_4`` and
+       passes it through DRC and LVS with ``exvalo check``.
+       ``tests/test_full_adder_layout.py`` places and draws the full
+       adder's netlist and checks every diffusion piece against its band.
+       The full adder's devices are all at one finger since it shares the
+       XOR node. Its layout does not finish yet, and ``exvalo_inv_4`` is not
+       built. Pending ``release1:cell:exvalo_inv_4`` and
        ``release1:cell:exvalo_fa_1``.
    * - R3
      - f3 has the function of the kit's ``sg13g2_nand3b_1`` (8 devices) but
@@ -296,11 +299,11 @@ Findings R1 to R15
        run.
 
 
-Findings R16 to R19
+Findings R16 to R20
 -------------------
 
-The review of the changed plan added these findings, which the
-characteriser covers.
+The review of the changed plan added these findings. The characteriser
+covers R16 to R19, and the synthesiser R20.
 
 .. list-table::
    :header-rows: 1
@@ -351,6 +354,21 @@ characteriser covers.
        ``test_char_refuses_pin_on_drain``, on
        ``tests/cases/pin_on_drain``, a copy of exvalo_xor2_1 with one pass
        terminal moved to pin B.
+   * - R20
+     - Synthesised one output at a time, S and CO each rebuilt the XOR of
+       A and B, 39 devices in all, so the trial adder that shares one XOR
+       node was not what the synthesiser built.
+     - medium
+     - ``--node X = A ^ B`` declares a restored internal node that later
+       networks cover with don't cares where it saves devices. The proof
+       checks each node against its function and every output against the
+       inputs. ``exvalo_fa_1`` now has 28 devices.
+     - ``tests/test_synth.py``, ``test_full_adder_with_node_proves_both_outputs``
+       and ``test_full_adder_with_node_count_by_hand``, and
+       ``tests/test_prove.py``, ``test_wrong_node_function_fails_at_the_node``
+       and ``test_full_adder_without_one_pass_device_fails``. The comparison
+       study's energy figure waits for the layout
+       (``release1:cell:exvalo_fa_1``).
 
 
 Cases from the second review

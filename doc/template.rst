@@ -128,6 +128,95 @@ written. Every pin gets a Via1 landing on a Metal2 track, flat or upright,
 and the placer may widen a cell by one site so that more pins line up with
 a track. Metal2 inside a cell is an obstruction in its LEF.
 
+Split columns
+-------------
+
+A transmission gate's nMOS and pMOS join the same two nets under
+complementary gates, so they cannot share a poly column the way an
+inverter's pair does. Paired by gate instead, the two transmission gates of
+a multiplexer leave the two data nets crossing each other and the output
+net between them. A split column holds both devices of one transmission
+gate. Its poly is cut in the gap between the bands, and each half runs to
+its own gate contact on the gate contact line, the nMOS half's to the left
+of the column and the pMOS half's to the right.
+
+.. list-table:: Split column
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value (um)
+     - Governing rule
+   * - Gate contact centre from the column
+     - 0.395
+     - Gat.b (0.18) from the other half's poly to the pad
+   * - nMOS bar, pMOS bar
+     - y 1.22 to 1.35, 1.53 to 1.66
+     - Gat.a (0.13) tall, Gat.b apart
+   * - Widest pMOS finger
+     - 1.15
+     - Gat.d (0.07) from the pMOS bar to the pMOS diffusion
+   * - Signal strap from the column
+     - 0.785
+     - M1.b (0.18) from the gate contact's Metal1 pad
+   * - Gate to gate beside a split column
+     - 0.875, 1.27 between two
+     - Gat.b between poly pads
+
+The placer draws split columns only where it is asked to, for the parts of
+a large cell. The cells of a single network keep columns paired by gate. A
+trial transmission gate case drawn with a split column passed the kit's DRC
+and LVS through ``signoff run signoff/cell.toml -D cell=tgate --only
+drc,lvs``.
+
+Large cells in parts
+--------------------
+
+A cell with two or more pass networks and more columns than the placer
+searches exhaustively (eight) is laid out in parts.
+``exvalo/layout/partition.py`` gives each pass network a part, with the
+inverter that restores its node, and each other inverter goes to the first
+part that uses its output. The parts are ordered so that the nets between
+them span the fewest parts. Each part is laid out as a cell of its own,
+with the nets that it shares as its ports, and every shared net gets a
+Via1 landing on a Metal2 track. The parts run in parallel, one process
+each. They are then set side by side on one pair of rails, and the router
+joins the shared nets. Each part's edge keeps the same margins as a cell's
+edge, so two parts side by side keep every spacing that two abutted cells
+keep.
+
+A part is tried three ways in a fixed order: with split columns and at
+most eight passes in each routing stage, then with columns paired by gate
+and the full passes, and last with landings on the cell's own pins only. A
+part that fails all three, or a join that does not finish, fails the layout
+with the unrouted nets named, and no layout is written.
+
+The full adder is the reason for parts, and it is not laid out yet. Its
+parts finish: the XOR part and the sum part with paired columns, the carry
+part with split columns in two passes. The join does not: the router
+finds no path for the XOR node ``X``, its complement ``not_X`` and
+``not_A``. In a drawing of the trial join, the sum part's landing of
+``not_X`` lies under that part's own Metal2, because a part's landing
+keeps clear of Metal1 only. Why ``not_A`` finds no path was not found.
+A run of ``exvalo layout exvalo_fa_1`` on this landing took 5 min 19 s
+before it stopped with ``unrouted nets: X, not_A, not_X``, 17.76 um wide
+across its three parts. ``signoff/pending`` lists the cell.
+
+Laid out in one piece, with 14 columns placed by the local search, the full
+adder's router still left eight to eleven nets clashing after every pass
+that was run, up to 39 passes of the first negotiation and 31 of the
+second. These were runs by hand, with columns paired by gate and with split
+columns, with up to 0.72 um more room at every junction, and with Metal2
+made cheaper than Metal1 for long runs. The crossing estimate counted
+eleven or more forced crossings for the paired placements that the local
+search found, and the placements spread nets such as the XOR node across
+most of the cell. None of these runs was let finish every pass. Two
+further trials by hand did not help either: drawing each part's landings
+with their Via1 and Metal2, which the XOR part then could not finish in any
+of its three ways, and searching from the far group back to the tree when
+the forward search fails, which found the XOR node's path in a trial join
+but not those of the other two nets.
+
 How pSD stays continuous
 ------------------------
 

@@ -104,6 +104,27 @@ def recorded_nodes(path):
             if (match := NODE_LINE.match(line))]
 
 
+def restored_nets(cell):
+    """Return the nets driven by a static inverter, with the inverter's devices.
+
+    A net is restored when exactly one pMOS joins it to VDD and exactly one
+    nMOS joins it to VSS, with one gate, and no other device joins it to a
+    supply. Other devices on the net see it as a source.
+    """
+    to_supply = {}
+    for device in cell.devices:
+        for net, other in ((device.drain, device.source), (device.source, device.drain)):
+            if other in ("VDD", "VSS") and net not in ("VDD", "VSS"):
+                to_supply.setdefault(net, []).append((device, other))
+    restored = {}
+    for net, links in to_supply.items():
+        pulls = {(device.kind, supply) for device, supply in links}
+        gates = {device.gate for device, _ in links}
+        if len(links) == 2 and pulls == {("p", "VDD"), ("n", "VSS")} and len(gates) == 1:
+            restored[net] = [device for device, _ in links]
+    return restored
+
+
 def boundary_refusal(devices, inputs):
     """Return why a netlist breaks the cell boundary, or None where it keeps it.
 

@@ -89,3 +89,38 @@ def test_transmission_gate_builds_give_identical_tcl(tmp_path, template_values):
     magic.write_tcl(cell.build(netlist_path, template_values), first)
     magic.write_tcl(cell.build(netlist_path, template_values), second)
     assert first.read_bytes() == second.read_bytes()
+
+
+def test_split_column_holds_a_transmission_gate(template_values):
+    # the tgate case's pass pair joins Y and not_A under S and not_S
+    cell_netlist = netlist_reader.read(CASES / "tgate" / "tgate.spice")
+    fingers = []
+    for device in cell_netlist.devices:
+        fingers += fold(device, widest_finger(template_values, device.kind))
+    placement = place(fingers, template_values, contact_nets(cell_netlist, fingers), split=True)
+    splits = [column for column in placement.columns if column.split]
+    assert [(column.n.device, column.p.device) for column in splits] == [("XMN_pass", "XMP_pass")]
+    assert splits[0].gates() == [("S", -1), ("not_S", 1)]
+
+    # two poly halves Gat.b apart, each with its own contact on the gate line
+    shapes, terminals = draw(placement, template_values)
+    rules = template_values["rules"]
+    x = placement.gate_x[placement.columns.index(splits[0])]
+    halves = {net: [s for s in shapes if s.layer == "poly" and s.net == net
+                    and s.x1 <= round(x * 1000) <= s.x2] for net in ("S", "not_S")}
+    top_of_n = max(s.y2 for s in halves["S"])
+    bottom_of_p = min(s.y1 for s in halves["not_S"])
+    assert bottom_of_p - top_of_n == round(rules["Gat_b"] * 1000)
+    pads = sorted((net, x_) for net, layer, x_, _ in terminals
+                  if layer == "metal1" and net in ("S", "not_S") and abs(abs(x_ - x) - 0.395) < 1e-6)
+    assert pads == [("S", round(x - 0.395, 6)), ("not_S", round(x + 0.395, 6))]
+
+
+def test_plain_placement_pairs_columns_by_gate(template_values):
+    # without split, the tgate case keeps columns paired by gate
+    cell_netlist = netlist_reader.read(CASES / "tgate" / "tgate.spice")
+    fingers = []
+    for device in cell_netlist.devices:
+        fingers += fold(device, widest_finger(template_values, device.kind))
+    placement = place(fingers, template_values, contact_nets(cell_netlist, fingers))
+    assert not any(column.split for column in placement.columns)

@@ -1,5 +1,6 @@
 """Cell layout from a netlist"""
 
+import multiprocessing
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -7,11 +8,15 @@ import klayout.db as db
 from .. import netlist as netlist_reader
 from .fold import fold
 from .geometry import Rules, Shape, box, centred, nm
-from .place import draw, place
-from .route import Occupancy, Terminal, route
+from . import partition
+from .place import EXHAUSTIVE_COLUMNS, draw, make_columns, place
+from .route import Occupancy, RouteError, Terminal, route
 from .template import widest_finger
 
 SUPPLIES = ("VDD", "VSS")
+
+# routing passes per stage for a part's first try with split columns
+SPLIT_PASSES = 8
 
 
 class LayoutError(Exception):
@@ -37,6 +42,7 @@ class CellLayout:
     shapes: list
     ports: list
     notes: list = field(default_factory=list)
+    lanes: list = field(default_factory=list)
 
 
 def rails(template, width):
@@ -82,31 +88,58 @@ def contact_nets(cell, fingers):
 
 
 def build(path, template, functions=None):
-    """Lay out one cell netlist: fold, place, draw, route and add the pins."""
+    """Lay out one cell netlist: fold, place, draw, route and add the pins.
+
+    A cell with two or more pass networks and more columns than the
+    placer searches exhaustively is laid out part by part and the parts
+    are joined (see partition.py).
+    """
     cell = netlist_reader.read(path)
-    rules = template["rules"]
     ways = directions(cell, functions)
     missing = [s for s in SUPPLIES if s not in cell.ports]
     if missing:
         raise LayoutError(f"{path}: subcircuit {cell.name} lacks supply ports {', '.join(missing)}")
     if not cell.devices:
         raise LayoutError(f"{path}: subcircuit {cell.name} has no devices; the tap is drawn by build_tap")
+    parts = partition.divide(cell)
+    if len(parts) > 1 and len(make_columns(fingers_of(cell, template))) > EXHAUSTIVE_COLUMNS:
+        return build_parts(cell, template, ways, parts)
+    return build_flat(cell, template, ways)
 
-    # fold into fingers
+
+def fingers_of(cell, template):
+    """Fold every device of a cell into fingers, refusing bodies and lengths the template cannot draw."""
+    rules = template["rules"]
     fingers = []
     for device in cell.devices:
         body = "VDD" if device.kind == "p" else "VSS"
         if device.body != body:
-            raise LayoutError(f"{path}:{device.line}: {device.name} body is {device.body}, not {body}")
+            raise LayoutError(f"{cell.path}:{device.line}: {device.name} body is {device.body}, not {body}")
         if abs(device.l - rules["Gat_a"]) > 1e-6:
-            raise LayoutError(f"{path}:{device.line}: {device.name} length {device.l} um; the template "
+            raise LayoutError(f"{cell.path}:{device.line}: {device.name} length {device.l} um; the template "
                               f"draws {rules['Gat_a']} um gates only")
         for finger in fold(device, widest_finger(template, device.kind), template["grid"]["step"]):
             fingers.append(finger)
+    return fingers
+
+
+def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=None):
+    """Lay out a cell in one piece: fold, place, draw, route and add the pins.
+
+    pins are the ports that get a Via1 landing on a Metal2 track, every
+    signal port where None. A part of a cell (whole false) is left
+    without the Metal1 area fix, which the joined cell gets once. split
+    draws each transmission gate as a split column, and passes caps the
+    router's passes in every stage.
+    """
+
+    # fold into fingers
+    fingers = fingers_of(cell, template)
 
     # place and draw the devices
-    pins = [p for p in cell.ports if p not in SUPPLIES]
-    placement = place(fingers, template, contact_nets(cell, fingers), pins)
+    if pins is None:
+        pins = [p for p in cell.ports if p not in SUPPLIES]
+    placement = place(fingers, template, contact_nets(cell, fingers), pins, split)
     width = placement.width
     device_shapes, groups = draw(placement, template)
     contact_shapes, groups = gate_contacts(groups, template)
@@ -128,14 +161,20 @@ def build(path, template, functions=None):
         if any(t.net == net for t in terminals):
             terminals.append(supply[net])
 
-    # route
-    lanes = placement.gate_x + placement.contact_x
-    pins = [p for p in cell.ports if p not in SUPPLIES]
-    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False)
+    # route, with lanes through the split columns' gate contacts too
+    lanes = placement.gate_x + placement.contact_x + [x for _, layer, x, _ in groups if layer == "metal1"]
+    limit = {} if passes is None else {"iterations": passes}
+    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False, **limit)
     shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
-    shapes = fix_min_area(shapes, template, width)
+    if whole:
+        shapes = fix_min_area(shapes, template, width)
 
-    # pins
+    ports = pin_ports(cell, ways, shapes, rail_shapes, routed.access)
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes)
+
+
+def pin_ports(cell, ways, shapes, rail_shapes, landings):
+    """Return the cell's pins: the rails for the supplies, each signal's Metal1 with its landing."""
     ports = []
     for name in cell.ports:
         if name in SUPPLIES:
@@ -143,8 +182,103 @@ def build(path, template, functions=None):
             ports.append(Port(name, "inout", "power" if name == "VDD" else "ground", [rail], rail))
             continue
         metal = [s for s in shapes if s.layer == "metal1" and s.net == name]
-        ports.append(Port(name, ways[name], "signal", metal, routed.access[name]))
-    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports)
+        ports.append(Port(name, ways[name], "signal", metal, landings.get(name)))
+    return ports
+
+
+def build_part(part, template, pins):
+    """Lay out one part of a cell, trying three ways in a fixed order.
+
+    Every shared net gets a Via1 landing on a Metal2 track, so that the
+    join can reach it. The part is drawn first with split columns and at
+    most SPLIT_PASSES passes in each routing stage, then with columns
+    paired by gate and the full passes, and last with landings on the
+    cell's own pins (pins here) only. In trial runs on the full adder the
+    carry part settled within two passes with split columns and not at all
+    with paired ones, while the XOR and sum parts settled only with paired
+    columns.
+    """
+    ways = {port: "inout" for port in part.ports}
+    own = [p for p in pins if p not in SUPPLIES]
+    trials = [("split columns", dict(split=True, passes=SPLIT_PASSES)),
+              ("paired columns", {}),
+              (f"landings on {', '.join(own) or 'no pin'} only", dict(pins=own))]
+    for number, (label, options) in enumerate(trials, start=1):
+        try:
+            return build_flat(part, template, ways, whole=False, **options)
+        except RouteError as error:
+            if number == len(trials):
+                raise RouteError(error.nets, f"part {part.name}, each of its {len(trials)} ways tried") from None
+            print(f"exvalo layout: {part.name} with {label}: {error}; trying {trials[number][0]}", flush=True)
+
+
+def try_part(part, template, pins):
+    """Lay out one part and return its layout, or the error that stopped it."""
+    try:
+        return build_part(part, template, pins)
+    except (RouteError, LayoutError) as error:
+        return error
+
+
+def build_parts(cell, template, ways, parts):
+    """Lay out each part alone, set the parts side by side and join the nets between them.
+
+    Each part is routed as a cell whose ports are the nets it shares. The
+    parts run in parallel, one process each, and their order is fixed
+    before they start, so the result does not depend on which finishes
+    first.
+    """
+    ordered = partition.order(parts)
+    subcells = [partition.part_cell(cell, part) for part in ordered]
+    for part in ordered:
+        print(f"exvalo layout: {cell.name}: part {part.name} of {len(part.devices)} devices, "
+              f"shared nets {', '.join(part.external)}", flush=True)
+    context = multiprocessing.get_context("fork")
+    with context.Pool(len(subcells)) as pool:
+        results = pool.starmap(try_part, [(sub, template, [port for port in sub.ports if port in cell.ports])
+                                          for sub in subcells])
+
+    # report the first failed part in part order, whichever failed first in time
+    for result in results:
+        if isinstance(result, Exception):
+            raise result
+    layouts = results
+
+    # set the parts side by side, without their own rails and wells
+    width = round(sum(layout.width for layout in layouts), 6)
+    shapes, lanes, offsets = [], [], []
+    x = 0.0
+    for layout in layouts:
+        dx = nm(x)
+        own_rails = rails(template, layout.width)
+        shapes += [s.moved(dx, 0) for s in layout.shapes if s.layer != "nwell" and s not in own_rails]
+        lanes += [round(value + x, 6) for value in layout.lanes]
+        offsets.append(dx)
+        x = round(x + layout.width, 6)
+    rail_shapes = {r.net: r for r in rails(template, width)}
+
+    # join each net that two or more parts share, one terminal per part
+    shared = sorted({net for part in ordered for net in part.external
+                     if sum(net in other.external for other in ordered) > 1})
+    terminals = []
+    for net in shared:
+        for layout, dx in zip(layouts, offsets):
+            own = [s.moved(dx, 0) for s in layout.shapes if s.net == net and s.layer in ("metal1", "metal2")]
+            if own:
+                terminals.append(Terminal(net, own))
+    print(f"exvalo layout: {cell.name}: joining {', '.join(shared)} across {len(layouts)} parts "
+          f"{width} um wide", flush=True)
+    fixed = list(rail_shapes.values()) + [s for s in shapes if s.layer in (
+        "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
+    routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False)
+    shapes = list(rail_shapes.values()) + nwell(template, width) + shapes + routed.shapes
+    shapes = fix_min_area(shapes, template, width)
+
+    # pins, each with the landing that its part gave it
+    landings = {port.name: port.label.moved(dx, 0) for layout, dx in zip(layouts, offsets)
+                for port in layout.ports if port.name in cell.ports and port.label is not None}
+    ports = pin_ports(cell, ways, shapes, rail_shapes, landings)
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes)
 
 
 def gate_contacts(groups, template):
@@ -163,19 +297,21 @@ def gate_contacts(groups, template):
     y = template["gate_contact"]["y"]
     size, poly_pad = rules["Cnt_a"], rules["Cnt_a"] + 2 * rules["Cnt_d"]
     shapes, result = [], []
-    columns = [(net, x) for net, layer, x, _ in groups if layer == "poly"]
-    result = [group for group in groups if group[1] != "poly"]
+    columns = [(net, x) for net, layer, x, _ in groups if layer in ("poly", "split")]
+    result = [group for group in groups if group[1] not in ("poly", "split")]
 
-    # runs of neighbouring columns with one gate net
+    # runs of neighbouring columns with one gate net; a split column, marked with no net, ends a run
     runs = []
     for net, x in columns:
-        if runs and runs[-1][0] == net:
+        if runs and net is not None and runs[-1][0] == net:
             runs[-1][1].append(x)
         else:
             runs.append((net, [x]))
 
     # one contact for each run
     for net, xs in runs:
+        if net is None:
+            continue
         if len(xs) > 1:
             shapes.append(box("poly", xs[0], y - rules["Gat_a"] / 2, xs[-1], y + rules["Gat_a"] / 2, net))
         x = xs[0]

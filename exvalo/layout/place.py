@@ -5,7 +5,7 @@ import math
 import random
 from dataclasses import dataclass, field
 
-from .geometry import box
+from .geometry import box, centred
 
 # exhaustive search up to this many columns, a seeded local search above
 EXHAUSTIVE_COLUMNS = 8
@@ -28,10 +28,23 @@ class PlaceError(Exception):
 
 @dataclass
 class Column:
-    """One poly column: a gate net with a pMOS and an nMOS finger or either."""
+    """One poly column: a gate net with a pMOS and an nMOS finger or either.
+
+    A split column holds the nMOS and pMOS of a transmission gate, whose
+    gates differ. Its poly is cut in the gap between the bands, and each
+    half has its own gate contact, the nMOS's left of the column and the
+    pMOS's right of it. gate is then the nMOS's gate.
+    """
     gate: str
     p: object = None
     n: object = None
+    split: bool = False
+
+    def gates(self):
+        """Return each gate net of the column with its contact's side, -1 left, 0 centred, 1 right."""
+        if self.split:
+            return [(self.n.gate, -1), (self.p.gate, 1)]
+        return [(self.gate, 0)]
 
 
 @dataclass
@@ -64,6 +77,27 @@ def make_columns(fingers, pairing=None):
                                   p_list[index] if index < len(p_list) else None,
                                   n_list[index] if index < len(n_list) else None))
     return columns
+
+
+def transmission_gates(fingers, widest_p):
+    """Pair nMOS and pMOS fingers that join the same two signal nets under different gates.
+
+    Each pair becomes a split column. A pMOS finger wider than widest_p
+    leaves no room for the split gate contacts and stays unpaired. Returns
+    the split columns and the fingers left over, in netlist order.
+    """
+    taken = set()
+    columns = []
+    for n in fingers:
+        if n.kind != "n" or {n.drain, n.source} & set(SUPPLIES):
+            continue
+        for p in fingers:
+            if (p.kind == "p" and id(p) not in taken and p.gate != n.gate and p.width <= widest_p + 1e-9
+                    and {p.drain, p.source} == {n.drain, n.source}):
+                columns.append(Column(n.gate, p, n, split=True))
+                taken |= {id(p), id(n)}
+                break
+    return columns, [finger for finger in fingers if id(finger) not in taken]
 
 
 def pairings(fingers, limit):
@@ -190,6 +224,21 @@ class Pitches:
         # pad, M1.b, and half a minimum wire
         self.crossing = r["Cnt_a"] / 2 + r["M1_c1"] + r["M1_b"] + r["M1_a"] / 2
 
+        # A split column's gate contacts sit beside the cut, each poly pad
+        # Gat.b from the other half's poly. The centre offset, the pads'
+        # outer poly and Metal1 edges, and the nearest signal strap follow.
+        self.poly_pad = r["Cnt_a"] + 2 * r["Cnt_d"]
+        self.metal_pad = r["Cnt_a"] / 2 + r["M1_c1"]
+        self.split_pad = self.half_gate + r["Gat_b"] + self.poly_pad / 2
+        self.split_poly = self.split_pad + self.poly_pad / 2
+        self.split_metal = self.split_pad + self.metal_pad
+        self.split_strap = self.split_metal + r["M1_b"] + r["M1_a"] / 2
+
+        # gate to gate beside a split column: poly pad to poly pad, or Metal1 pad to pad
+        self.beside_split = max(self.split_poly + r["Gat_b"] + self.poly_pad / 2,
+                                self.split_metal + r["M1_b"] + self.metal_pad)
+        self.between_splits = max(2 * self.split_poly + r["Gat_b"], 2 * self.split_metal + r["M1_b"])
+
     def narrow(self, width):
         """Tell whether a finger needs a dog-bone at its contacts."""
         return width < self.contacted - 1e-9
@@ -199,50 +248,82 @@ class Pitches:
         r = self.rules
         return r["Cnt_c"] + r["Gat_d"] if self.narrow(width) else r["Cnt_f"]
 
-    def reach(self, width, net=None):
+    def reach(self, width, net=None, split=False):
         """Return the gate centre to the far side of its contact's diffusion."""
         r = self.rules
-        return self.contact_offset(width, net) + r["Cnt_a"] / 2 + r["Cnt_c"]
+        return self.contact_offset(width, net, split) + r["Cnt_a"] / 2 + r["Cnt_c"]
 
-    def contact_offset(self, width, net=None):
+    def contact_offset(self, width, net=None, split=False):
         """Return the gate centre to its contact's centre.
 
         A signal net's strap leaves its contact through the gap between the
-        rows, so it keeps M1.b from a gate contact pad on the gate beside it.
-        Supply straps run to their rail and need no such room.
+        rows, so it keeps M1.b from a gate contact pad on the gate beside it,
+        which a split column moves out to one side. Supply straps run to
+        their rail and need no such room.
         """
         offset = self.half_gate + self.to_contact(width) + self.rules["Cnt_a"] / 2
         if net is not None and net not in SUPPLIES:
-            offset = max(offset, self.crossing)
+            offset = max(offset, self.split_strap if split else self.crossing)
         return offset
 
-    def edge(self, width, net=None):
+    def edge(self, width, net=None, split=False):
         """Return the least distance from the cell edge to an end gate."""
-        return self.edge_margin + self.reach(width, net)
+        least = self.edge_margin + self.reach(width, net, split)
+        if split:
+            least = max(least, self.split_poly + self.rules["Gat_b"] / 2)
+        return least
 
-    def junction(self, kind, left=None, right=None, left_net=None, right_net=None):
+    def junction(self, kind, left=None, right=None, left_net=None, right_net=None, splits=(False, False)):
         """Return the least gate pitch across one junction kind.
 
         left and right are the widths of the fingers on either side of the
-        junction in this row, None where there is none, and left_net and
-        right_net the nets that the junction holds on either side.
+        junction in this row, None where there is none, left_net and
+        right_net the nets that the junction holds on either side, and
+        splits tells whether the columns on either side are split.
         """
         r = self.rules
+        left_split, right_split = splits
         if kind in ("shared", "contact") and abs(left - right) > 1e-9:
             least = self.step_down
         else:
             least = 0
+        if left_split and right_split:
+            least = max(least, self.between_splits)
+        elif left_split or right_split:
+            least = max(least, self.beside_split)
         if kind == "shared":
             return max(self.shared, least)
         if kind == "contact":
-            return max(self.contact_offset(left, left_net) + self.contact_offset(right, right_net), self.pad, least)
+            return max(self.contact_offset(left, left_net, left_split)
+                       + self.contact_offset(right, right_net, right_split), self.pad, least)
         if kind == "break":
-            return self.reach(left, left_net) + self.reach(right, right_net) + r["Act_b"]
+            return max(self.reach(left, left_net, left_split) + self.reach(right, right_net, right_split)
+                       + r["Act_b"], least)
         if kind == "edge":
             if left is not None:
-                return self.reach(left, left_net) + r["Gat_d"] + self.half_gate
-            return self.reach(right, right_net) + r["Gat_d"] + self.half_gate
-        return self.pad
+                return self.reach(left, left_net, left_split) + r["Gat_d"] + self.half_gate
+            return self.reach(right, right_net, right_split) + r["Gat_d"] + self.half_gate
+        return max(self.pad, least)
+
+    def split_fits(self, template):
+        """Return the widest pMOS finger that leaves room for a split column's gate contacts.
+
+        The nMOS half's poly ends one poly width above the bottom of its
+        pad, the pMOS half's bar starts Gat.b higher and is one poly width
+        tall, and the pMOS diffusion keeps Gat.d from that bar.
+        """
+        r = self.rules
+        top = self.split_bar(template)[1][1]
+        return round(template["pmos"]["band_top"] - (top + r["Gat_d"]), 6)
+
+    def split_bar(self, template):
+        """Return the y ranges of a split column's nMOS bar and pMOS bar."""
+        r = self.rules
+        y = template["gate_contact"]["y"]
+        n_low = y - self.poly_pad / 2
+        n_high = n_low + r["Gat_a"]
+        p_low = n_high + r["Gat_b"]
+        return (round(n_low, 6), round(n_high, 6)), (round(p_low, 6), round(p_low + r["Gat_a"], 6))
 
 
 def snap_up(value, step):
@@ -267,12 +348,13 @@ def strap_net(net, kind):
     return net
 
 
-def junction_pitch(pitches, row, slots, position, kind):
+def junction_pitch(pitches, row, slots, position, kind, splits):
     """Return the least pitch that one row needs between two neighbouring columns."""
     left, right = row[position - 1], row[position]
     junction, left_net, right_net = slots[position]
     return pitches.junction(junction, left.width if left else None, right.width if right else None,
-                            strap_net(left_net, kind), strap_net(right_net, kind))
+                            strap_net(left_net, kind), strap_net(right_net, kind),
+                            (splits[position - 1], splits[position]))
 
 
 def row_contacts(slots, kind):
@@ -321,9 +403,9 @@ def forced_crossings(columns, order, p_slots, n_slots):
             there[name] = sorted({min(straps, key=lambda x: (abs(x - y), x)) for y in here[name]})
     gates = {}
     for position, index in enumerate(order):
-        gate = columns[index].gate
-        if gate not in SUPPLIES:
-            gates.setdefault(gate, []).append(position)
+        for gate, _ in columns[index].gates():
+            if gate not in SUPPLIES:
+                gates.setdefault(gate, []).append(position)
     walls = {net: (min(top[net]), max(top[net]), min(bottom[net]), max(bottom[net]))
              for net in sorted(set(top) & set(bottom))}
 
@@ -359,23 +441,25 @@ def evaluate(columns, order, keep_contact, pitches, step):
     n_flips, _ = orient(n_row)
     p_slots = slot_kinds(p_row, p_flips, keep_contact)
     n_slots = slot_kinds(n_row, n_flips, keep_contact)
+    splits = [columns[i].split for i in order]
 
     # gate positions
-    left = max([pitches.edge(row[0].width, strap_net(slots[0][2], kind))
+    left = max([pitches.edge(row[0].width, strap_net(slots[0][2], kind), splits[0])
                 for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")) if row[0]] + [pitches.pad_edge])
     xs = [snap_up(left, step)]
     for position in range(1, len(order)):
-        pitch = max(junction_pitch(pitches, row, slots, position, kind)
+        pitch = max(junction_pitch(pitches, row, slots, position, kind, splits)
                     for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")))
         xs.append(round(xs[-1] + snap_up(pitch, step), 6))
-    right = max([pitches.edge(row[-1].width, strap_net(slots[-1][1], kind))
+    right = max([pitches.edge(row[-1].width, strap_net(slots[-1][1], kind), splits[-1])
                  for row, slots, kind in ((p_row, p_slots, "p"), (n_row, n_slots, "n")) if row[-1]] + [pitches.pad_edge])
     extent = xs[-1] + right
 
     # wire length estimate: span of each net's terminals
     spots = {}
     for position, column in enumerate(columns[i] for i in order):
-        spots.setdefault(column.gate, []).append(xs[position])
+        for gate, side in column.gates():
+            spots.setdefault(gate, []).append(round(xs[position] + side * pitches.split_pad, 6))
     for slots in (p_slots, n_slots):
         for position, (kind, left_net, right_net) in enumerate(slots):
             x = xs[min(position, len(xs) - 1)]
@@ -404,11 +488,12 @@ def ranking(score, site):
     return (crossings, round(snap_up(extent, site), 6), density, extent, length)
 
 
-def place(fingers, template, keep_contact, pins=()):
+def place(fingers, template, keep_contact, pins=(), split=False):
     """Order columns and orient fingers, with the fewest forced crossings, then the narrowest.
 
     keep_contact holds every net that needs a contact wherever it appears in
     diffusion: ports, supplies, gate nets and nets of three or more fingers.
+    With split set, each transmission gate becomes a split column.
     """
     step = template["grid"]["step"]
     site = template["site"]["width"]
@@ -418,8 +503,9 @@ def place(fingers, template, keep_contact, pins=()):
 
     # search pairings and column orders
     best = None
-    for pairing in pairings(fingers, PAIRING_LIMIT):
-        columns = make_columns(fingers, pairing)
+    splits, rest = transmission_gates(fingers, pitches.split_fits(template)) if split else ([], fingers)
+    for pairing in pairings(rest, PAIRING_LIMIT):
+        columns = splits + make_columns(rest, pairing)
         count = len(columns)
         if count <= EXHAUSTIVE_COLUMNS:
             for order in itertools.permutations(range(count)):
@@ -487,26 +573,34 @@ def finger_span(kind, width, template):
     return round(high - width, 6), high
 
 
-def contact_places(gate_x, pitches, row, slot, position, step, kind):
-    """Return (x, net, finger width) of each contact at one junction of a row."""
+def contact_places(gate_x, pitches, row, slot, position, step, kind, splits=None):
+    """Return (x, net, finger width) of each contact at one junction of a row.
+
+    splits tells for each column whether it is split, none where None.
+    """
     kind_name, left_net, right_net = slot
     places = []
+    splits = splits or [False] * len(row)
     if kind_name in ("none", "shared"):
         return places
     if kind_name == "contact":
         left, right = row[position - 1], row[position]
-        low_x = gate_x[position - 1] + pitches.contact_offset(left.width, strap_net(left_net, kind))
-        high_x = gate_x[position] - pitches.contact_offset(right.width, strap_net(right_net, kind))
+        low_x = gate_x[position - 1] + pitches.contact_offset(left.width, strap_net(left_net, kind),
+                                                               splits[position - 1])
+        high_x = gate_x[position] - pitches.contact_offset(right.width, strap_net(right_net, kind),
+                                                           splits[position])
         x = math.floor((low_x + high_x) / 2 / step + 1e-9) * step
         places.append((x, left_net, min(left.width, right.width)))
         return places
     if left_net is not None:
         finger = row[position - 1]
-        places.append((gate_x[position - 1] + pitches.contact_offset(finger.width, strap_net(left_net, kind)),
+        places.append((gate_x[position - 1] + pitches.contact_offset(finger.width, strap_net(left_net, kind),
+                                                                     splits[position - 1]),
                        left_net, finger.width))
     if right_net is not None:
         finger = row[position]
-        places.append((gate_x[position] - pitches.contact_offset(finger.width, strap_net(right_net, kind)),
+        places.append((gate_x[position] - pitches.contact_offset(finger.width, strap_net(right_net, kind),
+                                                                 splits[position]),
                        right_net, finger.width))
     return places
 
@@ -522,12 +616,14 @@ def aligned_pins(columns, gate_x, slots, pitches, pins, template):
     reach = (r["Cnt_a"] + 2 * r["M1_c1"] - (r["V1_a"] + 2 * r["V1_c"])) / 2
     offset, pitch = template["metal2"]["x_offset"], template["metal2"]["x_pitch"]
     spots = {}
+    splits = [column.split for column in columns]
     for position, column in enumerate(columns):
-        spots.setdefault(column.gate, []).append(gate_x[position])
+        for gate, side in column.gates():
+            spots.setdefault(gate, []).append(gate_x[position] + side * pitches.split_pad)
     for kind in ("p", "n"):
         row = [getattr(column, kind) for column in columns]
         for position, slot in enumerate(slots[kind]):
-            for x, net, _ in contact_places(gate_x, pitches, row, slot, position, step, kind):
+            for x, net, _ in contact_places(gate_x, pitches, row, slot, position, step, kind, splits):
                 spots.setdefault(net, []).append(x)
     count = 0
     for net in pins:
@@ -537,6 +633,40 @@ def aligned_pins(columns, gate_x, slots, pitches, pins, template):
                 count += 1
                 break
     return count
+
+
+def split_gates(column, x, pitches, template):
+    """Draw a split column's two poly halves with their gate contacts.
+
+    The nMOS half rises to a bar that runs left to its pad, and the pMOS
+    half falls to a bar Gat.b higher that runs right to its pad, which is
+    stretched up to meet the bar. Both contacts sit on the gate contact
+    line. Returns the shapes and the terminals: each half's Metal1 pad, and
+    a marker that keeps gate_contacts from joining columns across this one.
+    """
+    rules = template["rules"]
+    half_gate = rules["Gat_a"] / 2
+    y = template["gate_contact"]["y"]
+    size = rules["Cnt_a"]
+    (n_low, n_high), (p_low, p_high) = pitches.split_bar(template)
+    pad = pitches.poly_pad
+    shapes, terminals = [], []
+    for finger, side in ((column.n, -1), (column.p, 1)):
+        low, high = finger_span(finger.kind, finger.width, template)
+        centre = x + side * pitches.split_pad
+        if side < 0:
+            strip = box("poly", x - half_gate, low - rules["Gat_c"], x + half_gate, n_high, finger.gate)
+            bar = box("poly", centre, n_low, x + half_gate, n_high, finger.gate)
+            poly_pad = centred("poly", centre, y, pad, pad, finger.gate)
+        else:
+            strip = box("poly", x - half_gate, p_low, x + half_gate, high + rules["Gat_c"], finger.gate)
+            bar = box("poly", x - half_gate, p_low, centre, p_high, finger.gate)
+            poly_pad = box("poly", centre - pad / 2, y - pad / 2, centre + pad / 2, p_high, finger.gate)
+        metal = centred("metal1", centre, y, size + 2 * rules["M1_c1"], size, finger.gate)
+        shapes += [strip, bar, poly_pad, centred("polycont", centre, y, size, size, finger.gate), metal]
+        terminals.append((finger.gate, "metal1", round(centre, 6), [metal]))
+    terminals.append((None, "split", round(x, 6), []))
+    return shapes, terminals
 
 
 def draw(placement, template):
@@ -553,6 +683,7 @@ def draw(placement, template):
     height = template["row"]["height"]
     shapes = []
     terminals = []
+    splits = [column.split for column in placement.columns]
 
     # gates and diffusion per row
     for kind in ("p", "n"):
@@ -569,10 +700,10 @@ def draw(placement, template):
             # diffusion from junction to junction
             left_kind = slots[position][0]
             right_kind = slots[position + 1][0]
-            left_x = x - (pitches.reach(finger.width, strap_net(slots[position][2], kind))
+            left_x = x - (pitches.reach(finger.width, strap_net(slots[position][2], kind), splits[position])
                           if left_kind in ("edge", "break") else
                           (x - placement.gate_x[position - 1]) / 2)
-            right_x = x + (pitches.reach(finger.width, strap_net(slots[position + 1][1], kind))
+            right_x = x + (pitches.reach(finger.width, strap_net(slots[position + 1][1], kind), splits[position])
                            if right_kind in ("edge", "break") else
                            (placement.gate_x[position + 1] - x) / 2)
 
@@ -587,7 +718,7 @@ def draw(placement, template):
         for position, (kind_name, left_net, right_net) in enumerate(slots):
             if kind_name in ("none", "shared"):
                 continue
-            places = contact_places(placement.gate_x, pitches, row, slots[position], position, step, kind)
+            places = contact_places(placement.gate_x, pitches, row, slots[position], position, step, kind, splits)
             for x, net, width in places:
                 x = round(x, 6)
                 placement.contact_x.append(x)
@@ -624,6 +755,11 @@ def draw(placement, template):
     # poly columns, each reaching the gate contact line
     for position, column in enumerate(placement.columns):
         x = placement.gate_x[position]
+        if column.split:
+            split_shapes, split_terminals = split_gates(column, x, pitches, template)
+            shapes += split_shapes
+            terminals += split_terminals
+            continue
         ys = []
         if column.n is not None:
             low, high = finger_span("n", column.n.width, template)

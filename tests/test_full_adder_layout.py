@@ -1,0 +1,95 @@
+"""Layout of the full adder"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from exvalo import layout as layout_package
+from exvalo import netlist as netlist_reader
+from exvalo.layout import cell, route
+from exvalo.layout.cell import contact_nets
+from exvalo.layout.fold import fold
+from exvalo.layout.place import draw, place
+from exvalo.layout.template import widest_finger
+
+from conftest import ROOT
+
+NAME = "exvalo_fa_1"
+NETLIST = ROOT / "cells" / NAME / f"{NAME}.spice"
+
+# the script that make layout writes once the cell is built, which a second run must repeat
+BUILT_SCRIPT = ROOT / "build" / f"{NAME}.tcl"
+
+# build the cell in a fresh interpreter and write its script
+BUILD_SCRIPT = """
+import sys
+from exvalo.layout import cell, magic, template
+layout = cell.build(sys.argv[1], template.load())
+magic.write_tcl(layout, sys.argv[2])
+"""
+
+
+def test_every_full_adder_finger_lies_inside_its_band(template_values):
+    print(f"placing and drawing {NAME}", flush=True)
+    cell_netlist = netlist_reader.read(NETLIST)
+    fingers = []
+    for device in cell_netlist.devices:
+        fingers += fold(device, widest_finger(template_values, device.kind))
+    placement = place(fingers, template_values, contact_nets(cell_netlist, fingers))
+    shapes, _ = draw(placement, template_values)
+
+    # every device has a finger, every diffusion piece inside its band
+    placed = {finger.device for column in placement.columns for finger in (column.p, column.n) if finger}
+    assert len(placed) == len(cell_netlist.devices)
+    for layer, band in (("ndiff", template_values["nmos"]), ("pdiff", template_values["pmos"])):
+        pieces = [s for s in shapes if s.layer == layer]
+        assert pieces, f"{NAME} has no {layer}"
+        for piece in pieces:
+            assert piece.y1 >= round(band["band_bottom"] * 1000), piece
+            assert piece.y2 <= round(band["band_top"] * 1000), piece
+
+
+def test_full_adder_layout_repeats_byte_for_byte(tmp_path, work_tree):
+    # The join of the full adder's parts does not finish yet, so there is
+    # no layout to repeat. The cell stays a listed miss until it does.
+    if not BUILT_SCRIPT.is_file():
+        rows = (work_tree / "signoff" / "pending").read_text().splitlines()
+        assert any(row.startswith(f"release1:cell:{NAME} ") for row in rows), \
+            f"{BUILT_SCRIPT} is missing and signoff/pending does not list {NAME}"
+        print(f"{NAME} is not laid out; listed in signoff/pending", flush=True)
+        return
+
+    # build again under another hash seed, since set order must not leak into the layout
+    again = tmp_path / f"{NAME}.tcl"
+    environment = dict(os.environ, PYTHONHASHSEED="7", PYTHONPATH=str(work_tree))
+    print(f"laying out {NAME} again", flush=True)
+    subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(NETLIST), str(again)],
+                   check=True, cwd=work_tree, env=environment)
+    assert again.read_bytes() == BUILT_SCRIPT.read_bytes()
+
+
+def test_full_adder_with_one_pass_fails_naming_nets(tmp_path, monkeypatch):
+    """Cut every stage of the router to one pass, too few for the full adder."""
+    original = route.route
+    monkeypatch.setattr(route, "METAL1_ITERATIONS", 1)
+    monkeypatch.setattr(cell, "route", lambda *args, **keys: original(*args, **dict(keys, iterations=1)))
+
+    # leave old outputs where the layout writes, which the failure must delete
+    built = tmp_path / "build"
+    stale = [built / f"{NAME}.tcl", built / "gds" / f"{NAME}.gds", built / "lef" / f"{NAME}.lef"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("old output\n")
+
+    print(f"laying out {NAME} with one pass per stage", flush=True)
+    with pytest.raises(route.RouteError) as error:
+        layout_package.lay_out(NAME, root=ROOT, build_dir=built)
+    nets = error.value.nets
+    assert nets, "the error names no net"
+    assert str(error.value).startswith("unrouted nets: " + ", ".join(nets))
+    assert set(nets) <= {net for device in netlist_reader.read(NETLIST).devices
+                         for net in (device.drain, device.gate, device.source)}
+    for path in stale:
+        assert not path.exists(), path

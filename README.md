@@ -26,7 +26,7 @@ not built yet is listed in `signoff/pending`.
 | exvalo_xor2_1 | X = A ^ B | laid out and characterised, drawn and model checks pass; pin A cannot yet be left on Metal2 (listed in `signoff/pending`) |
 | exvalo_f3_1 | Y = !(B & C) \| (A & B & C) | synthesised and proved, not laid out |
 | exvalo_maj3_1 | X = maj(A, B, C) | synthesised and proved, not laid out |
-| exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised and proved, not laid out |
+| exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised with a shared XOR node and proved, not laid out |
 
 The comparison twins `and2_cmos`, `xor2_cmos`, `f3_cmos`, `maj3_cmos` and
 `fa_cmos` are synthesised and proved as well. Each synthesised cell has a
@@ -186,6 +186,11 @@ A netlist outside `cells/` takes `--folder` and `--build`, as `make check`
 does for `tests/cases/nand2`. A name with no netlist at
 `FOLDER/NAME/NAME.spice` stops `exvalo check` with that path and a non-zero
 exit before `signoff run` starts.
+
+A cell with two or more pass networks and more than eight columns, such as
+the full adder, is laid out in parts that run in parallel, and the parts
+are then joined. `doc/template.rst` describes this, and why the full adder
+is not laid out yet.
 
 Generated views go to `build/` only. When a change is meant to move the
 committed LEF, Liberty or Verilog files, copy them by hand with `make views`
