@@ -194,9 +194,9 @@ def build_part(part, template, pins):
     most SPLIT_PASSES passes in each routing stage, then with columns
     paired by gate and the full passes, and last with landings on the
     cell's own pins (pins here) only. In trial runs on the full adder the
-    carry part settled within two passes with split columns and not at all
-    with paired ones, while the XOR and sum parts settled only with paired
-    columns.
+    carry part settled within two passes with split columns and not within
+    the full passes with paired ones, while the XOR and sum parts settled
+    with paired columns and had not with split ones after 40 passes.
     """
     ways = {port: "inout" for port in part.ports}
     own = [p for p in pins if p not in SUPPLIES]
