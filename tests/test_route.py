@@ -97,30 +97,6 @@ def test_blocked_net_routes_over_metal2(template_values):
 # they replace, on random shapes, because a layout must not move when the
 # router gets faster.
 
-def cut_away(area, shapes):
-    """Tell whether rectangles cover an area, cutting it by each in turn without a quick path."""
-    rest = [area]
-    for shape in shapes:
-        pieces = []
-        for x1, y1, x2, y2 in rest:
-            if shape.x2 <= x1 or shape.x1 >= x2 or shape.y2 <= y1 or shape.y1 >= y2:
-                pieces.append((x1, y1, x2, y2))
-                continue
-            if shape.x1 > x1:
-                pieces.append((x1, y1, shape.x1, y2))
-            if shape.x2 < x2:
-                pieces.append((shape.x2, y1, x2, y2))
-            low, high = max(x1, shape.x1), min(x2, shape.x2)
-            if shape.y1 > y1:
-                pieces.append((low, y1, high, shape.y1))
-            if shape.y2 < y2:
-                pieces.append((low, shape.y2, high, y2))
-        rest = pieces
-        if not rest:
-            return True
-    return not rest
-
-
 def random_shape(chance, layer="metal1", net="A", span=10, size=8):
     """Return a shape with random corners on a small grid, possibly flat."""
     x1, y1 = chance.randint(0, span), chance.randint(0, span)
@@ -136,7 +112,7 @@ def test_covered_agrees_with_plain_cutting():
         a, b = random_shape(chance), random_shape(chance)
         area = route.gap(a, b) if not a.touches(b) else (2, 2, 2 + chance.randint(0, 3), 2 + chance.randint(0, 3))
         shapes = [random_shape(chance) for _ in range(chance.randint(0, 4))]
-        expected = cut_away(area, shapes)
+        expected = route.cut_away(area, shapes)
         assert route.covered(area, shapes) is expected, (area, shapes)
         assert route.covered(area, shapes[::-1]) is expected, (area, shapes)
 

@@ -704,8 +704,11 @@ def covered(area, shapes):
         if (shape.x1 <= x1 and shape.x2 >= x2 and shape.y1 <= y1 and shape.y2 >= y2
                 and shape.x2 > x1 and shape.x1 < x2 and shape.y2 > y1 and shape.y1 < y2):
             return True
+    return cut_away(area, shapes)
 
-    # cut the area by each rectangle in turn
+
+def cut_away(area, shapes):
+    """Tell whether rectangles cover an area, cutting it by each in turn."""
     rest = [area]
     for shape in shapes:
         pieces = []
