@@ -4,6 +4,17 @@ PYTHON ?= python3
 EXVALO ?= $(PYTHON) -m exvalo.cli
 SIGNOFF ?= signoff
 
+# routing passes of every layout; empty leaves the router's own count
+PASSES ?=
+LAYOUT_OPTIONS = $(if $(PASSES),--passes $(PASSES))
+
+# configuration and options of the signoff step
+SIGNOFF_CONFIG ?= signoff/exvalo.toml
+SIGNOFF_OPTIONS ?=
+
+# steps of make check, in their order
+STEPS ?= prove layout cases char test study-check signoff
+
 # environment that make check builds for itself
 VENV := build/venv
 VENV_PYTHON := $(abspath $(VENV))/bin/python
@@ -29,21 +40,49 @@ CASES := nand2 inv_narrow folded tgate
 
 .PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views clean
 
-# build the library: layouts, then Liberty and Verilog views
-all: layout char
+# Later steps take what was built as it stands. -o keeps make from
+# remaking a prerequisite, so a layout that failed is not tried again and
+# does not stop the steps that follow it.
+AS_BUILT = -o layout $(GDS:%=-o %) -o $(VENV_READY)
+
+# Build the library: every layout, two at a time, then the Liberty and
+# Verilog views of the cells that were laid out. Exit non-zero when any
+# layout or the views failed.
+all:
+	@$(MAKE) --no-print-directory -k -j2 layout; layout=$$?; \
+	$(MAKE) --no-print-directory $(AS_BUILT) char; char=$$?; \
+	[ $$layout -eq 0 ] && [ $$char -eq 0 ]
 
 layout: $(GDS)
 
 # each cell's GDS from its netlist in cells/NAME/
 .SECONDEXPANSION:
 build/gds/%.gds: cells/$$*/$$*.spice $(LAYOUT_SOURCES)
-	$(EXVALO) layout $*
+	$(EXVALO) layout $* $(LAYOUT_OPTIONS)
 
 # run the tests and the sign-off with the environment's interpreter
 check: $(VENV_READY)
 	@$(MAKE) --no-print-directory check-steps PYTHON=$(VENV_PYTHON)
 
-check-steps: prove layout cases char test study-check signoff
+# Run every step in order, and go on past one that fails. The layouts run
+# two at a time with -k. Each later step takes what was built, and the
+# target fails at the end when any step failed. Only the steps after char
+# keep it from being remade, because -o char would skip char itself.
+check-steps:
+	@failed=""; \
+	for step in $(STEPS); do \
+	    started=$$(date +%s); \
+	    case $$step in \
+	        layout) arguments="-k -j2 layout" ;; \
+	        char) arguments="$(AS_BUILT) char" ;; \
+	        *) arguments="$(AS_BUILT) -o char $$step" ;; \
+	    esac; \
+	    if $(MAKE) --no-print-directory $$arguments; then verdict=passed; \
+	    else verdict=failed; failed="$$failed $$step"; fi; \
+	    echo "== $$step $$verdict in $$(( $$(date +%s) - started )) s"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== make check: failed steps:$$failed"; exit 1; fi; \
+	echo "== make check: every step passed"
 
 # make the environment and install what is missing from it
 venv: $(VENV_READY)
@@ -69,12 +108,15 @@ test:
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
+# lay out and check every case, and fail at the end for any that failed
 cases: build/gds/exvalo_tap.gds
 	@echo "== test cases through exvalo check (drc, lvs)"
-	@for case in $(CASES); do \
-	    $(EXVALO) layout $$case --folder tests/cases --build build/cases || exit 1; \
-	    $(EXVALO) check $$case --folder tests/cases --build build/cases --only drc,lvs || exit 1; \
-	done
+	@failed=""; \
+	for case in $(CASES); do \
+	    $(EXVALO) layout $$case --folder tests/cases --build build/cases $(LAYOUT_OPTIONS) && \
+	    $(EXVALO) check $$case --folder tests/cases --build build/cases --only drc,lvs || failed="$$failed $$case"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== test cases failed:$$failed"; exit 1; fi
 
 # re-synthesise every dvl and cmos cell into cells/; run by hand after a
 # change that is meant to move the schematics
@@ -84,12 +126,15 @@ synth: $(VENV_READY)
 	    $(VENV_PYTHON) -m exvalo.cli synth --name $$cell || exit 1; \
 	done
 
-# prove every committed netlist that has a function against it
+# prove every committed netlist that has a function against it, and fail
+# at the end for any proof that failed
 prove: $(VENV_READY)
 	@echo "== exvalo prove of $(words $(PROVED)) cells"
-	@for cell in $(PROVED); do \
-	    $(VENV_PYTHON) -m exvalo.cli prove $$cell || exit 1; \
-	done
+	@failed=""; \
+	for cell in $(PROVED); do \
+	    $(VENV_PYTHON) -m exvalo.cli prove $$cell || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== proofs failed:$$failed"; exit 1; fi
 
 # re-derive the sizing study's ratios and redraw its plot
 study: $(VENV_READY)
@@ -106,8 +151,8 @@ study-check:
 # exvalo through python3, so the environment's interpreter comes first on
 # PATH; it imports exvalo from the copy that signoff plants each fault in.
 signoff: layout char $(VENV_READY)
-	@echo "== signoff run signoff/exvalo.toml"
-	@PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/exvalo.toml; status=$$?; \
+	@echo "== signoff run $(SIGNOFF_CONFIG) $(SIGNOFF_OPTIONS)"
+	@PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run $(SIGNOFF_CONFIG) $(SIGNOFF_OPTIONS); status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:

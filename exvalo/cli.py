@@ -15,7 +15,7 @@ def layout_command(arguments):
     from .layout.template import TemplateError
     from .netlist import NetlistError
     try:
-        lay_out(arguments.name, folder=arguments.folder, build_dir=arguments.build)
+        lay_out(arguments.name, folder=arguments.folder, build_dir=arguments.build, passes=arguments.passes)
     except (LayoutError, MagicError, RouteError, TemplateError, NetlistError) as error:
         print(f"exvalo layout: {arguments.name}: {error}", file=sys.stderr)
         return 1
@@ -136,6 +136,17 @@ def char_command(arguments):
     return 0
 
 
+def positive(text):
+    """Read a whole number of one or more."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, not {value}")
+    return value
+
+
 def main(argv=None):
     """Parse the command line and run one subcommand."""
     parser = argparse.ArgumentParser(prog="exvalo", description="DVL cells for IHP SG13G2")
@@ -146,6 +157,8 @@ def main(argv=None):
     layout.add_argument("name")
     layout.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
     layout.add_argument("--build", default="build", help="folder for the outputs")
+    layout.add_argument("--passes", type=positive, metavar="N",
+                        help="cap the router's passes (default: the router's own count)")
     layout.set_defaults(run=layout_command)
 
     # exvalo check N

@@ -15,9 +15,9 @@ MACRO exvalo_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 1.265 0.865 1.475 ;
+        RECT 0.615 1.16 0.825 1.45 ;
         RECT 0.615 1.29 0.875 1.45 ;
-        RECT 0.86 1.265 1.005 1.475 ;
+        RECT 0.615 1.445 0.825 1.56 ;
     END
   END A
   PIN Y
@@ -25,15 +25,12 @@ MACRO exvalo_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 0.715 0.385 0.925 ;
-        RECT 0.16 0.74 0.32 0.9 ;
-        RECT 0.16 0.74 0.32 1.45 ;
-        RECT 0.16 1.29 0.32 1.45 ;
-        RECT 0.16 1.29 0.32 1.82 ;
-        RECT 0.16 1.66 0.32 1.82 ;
-        RECT 0.16 1.66 0.32 2.16 ;
+        RECT 0.135 0.4 0.345 0.69 ;
         RECT 0.225 0.4 0.485 0.9 ;
         RECT 0.225 1.97 0.485 2.81 ;
+        RECT 0.275 0.74 0.435 1.45 ;
+        RECT 0.275 1.29 0.435 1.82 ;
+        RECT 0.275 1.66 0.435 2.16 ;
     END
   END Y
   PIN VDD

@@ -4,11 +4,7 @@ import os
 import subprocess
 import sys
 
-import pytest
-
-from exvalo import layout as layout_package
 from exvalo import netlist as netlist_reader
-from exvalo.layout import cell, route
 from exvalo.layout.cell import contact_nets
 from exvalo.layout.fold import fold
 from exvalo.layout.place import draw, place
@@ -68,28 +64,3 @@ def test_full_adder_layout_repeats_byte_for_byte(tmp_path, work_tree):
     subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(NETLIST), str(again)],
                    check=True, cwd=work_tree, env=environment)
     assert again.read_bytes() == BUILT_SCRIPT.read_bytes()
-
-
-def test_full_adder_with_one_pass_fails_naming_nets(tmp_path, monkeypatch):
-    """Cut every stage of the router to one pass, too few for the full adder."""
-    original = route.route
-    monkeypatch.setattr(route, "METAL1_ITERATIONS", 1)
-    monkeypatch.setattr(cell, "route", lambda *args, **keys: original(*args, **dict(keys, iterations=1)))
-
-    # leave old outputs where the layout writes, which the failure must delete
-    built = tmp_path / "build"
-    stale = [built / f"{NAME}.tcl", built / "gds" / f"{NAME}.gds", built / "lef" / f"{NAME}.lef"]
-    for path in stale:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("old output\n")
-
-    print(f"laying out {NAME} with one pass per stage", flush=True)
-    with pytest.raises(route.RouteError) as error:
-        layout_package.lay_out(NAME, root=ROOT, build_dir=built)
-    nets = error.value.nets
-    assert nets, "the error names no net"
-    assert str(error.value).startswith("unrouted nets: " + ", ".join(nets))
-    assert set(nets) <= {net for device in netlist_reader.read(NETLIST).devices
-                         for net in (device.drain, device.gate, device.source)}
-    for path in stale:
-        assert not path.exists(), path

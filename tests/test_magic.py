@@ -1,5 +1,7 @@
 """Magic runner tests"""
 
+import multiprocessing
+
 import klayout.db as db
 import pytest
 
@@ -146,3 +148,47 @@ def test_missing_rcfile_fails(tmp_path, monkeypatch, layouts):
     monkeypatch.setenv("PDK_ROOT", str(empty))
     with pytest.raises(magic.MagicError, match="rcfile is missing"):
         magic.run(NAME, tmp_path / "build")
+
+
+def run_at_once(name, build, barrier, results):
+    """Wait for the other process, run Magic on one cell and report the outcome."""
+    barrier.wait()
+    try:
+        results.put((name, str(magic.run(name, build))))
+    except magic.MagicError as error:
+        results.put((name, f"MagicError: {error}"))
+
+
+def test_two_cells_at_once_get_their_own_outputs(tmp_path, layouts):
+    names = [NAME, "nand2"]
+    build = tmp_path / "build"
+    for name in names:
+        prepare(layouts[name], build)
+
+    # start both runs together, one process each
+    print(f"running Magic on {' and '.join(names)} in two processes at once", flush=True)
+    context = multiprocessing.get_context("fork")
+    barrier = context.Barrier(len(names))
+    results = context.Queue()
+    workers = [context.Process(target=run_at_once, args=(name, build, barrier, results)) for name in names]
+    for worker in workers:
+        worker.start()
+    outcomes = dict(results.get(timeout=600) for _ in workers)
+    for worker in workers:
+        worker.join()
+
+    # check each cell's GDS, .mag, log and run folder
+    for name in names:
+        gds = build / "gds" / f"{name}.gds"
+        assert outcomes[name] == str(gds), f"{name}: {outcomes[name]}"
+        layout = db.Layout()
+        layout.read(str(gds))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+        assert (build / "mag" / f"{name}.mag").stat().st_size > 0
+        assert magic.MARKER in (build / "mag" / f"{name}.magic.log").read_text()
+        assert (build / "run" / name).is_dir()
+        print(f"{name}: {gds.stat().st_size} bytes of GDS, top cell {name}", flush=True)
+
+    # nothing of one cell landed in the other's place
+    assert sorted(path.name for path in (build / "gds").iterdir()) == sorted(f"{name}.gds" for name in names)
+    assert sorted(path.name for path in (build / "mag").glob("*.mag")) == sorted(f"{name}.mag" for name in names)

@@ -2,9 +2,8 @@
 
 import pytest
 
-from exvalo import layout as layout_package
 from exvalo import netlist as netlist_reader
-from exvalo.layout import cell, magic, route
+from exvalo.layout import cell, magic
 from exvalo.layout.cell import contact_nets
 from exvalo.layout.fold import fold
 from exvalo.layout.place import Pitches, draw, place
@@ -59,27 +58,6 @@ def test_narrow_finger_contacts_sit_in_widened_diffusion(template_values):
 @pytest.mark.parametrize("width, expected", [(0.295, True), (0.30, False)])
 def test_dog_bone_starts_just_under_a_contacted_width(width, expected, template_values):
     assert Pitches(template_values).narrow(width) is expected
-
-
-def test_unfinished_route_names_nets_and_writes_nothing(tmp_path, monkeypatch):
-    """Cut the passes to one, so that the transmission gate cannot finish."""
-    original = route.route
-    monkeypatch.setattr(route, "METAL1_ITERATIONS", 1)
-    monkeypatch.setattr(cell, "route", lambda *args, **keys: original(*args, **dict(keys, iterations=1)))
-    # leave old outputs where the layout writes, which the failure must delete
-    built = tmp_path / "build"
-    stale = [built / "tgate.tcl", built / "gds" / "tgate.gds", built / "lef" / "tgate.lef"]
-    for path in stale:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("old output\n")
-
-    print("laying out tgate with one pass", flush=True)
-    with pytest.raises(route.RouteError) as error:
-        layout_package.lay_out("tgate", root=ROOT, folder="tests/cases", build_dir=built)
-    assert error.value.nets, "the error names no net"
-    assert "unrouted nets" in str(error.value)
-    for path in stale:
-        assert not path.exists(), path
 
 
 def test_transmission_gate_builds_give_identical_tcl(tmp_path, template_values):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from exvalo.layout import magic, route
+from exvalo.layout import clearance, magic, route
 from exvalo.layout.cell import rails
 from exvalo.layout.geometry import Rules, Shape, box, distance
 
@@ -110,11 +110,11 @@ def test_covered_agrees_with_plain_cutting():
     print("covering 20000 random gaps", flush=True)
     for _ in range(20000):
         a, b = random_shape(chance), random_shape(chance)
-        area = route.gap(a, b) if not a.touches(b) else (2, 2, 2 + chance.randint(0, 3), 2 + chance.randint(0, 3))
+        area = clearance.gap(a, b) if not a.touches(b) else (2, 2, 2 + chance.randint(0, 3), 2 + chance.randint(0, 3))
         shapes = [random_shape(chance) for _ in range(chance.randint(0, 4))]
-        expected = route.cut_away(area, shapes)
-        assert route.covered(area, shapes) is expected, (area, shapes)
-        assert route.covered(area, shapes[::-1]) is expected, (area, shapes)
+        expected = clearance.cut_away(area, shapes)
+        assert clearance.covered(area, shapes) is expected, (area, shapes)
+        assert clearance.covered(area, shapes[::-1]) is expected, (area, shapes)
 
 
 def test_too_close_agrees_with_distance_and_required(template_values):
@@ -137,7 +137,7 @@ def test_gather_finds_every_shape_within_reach():
     chance = random.Random(3)
     print("gathering from 200 random indexes", flush=True)
     for _ in range(200):
-        bins = route.Bins()
+        bins = clearance.Bins()
         shapes = [random_shape(chance, net=chance.choice("AB"), span=4000, size=900) for _ in range(40)]
         for shape in shapes:
             bins.add("metal1", shape)
@@ -150,50 +150,6 @@ def test_gather_finds_every_shape_within_reach():
         assert sorted(map(id, bins.gather("metal1", probe, reach))) == sorted(map(id, within))
 
 
-def test_soft_conflicts_count_each_other_net_once(template_values):
-    rules = Rules(template_values["rules"])
-    chance = random.Random(4)
-    print("counting crossings of 300 random probes", flush=True)
-    for _ in range(300):
-        routes = {net: [random_shape(chance, net=net, span=3000, size=600) for _ in range(8)] for net in "BCD"}
-        occupancy = route.Occupancy(rules, [])
-        occupancy.soft = route.SoftRoutes(route.bins_of(shapes) for shapes in routes.values())
-        probes = [random_shape(chance, net=chance.choice("AB"), span=3000, size=300) for _ in range(2)]
-        expected = {other.net for probe in probes for shapes in routes.values() for other in shapes
-                    if other.net != probe.net and rules.conflict(probe, other)}
-
-        # ask twice, the second time from kept answers
-        assert occupancy.soft_conflicts(probes) == len(expected)
-        assert occupancy.soft_conflicts(probes) == len(expected)
-
-
-def test_trail_from_parent_matches_trail_walked_back(template_values):
-    grid = route.Grid(template_values, 5.28, [0.24, 0.96, 1.68])
-    chance = random.Random(5)
-    print("growing 40 random search trees", flush=True)
-    for _ in range(40):
-        # grow a tree of parents from a random root, parents first
-        root = (route.METAL1, chance.randrange(len(grid.xs)), chance.randrange(len(grid.ys)))
-        parent, order, frontier = {}, [root], [root]
-        while frontier and len(order) < 200:
-            node = frontier.pop(chance.randrange(len(frontier)))
-            for following, _, _ in grid.steps(node):
-                if following not in parent and following != root and chance.random() < 0.7:
-                    parent[following] = node
-                    frontier.append(following)
-                    order.append(following)
-
-        # make each trail from its parent's and compare
-        trails = {}
-        for node in order:
-            made = route.step_context(grid, node, "A", parent, trails)
-            walked = route.step_context(grid, node, "A", parent)
-            assert list(made) == list(walked)
-            for layer in ("metal1", "metal2", "via1", "poly", "contact"):
-                assert made.on_layer(layer) == walked.on_layer(layer)
-                assert made.of_net(layer, "A") == walked.of_net(layer, "A")
-
-
 def test_route_error_keeps_its_nets_through_pickle():
     # parts of a large cell are routed in a process pool, which pickles errors
     import pickle
@@ -201,3 +157,18 @@ def test_route_error_keeps_its_nets_through_pickle():
     again = pickle.loads(pickle.dumps(error))
     assert again.nets == ["X", "not_X"]
     assert str(again) == str(error) == "unrouted nets: X, not_X (after 1 pass)"
+
+
+def test_xor2_builds_under_other_hash_seeds_give_identical_tcl(tmp_path, work_tree):
+    """The XOR routes on Metal2 after several passes of negotiation, which must not depend on set order."""
+    netlist_path = work_tree / "cells" / "exvalo_xor2_1" / "exvalo_xor2_1.spice"
+    scripts = []
+    for seed in ("3", "4"):
+        path = tmp_path / f"seed{seed}.tcl"
+        environment = dict(os.environ, PYTHONHASHSEED=seed, PYTHONPATH=str(work_tree))
+        print(f"laying out exvalo_xor2_1 with hash seed {seed}", flush=True)
+        subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(netlist_path), str(path)],
+                       cwd=work_tree, env=environment, check=True, capture_output=True)
+        scripts.append(path.read_bytes())
+    assert scripts[0] == scripts[1]
+    assert b"paint metal2" in scripts[0]

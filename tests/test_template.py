@@ -62,6 +62,16 @@ def highest_lane_limit(values, rules):
     return height - values["rails"]["width"] / 2 - rules["M1_a"] / 2 - rules["M1_b"]
 
 
+def metal2_row_pitch_limit(values, rules):
+    """Return the lowest second Metal2 row that keeps Mn.a plus Mn.b to the first."""
+    return values["lanes"]["metal2_rows"][0] + rules["Mn_a"] + rules["Mn_b"]
+
+
+def lowest_metal2_row_limit(values, rules):
+    """Return the lowest first Metal2 row that keeps Mn.b/2 inside the cell."""
+    return rules["Mn_a"] / 2 + rules["Mn_b"] / 2
+
+
 # value, its limit, the side on which it breaks the rule (+1 above the
 # limit, -1 below) and a piece of the expected problem
 LIMITS = [
@@ -85,6 +95,10 @@ LIMITS = [
                  "are closer than M1.a plus M1.b", id="lowest-lane-pitch"),
     pytest.param("lanes", "y", -1, highest_lane_limit, +1,
                  "highest lane is closer than M1.b to VDD", id="highest-lane-rail"),
+    pytest.param("lanes", "metal2_rows", 1, metal2_row_pitch_limit, -1,
+                 "are closer than Mn.a plus Mn.b", id="metal2-row-pitch"),
+    pytest.param("lanes", "metal2_rows", 0, lowest_metal2_row_limit, -1,
+                 "a Metal2 row is closer than Mn.b/2", id="lowest-metal2-row"),
 ]
 
 

@@ -12,9 +12,9 @@ module exvalo_xor2_1 (A, B, X);
     // delays from the Liberty tables
     specify
         // typ Liberty, pin X related_pin A: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (A => X) = (0.323861, 0.331626);
+        (A => X) = (0.321249, 0.328289);
         // typ Liberty, pin X related_pin B: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (B => X) = (0.413559, 0.418347);
+        (B => X) = (0.401676, 0.406322);
     endspecify
 endmodule
 `endcelldefine

@@ -138,6 +138,16 @@ def run_corners(cells, corners, folder, echo=say):
     return results, seconds
 
 
+class LayoutMissing(PlanError):
+    """Cells left out of characterisation because their GDS was not built."""
+
+    def __init__(self, names, build):
+        self.names = list(names)
+        paths = ", ".join(str(Path(build) / "gds" / f"{name}.gds") for name in self.names)
+        super().__init__(f"no layout for {', '.join(self.names)} ({paths} missing), "
+                         f"not characterised")
+
+
 def characterise(names=None, corner_names=("typ", "slow"), build="build", root=".", folder="cells",
                  schematic=False, echo=say):
     """Characterise cells at the corners and write their Liberty and Verilog views.
@@ -146,6 +156,10 @@ def characterise(names=None, corner_names=("typ", "slow"), build="build", root="
     their extracted layouts, and the views go under build/char/schematic
     only, for timing a cell before it is laid out. The Verilog models are
     written only when the typical corner is among the corners.
+
+    A cell without build/gds/NAME.gds is named and left out, the others
+    are characterised, and LayoutMissing is raised at the end, so that a
+    layout that did not finish never passes as characterised.
     """
     started = time.monotonic()
     build = Path(build)
@@ -153,21 +167,54 @@ def characterise(names=None, corner_names=("typ", "slow"), build="build", root="
     if not names:
         raise PlanError("no cell to characterise")
     corners = read_corners(Path(root) / LIMITS, corner_names)
+    out = build / "char" / "schematic" if schematic else build
 
-    # netlists to simulate
-    schematics = {name: Path(folder) / name / f"{name}.spice" for name in names}
-    if schematic:
-        netlists = schematics
-        out = build / "char" / "schematic"
-    else:
-        netlists = extract(names, build, config=str(Path(root) / CONFIG), echo=echo)
-        out = build
+    # name the cells whose layout was not built
+    missing = []
+    if not schematic:
+        missing = [name for name in names if not (build / "gds" / f"{name}.gds").is_file()]
+    for name in missing:
+        echo(f"exvalo char: {name}: no layout, {build / 'gds' / f'{name}.gds'} is missing, left out")
+    built = [name for name in names if name not in missing]
+
     # delete the views of an earlier run, so that a failed run leaves none behind
     for name in names:
         for corner in corners:
             (out / "lib" / corner.name / f"{name}.lib").unlink(missing_ok=True)
         if VERILOG_CORNER in corner_names:
             (out / "verilog" / f"{name}.v").unlink(missing_ok=True)
+    for name in missing:
+        (build / "extracted" / f"{name}.spice").unlink(missing_ok=True)
+
+    # With no cell left to characterise, merge each corner's library again
+    # here, so that it no longer holds the missing cells.
+    if not built:
+        for corner in corners:
+            remaining = sorted((out / "lib" / corner.name).glob("*.lib"))
+            merged = out / "lib" / f"exvalo_{corner.name}.lib"
+            if remaining:
+                liberty.merge(remaining, corner, merged, GENERATOR)
+            else:
+                merged.unlink(missing_ok=True)
+        raise LayoutMissing(missing, build)
+
+    # characterise the rest, then fail for the missing ones
+    written, seconds = characterise_built(built, corners, build, out, root, folder, schematic, echo)
+    echo(f"exvalo char: {len(built)} cells at {len(corners)} corners in {time.monotonic() - started:.1f} s")
+    if missing:
+        raise LayoutMissing(missing, build)
+    return written, seconds
+
+
+def characterise_built(names, corners, build, out, root, folder, schematic, echo):
+    """Extract or read the netlists of cells, simulate them and write their views."""
+
+    # netlists to simulate
+    schematics = {name: Path(folder) / name / f"{name}.spice" for name in names}
+    if schematic:
+        netlists = schematics
+    else:
+        netlists = extract(names, build, config=str(Path(root) / CONFIG), echo=echo)
 
     cells = []
     for name in names:
@@ -198,5 +245,4 @@ def characterise(names=None, corner_names=("typ", "slow"), build="build", root="
                                              GENERATOR + f"; delays from corner {corner.name}"))
     for path in written:
         echo(f"exvalo char: wrote {path}")
-    echo(f"exvalo char: {len(cells)} cells at {len(corners)} corners in {time.monotonic() - started:.1f} s")
     return written, seconds

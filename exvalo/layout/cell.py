@@ -10,7 +10,8 @@ from .fold import fold
 from .geometry import Rules, Shape, box, centred, nm
 from . import partition
 from .place import EXHAUSTIVE_COLUMNS, draw, make_columns, place
-from .route import Occupancy, RouteError, Terminal, route
+from .clearance import Occupancy
+from .route import RouteError, Terminal, route
 from .template import widest_finger
 
 SUPPLIES = ("VDD", "VSS")
@@ -43,6 +44,8 @@ class CellLayout:
     ports: list
     notes: list = field(default_factory=list)
     lanes: list = field(default_factory=list)
+    passes: int = 0
+    graph: str = ""
 
 
 def rails(template, width):
@@ -87,12 +90,13 @@ def contact_nets(cell, fingers):
     return {net for net, n in count.items() if n != 2 or net in gates or net in cell.ports}
 
 
-def build(path, template, functions=None):
+def build(path, template, functions=None, passes=None):
     """Lay out one cell netlist: fold, place, draw, route and add the pins.
 
     A cell with two or more pass networks and more columns than the
     placer searches exhaustively is laid out part by part and the parts
-    are joined (see partition.py).
+    are joined (see partition.py). passes caps the router's passes in
+    every stage, the router's own counts where None.
     """
     cell = netlist_reader.read(path)
     ways = directions(cell, functions)
@@ -103,8 +107,8 @@ def build(path, template, functions=None):
         raise LayoutError(f"{path}: subcircuit {cell.name} has no devices; the tap is drawn by build_tap")
     parts = partition.divide(cell)
     if len(parts) > 1 and len(make_columns(fingers_of(cell, template))) > EXHAUSTIVE_COLUMNS:
-        return build_parts(cell, template, ways, parts)
-    return build_flat(cell, template, ways)
+        return build_parts(cell, template, ways, parts, passes)
+    return build_flat(cell, template, ways, passes=passes)
 
 
 def fingers_of(cell, template):
@@ -170,7 +174,8 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
         shapes = fix_min_area(shapes, template, width)
 
     ports = pin_ports(cell, ways, shapes, rail_shapes, routed.access)
-    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes)
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
+                      passes=routed.passes, graph=routed.graph)
 
 
 def pin_ports(cell, ways, shapes, rail_shapes, landings):
@@ -186,7 +191,7 @@ def pin_ports(cell, ways, shapes, rail_shapes, landings):
     return ports
 
 
-def build_part(part, template, pins):
+def build_part(part, template, pins, passes=None):
     """Lay out one part of a cell, trying three ways in a fixed order.
 
     Every shared net gets a Via1 landing on a Metal2 track, so that the
@@ -205,6 +210,8 @@ def build_part(part, template, pins):
               (f"landings on {', '.join(own) or 'no pin'} only", dict(pins=own))]
     for number, (label, options) in enumerate(trials, start=1):
         try:
+            if passes is not None:
+                options = dict(options, passes=min(passes, options.get("passes", passes)))
             return build_flat(part, template, ways, whole=False, **options)
         except RouteError as error:
             if number == len(trials):
@@ -212,15 +219,15 @@ def build_part(part, template, pins):
             print(f"exvalo layout: {part.name} with {label}: {error}; trying {trials[number][0]}", flush=True)
 
 
-def try_part(part, template, pins):
+def try_part(part, template, pins, passes=None):
     """Lay out one part and return its layout, or the error that stopped it."""
     try:
-        return build_part(part, template, pins)
+        return build_part(part, template, pins, passes)
     except (RouteError, LayoutError) as error:
         return error
 
 
-def build_parts(cell, template, ways, parts):
+def build_parts(cell, template, ways, parts, passes=None):
     """Lay out each part alone, set the parts side by side and join the nets between them.
 
     Each part is routed as a cell whose ports are the nets it shares. The
@@ -235,7 +242,7 @@ def build_parts(cell, template, ways, parts):
               f"shared nets {', '.join(part.external)}", flush=True)
     context = multiprocessing.get_context("fork")
     with context.Pool(len(subcells)) as pool:
-        results = pool.starmap(try_part, [(sub, template, [port for port in sub.ports if port in cell.ports])
+        results = pool.starmap(try_part, [(sub, template, [port for port in sub.ports if port in cell.ports], passes)
                                           for sub in subcells])
 
     # report the first failed part in part order, whichever failed first in time
@@ -270,7 +277,7 @@ def build_parts(cell, template, ways, parts):
           f"{width} um wide", flush=True)
     fixed = list(rail_shapes.values()) + [s for s in shapes if s.layer in (
         "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
-    routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False)
+    routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False, iterations=passes)
     shapes = list(rail_shapes.values()) + nwell(template, width) + shapes + routed.shapes
     shapes = fix_min_area(shapes, template, width)
 
@@ -278,7 +285,8 @@ def build_parts(cell, template, ways, parts):
     landings = {port.name: port.label.moved(dx, 0) for layout, dx in zip(layouts, offsets)
                 for port in layout.ports if port.name in cell.ports and port.label is not None}
     ports = pin_ports(cell, ways, shapes, rail_shapes, landings)
-    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes)
+    return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
+                      passes=routed.passes, graph=routed.graph)
 
 
 def gate_contacts(groups, template):

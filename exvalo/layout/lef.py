@@ -1,5 +1,6 @@
 """LEF abstracts of cells and the site"""
 
+import os
 from pathlib import Path
 
 from .geometry import um
@@ -92,4 +93,10 @@ def write_site(template, path):
              "",
              "END LIBRARY",
              ""]
-    Path(path).write_text("\n".join(lines))
+
+    # Write beside the file and rename, because every layout writes the
+    # site and two run at the same time.
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text("\n".join(lines))
+    os.replace(temporary, path)

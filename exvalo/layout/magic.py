@@ -81,9 +81,9 @@ def write_tcl(layout, path):
               f"box values 0um 0um {coordinate(width)} {coordinate(height)}",
               "property FIXED_BBOX [box values]",
               "",
-              "# save and write GDS",
+              "# save and write GDS into the run folder",
               f"save {layout.name}",
-              f"gds write ../gds/{layout.name}.gds",
+              f"gds write {layout.name}.gds",
               f'puts "{MARKER}"',
               "quit -noprompt",
               ""]
@@ -104,35 +104,49 @@ def rcfile():
 def run(name, build, timeout=300):
     """Run Magic on build/NAME.tcl and accept only a complete run.
 
-    Old outputs are deleted first. The run counts only when the log names the
+    Magic works in build/run/NAME/, a folder of the cell's own, so that two
+    cells laid out at the same time share no working folder. Old outputs
+    are deleted first. The run counts only when the log names the
     ihp-sg13g2 technology, prints the script's final marker, shows no error
-    line and leaves a new, non-empty GDS.
+    line and leaves a new, non-empty GDS. Only then are the .mag and the
+    GDS moved to build/mag/NAME.mag and build/gds/NAME.gds.
     """
     build = Path(build)
     script = build / f"{name}.tcl"
+    folder = build / "run" / name
     mag = build / "mag" / f"{name}.mag"
     gds = build / "gds" / f"{name}.gds"
     log = build / "mag" / f"{name}.magic.log"
 
     # clear old outputs before anything can fail
-    for folder in (mag.parent, gds.parent):
-        folder.mkdir(parents=True, exist_ok=True)
+    for outputs in (mag.parent, gds.parent):
+        outputs.mkdir(parents=True, exist_ok=True)
     for old in (mag, gds, log):
-        if old.exists():
-            old.unlink()
+        old.unlink(missing_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
 
     try:
-        return judged_run(script, mag, gds, log, timeout)
+        judged_run(script, folder, name, log, timeout)
+
+        # move the accepted outputs to their places
+        try:
+            os.replace(folder / f"{name}.mag", mag)
+            os.replace(folder / f"{name}.gds", gds)
+        except OSError as error:
+            raise MagicError(f"cannot move Magic's outputs out of {folder}: {error}") from None
     except MagicError:
         # drop what a rejected run wrote, so that no check reads it
-        for output in (mag, gds):
-            if output.exists():
-                output.unlink()
+        for output in (mag, gds, folder / f"{name}.mag", folder / f"{name}.gds"):
+            output.unlink(missing_ok=True)
         raise
+    return gds
 
 
-def judged_run(script, mag, gds, log, timeout):
-    """Run Magic once and raise MagicError unless the run is complete."""
+def judged_run(script, folder, name, log, timeout):
+    """Run Magic once in folder and raise MagicError unless the run is complete."""
+    mag = folder / f"{name}.mag"
+    gds = folder / f"{name}.gds"
 
     # check the tools
     magic = shutil.which("magic")
@@ -142,11 +156,12 @@ def judged_run(script, mag, gds, log, timeout):
     if not script.is_file():
         raise MagicError(f"Magic script missing: {script}")
 
-    # run inside build/mag, because save with a path renames the cell
+    # Run inside the cell's own folder, because save with a path renames the
+    # cell. The script saves NAME.mag and writes NAME.gds there.
     started = time.time()
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(start_file), str(script.resolve())]
     try:
-        result = subprocess.run(command, cwd=mag.parent, capture_output=True, text=True, timeout=timeout,
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout,
                                 stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic did not finish {script} within {timeout} s") from None
@@ -163,4 +178,5 @@ def judged_run(script, mag, gds, log, timeout):
         raise MagicError(f"Magic stopped before the end of {script} (log {log})")
     if not gds.is_file() or gds.stat().st_size == 0 or gds.stat().st_mtime < started - 1:
         raise MagicError(f"Magic left no new GDS at {gds} (log {log})")
-    return gds
+    if not mag.is_file():
+        raise MagicError(f"Magic left no {mag} (log {log})")

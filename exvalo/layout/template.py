@@ -159,6 +159,15 @@ def consistency(t):
     need(height - rail_half - lanes[-1] - r["M1_a"] / 2 >= r["M1_b"] - 1e-9,
          "highest lane is closer than M1.b to VDD")
 
+    # horizontal Metal2 rows keep Metal2 width and space, inside the cell
+    rows = t["lanes"]["metal2_rows"]
+    metal2_pitch = r["Mn_a"] + r["Mn_b"]
+    for low, high in zip(rows, rows[1:]):
+        need(high - low >= metal2_pitch - 1e-9, f"Metal2 rows {low} and {high} are closer than Mn.a plus Mn.b")
+    need(bool(rows) and rows[0] - r["Mn_a"] / 2 >= r["Mn_b"] / 2 - 1e-9 and
+         height - rows[-1] - r["Mn_a"] / 2 >= r["Mn_b"] / 2 - 1e-9,
+         "a Metal2 row is closer than Mn.b/2 to the cell's top or bottom edge")
+
     # tap ties
     tap = t["tap"]
     need(tap["ntie_top"] + r["NW_e"] <= well["top"] + 1e-9, "NWell encloses the n tie by less than NW.e")

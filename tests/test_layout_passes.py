@@ -1,0 +1,80 @@
+"""Routing passes of one layout"""
+
+import pytest
+
+from exvalo import cli, layout
+from exvalo.layout.cell import LayoutError
+
+
+class Recorder:
+    """Stand-in for build and build_tap that records its call and stops the layout."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, *arguments, **options):
+        self.calls.append((arguments, options))
+        raise LayoutError("stopped by the test after drawing")
+
+
+@pytest.fixture
+def builders(monkeypatch):
+    """Replace build and build_tap in the layout package; return both recorders."""
+    cell, tap = Recorder(), Recorder()
+    monkeypatch.setattr(layout, "build", cell)
+    monkeypatch.setattr(layout, "build_tap", tap)
+    return cell, tap
+
+
+def test_passes_reach_build(builders, work_tree, tmp_path):
+    cell, tap = builders
+
+    print("lay_out exvalo_inv_1 with passes=3", flush=True)
+    with pytest.raises(LayoutError):
+        layout.lay_out("exvalo_inv_1", root=work_tree, build_dir=tmp_path / "build", passes=3)
+    assert len(cell.calls) == 1 and not tap.calls
+    arguments, options = cell.calls[0]
+    assert arguments[2] == ["Y = !A"]
+    assert options == {"passes": 3}
+
+
+def test_default_passes_are_none(builders, work_tree, tmp_path):
+    cell, _ = builders
+
+    print("lay_out exvalo_inv_1 without passes", flush=True)
+    with pytest.raises(LayoutError):
+        layout.lay_out("exvalo_inv_1", root=work_tree, build_dir=tmp_path / "build")
+    assert cell.calls[0][1] == {"passes": None}
+
+
+def test_tap_ignores_passes(builders, work_tree, tmp_path):
+    cell, tap = builders
+
+    print("lay_out exvalo_tap with passes=1", flush=True)
+    with pytest.raises(LayoutError):
+        layout.lay_out("exvalo_tap", root=work_tree, build_dir=tmp_path / "build", passes=1)
+    assert len(tap.calls) == 1 and not cell.calls
+    assert tap.calls[0][1] == {}
+
+
+def test_command_passes_its_option_on(monkeypatch):
+    recorded = {}
+    monkeypatch.setattr(layout, "lay_out", lambda name, **options: recorded.update(options, name=name))
+
+    print("exvalo layout exvalo_xor2_1 --passes 2", flush=True)
+    assert cli.main(["layout", "exvalo_xor2_1", "--passes", "2"]) == 0
+    assert recorded["name"] == "exvalo_xor2_1"
+    assert recorded["passes"] == 2
+
+    print("exvalo layout exvalo_xor2_1 without --passes", flush=True)
+    assert cli.main(["layout", "exvalo_xor2_1"]) == 0
+    assert recorded["passes"] is None
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two"])
+def test_command_refuses_a_bad_count(text, capsys):
+    print(f"exvalo layout exvalo_inv_1 --passes {text}", flush=True)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", "exvalo_inv_1", "--passes", text])
+    assert stop.value.code != 0
+    assert "--passes" in capsys.readouterr().err

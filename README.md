@@ -8,8 +8,8 @@ Verilog views for people building adders and XOR-heavy datapaths. Every cell
 uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices and the project's own
 3.36 um row template.
 
-This landing holds the cell template, the layout generator, the first four
-cells, the sizing study, which re-derives in ngspice the width ratios of
+This landing holds the cell template, the layout generator with its cell
+router on a routing graph, the first four cells, the sizing study, which re-derives in ngspice the width ratios of
 series devices, the synthesiser, which builds and proves the
 transistor netlists of the DVL cells and their static CMOS twins, and the
 characteriser, which gives the laid-out cells their Liberty and Verilog
@@ -22,11 +22,11 @@ not built yet is listed in `signoff/pending`.
 |---|---|---|
 | exvalo_inv_1 | Y = !A | laid out and characterised, drawn and model checks pass |
 | exvalo_tap | NWell tie to VDD, substrate tie to VSS | laid out, drawn checks pass |
-| exvalo_and2_1 | X = A & B | laid out and characterised, drawn and model checks pass; pin B cannot yet be left on Metal2 (listed in `signoff/pending`) |
-| exvalo_xor2_1 | X = A ^ B | laid out and characterised, drawn and model checks pass; pin A cannot yet be left on Metal2 (listed in `signoff/pending`) |
+| exvalo_and2_1 | X = A & B | laid out and characterised, drawn and model checks pass |
+| exvalo_xor2_1 | X = A ^ B | laid out and characterised, drawn and model checks pass |
 | exvalo_f3_1 | Y = !(B & C) \| (A & B & C) | synthesised and proved, not laid out |
 | exvalo_maj3_1 | X = maj(A, B, C) | synthesised and proved, not laid out |
-| exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised with a shared XOR node and proved, not laid out |
+| exvalo_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | synthesised with a shared XOR node and proved; its layout does not finish yet |
 
 The comparison twins `and2_cmos`, `xor2_cmos`, `f3_cmos`, `maj3_cmos` and
 `fa_cmos` are synthesised and proved as well. Each synthesised cell has a
@@ -64,7 +64,13 @@ Run the tests:
 `make` lays out every built cell into `build/` (`build/gds`, `build/mag`,
 `build/lef` and the Magic script `build/NAME.tcl`) with the system's
 `python3`, and then characterises every built cell that has a function
-with `exvalo char` (`build/lib` and `build/verilog`).
+with `exvalo char` (`build/lib` and `build/verilog`). The layouts run two at
+a time, each cell as its own make job, and Magic works for each cell in a
+run folder of its own, `build/run/NAME`, from which the accepted `.mag` and
+GDS are moved to `build/mag` and `build/gds`. The layouts keep going: a
+cell whose layout does not finish writes no GDS, and the other cells are
+still laid out and characterised. `exvalo char` then names the cell without
+a layout, and `make` exits non-zero.
 
 `make check` first proves every committed netlist that has a function with
 `exvalo prove`. It then rebuilds the cells, lays out the test netlists of
@@ -77,11 +83,44 @@ characterisation leaves in `build/extracted`. Last, `make check` re-runs the
 sizing study into `build/sizing` and compares its ratios with
 `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml` over
 the whole library and prints `signoff/pending`.
+
 The signoff run plants faults one to three of the architecture in a copy of
 the project and runs `python3 -m exvalo.cli synth` there, with
 `build/venv/bin` first on `PATH` so that the copy finds z3. For fault
 three the copy also lays out and characterises `exvalo_and2_1` again, and
-signoff's `rebuilt` check must find its typical Liberty changed.
+signoff's `rebuilt` check must find its typical Liberty changed. A fourth
+planted fault takes conflict sets out of the cell router's graph, and the
+router's final check must then refuse a route and name M1.b.
+
+Like `make`, `make check` keeps going. Every step runs even when an
+earlier one failed, on whatever the earlier steps built. A layout that
+failed is not tried again by a later step, `signoff run` judges the
+library as it was built and fails on each missing GDS, and
+`signoff/pending` is printed whatever the verdict. Each step prints its
+name, whether it passed and its time in seconds as it finishes. At the end
+`make check` lists the steps that failed and exits non-zero if there is
+any, so CI takes the worse status of all steps.
+
+These variables change a run, as in `make check PASSES=4` or
+`make check SIGNOFF_OPTIONS="--only drc,lvs"`:
+
+| variable | default | effect |
+|---|---|---|
+| `PASSES` | empty | adds `--passes PASSES` to every `exvalo layout` call, which caps the router's passes; empty leaves the router's own count |
+| `SIGNOFF_CONFIG` | `signoff/exvalo.toml` | the configuration that the signoff step runs |
+| `SIGNOFF_OPTIONS` | empty | options added to `signoff run`, such as `--only drc,lvs -v` |
+| `STEPS` | `prove layout cases char test study-check signoff` | the steps of `make check`, in their order |
+| `PYTHON` | `python3` | the interpreter that the environment is built from |
+
+`tests/test_keep_going.py` runs the layout, char and signoff steps in a
+copy of the project on `exvalo_inv_1`, `exvalo_xor2_1` and the tap with
+`PASSES=1`, too few passes for `exvalo_xor2_1` to finish. Its signoff
+configuration is `signoff/exvalo.toml` cut down to these three cells, run
+with `SIGNOFF_OPTIONS="--only drc,lvs -v"`, because signoff prints the
+items that pass only with `-v`. The test checks that the run fails, that
+the inverter is still characterised and passes DRC and LVS, that signoff
+fails on the XOR's missing GDS and that the pending list is printed. It
+takes about half a minute.
 
 `make check` prepares its own Python environment first. It makes the virtual
 environment `build/venv` from `python3` (3.11 or newer), with the system's
@@ -147,7 +186,11 @@ Characterise the built cells at both corners:
 process per corner, and writes one small Liberty library per cell and
 corner to `build/lib/CORNER/NAME.lib`, the merged library
 `build/lib/exvalo_CORNER.lib` and the Verilog model `build/verilog/NAME.v`.
-Name cells to characterise only those. It refuses a netlist in which an
+Name cells to characterise only those. A cell without `build/gds/NAME.gds`
+is reported as having no layout and left out of the extraction, and its
+views of an earlier run are deleted. The other cells are characterised as
+usual, and `exvalo char` exits non-zero at the end. A cell that you name
+fails in the same way. It refuses a netlist in which an
 input pin reaches a source or drain, and names the pin and the device. The
 whole library takes about a minute on two cores. `doc/characterisation.rst`
 gives the method, the own checks and the time per cell.
@@ -174,6 +217,10 @@ Lay out one cell and sign it off alone, with the tap beside it:
     python3 -m exvalo.cli char exvalo_inv_1
     python3 -m exvalo.cli check exvalo_inv_1
 
+`exvalo layout NAME --passes N` caps the router's passes for that run. A
+cell that does not finish within them writes no GDS. The tap has no
+routing and ignores the option.
+
 `exvalo check` judges the Liberty that `exvalo char` left in
 `build/lib/typ` and `build/lib/slow`, so characterise the cell first when
 you want its logic, liberty and arcs checks. A routed block does not exist
@@ -187,10 +234,23 @@ does for `tests/cases/nand2`. A name with no netlist at
 `FOLDER/NAME/NAME.spice` stops `exvalo check` with that path and a non-zero
 exit before `signoff run` starts.
 
-A cell with two or more pass networks and more than eight columns, such as
-the full adder, is laid out in parts that run in parallel, and the parts
-are then joined. `doc/template.rst` describes this, and why the full adder
-is not laid out yet.
+The cell router works on a routing graph that it builds once for each
+cell, and negotiates the nets apart pass after pass. Before it routes, it
+gives each pin a Via1 landing on one of the block's Metal2 tracks and keeps
+that track's Metal2 way to the cell's edge free. `exvalo layout` prints the
+graph's size, the passes and the processor time. A cell with two or more
+pass networks and more than eight columns, such as the full adder, is laid
+out in parts that run in parallel, and the parts are then joined.
+`doc/template.rst` describes the router, the layout times and why the full
+adder is not laid out yet.
+
+Time the layouts of every cell and test case, and those of a second tree
+such as a clone of an earlier commit:
+
+    studies/layout_time/run.sh build/layout_time.csv ../other-clone 4
+
+The last number is how many layouts run at a time. The committed
+`studies/layout_time/times.csv` is the run that `doc/template.rst` names.
 
 Generated views go to `build/` only. When a change is meant to move the
 committed LEF, Liberty or Verilog files, copy them by hand with `make views`
