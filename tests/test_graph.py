@@ -9,9 +9,10 @@ import pytest
 
 from exvalo import netlist as netlist_reader
 from exvalo.layout import route
-from exvalo.layout.cell import rails
+from exvalo.layout.cell import LayoutError, fix_min_area, merged_area, rails
 from exvalo.layout.geometry import Shape, box, nm
 from exvalo.layout.graph import METAL1, METAL2, Graph
+from exvalo.layout.template import TemplateError
 
 from conftest import ROOT
 
@@ -299,3 +300,46 @@ def test_one_pass_fails_naming_nets_and_writes_nothing(name, folder, detail, tmp
                                      for net in (device.drain, device.gate, device.source)}
     for path in stale:
         assert not path.exists(), path
+
+
+def test_metal2_row_off_the_lanes_is_refused(template_values):
+    values = dict(template_values, lanes=dict(template_values["lanes"], metal2_rows=[0.25, 0.9]))
+    print("a Metal2 row at 0.9 um, on no lane", flush=True)
+    with pytest.raises(TemplateError) as error:
+        Graph(values, 2.4, [1.2])
+    assert "0.9" in str(error.value)
+
+
+# least area of Metal2 pieces
+
+def metal2_area(shapes, net):
+    """Return the merged area of a net's Metal2 in um^2."""
+    return sum(area for _, area in merged_area([s for s in shapes if s.layer == "metal2" and s.net == net]))
+
+
+@pytest.mark.parametrize("height, stretched", [(0.72, False), (0.715, True)])
+def test_metal2_piece_under_m2_d_is_stretched(height, stretched, template_values):
+    rules = template_values["rules"]
+
+    # a Metal2 strip of Mn.a width, just at M2.d and 0.005 um short of it
+    piece = box("metal2", 1.10, 1.00, 1.10 + rules["Mn_a"], 1.00 + height, "N")
+    print(f"Metal2 piece of {rules['Mn_a'] * height:.4f} um^2 against M2.d {rules['Mn_d']}", flush=True)
+    shapes = fix_min_area([piece], template_values, 2.4)
+    assert (len(shapes) > 1) is stretched
+    assert metal2_area(shapes, "N") >= rules["Mn_d"] - 1e-9
+
+
+def test_metal2_piece_boxed_in_by_pin_ways_fails(template_values):
+    rules = template_values["rules"]
+
+    # ways of other pins on all four sides, Mn.b away
+    piece = box("metal2", 1.10, 1.00, 1.30, 1.60, "N")
+    space = rules["Mn_b"]
+    ways = [box("metal2", 1.10 - space - 0.2, 0.0, 1.10 - space, 3.36, "way:P"),
+            box("metal2", 1.30 + space, 0.0, 1.30 + space + 0.2, 3.36, "way:Q"),
+            box("metal2", 1.10, 1.60 + space, 1.30, 3.36, "way:R"),
+            box("metal2", 1.10, 0.0, 1.30, 1.00 - space, "way:S")]
+    print("Metal2 piece boxed in by four pin ways", flush=True)
+    with pytest.raises(LayoutError) as error:
+        fix_min_area([piece], template_values, 2.4, ways)
+    assert "M2.d" in str(error.value) and "net N" in str(error.value)

@@ -43,7 +43,8 @@ def lay_out(name, root=".", folder="cells", build_dir="build", passes=None):
           f"{round(layout.width / values['site']['width'])} sites", flush=True)
     if layout.graph:
         print(f"exvalo layout: {name} routed in {layout.passes} passes on a graph of {layout.graph}, "
-              f"{time.process_time() - started:.1f} s of processor time to draw and route", flush=True)
+              f"{time.process_time() - started:.1f} s of this process's processor time to draw and route",
+              flush=True)
 
     # Delete the .mag, GDS and LEF again when a later step fails or the run
     # is stopped, so that a GDS without its pSD band or LEF is never left.

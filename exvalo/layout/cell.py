@@ -16,6 +16,9 @@ from .template import widest_finger
 
 SUPPLIES = ("VDD", "VSS")
 
+# least area of each routed layer: the kit's rule and its name
+LEAST_AREA = {"metal1": ("M1_d", "M1.d"), "metal2": ("Mn_d", "M2.d")}
+
 # routing passes per stage for a part's first try with split columns
 SPLIT_PASSES = 8
 
@@ -46,6 +49,7 @@ class CellLayout:
     lanes: list = field(default_factory=list)
     passes: int = 0
     graph: str = ""
+    keepouts: list = field(default_factory=list)
 
 
 def rails(template, width):
@@ -171,11 +175,11 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
     routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False, **limit)
     shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
     if whole:
-        shapes = fix_min_area(shapes, template, width)
+        shapes = fix_min_area(shapes, template, width, routed.keepouts)
 
     ports = pin_ports(cell, ways, shapes, rail_shapes, routed.access)
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
-                      passes=routed.passes, graph=routed.graph)
+                      passes=routed.passes, graph=routed.graph, keepouts=routed.keepouts)
 
 
 def pin_ports(cell, ways, shapes, rail_shapes, landings):
@@ -275,18 +279,21 @@ def build_parts(cell, template, ways, parts, passes=None):
                 terminals.append(Terminal(net, own))
     print(f"exvalo layout: {cell.name}: joining {', '.join(shared)} across {len(layouts)} parts "
           f"{width} um wide", flush=True)
-    fixed = list(rail_shapes.values()) + [s for s in shapes if s.layer in (
+    # keep the ways of the cell's own pins, which the parts reserved, free of the join's Metal2
+    ways = {f"way:{port}" for port in cell.ports}
+    keepouts = [s.moved(dx, 0) for layout, dx in zip(layouts, offsets) for s in layout.keepouts if s.net in ways]
+    fixed = list(rail_shapes.values()) + keepouts + [s for s in shapes if s.layer in (
         "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
     routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False, iterations=passes)
     shapes = list(rail_shapes.values()) + nwell(template, width) + shapes + routed.shapes
-    shapes = fix_min_area(shapes, template, width)
+    shapes = fix_min_area(shapes, template, width, keepouts)
 
     # pins, each with the landing that its part gave it
     landings = {port.name: port.label.moved(dx, 0) for layout, dx in zip(layouts, offsets)
                 for port in layout.ports if port.name in cell.ports and port.label is not None}
     ports = pin_ports(cell, ways, shapes, rail_shapes, landings)
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
-                      passes=routed.passes, graph=routed.graph)
+                      passes=routed.passes, graph=f"{routed.graph} to join the parts")
 
 
 def gate_contacts(groups, template):
@@ -386,43 +393,61 @@ def merged_area(shapes):
     return [(polygon, polygon.area() / 1e6) for polygon in region.each()]
 
 
-def fix_min_area(shapes, template, width):
-    """Stretch Metal1 pieces under the kit's least area (M1.d) along their lane."""
+def fix_min_area(shapes, template, width, keepouts=()):
+    """Stretch Metal1 and Metal2 pieces under the kit's least area (M1.d, M2.d) along their lane.
+
+    Metal1 of a supply joins its rail and is left as it is. keepouts hold
+    the pin ways, which a stretched Metal2 piece keeps clear of.
+    """
     rules = template["rules"]
-    least = rules["M1_d"]
     checker = Rules(rules)
-    margin = nm(template["edge"]["metal1"])
+    height = nm(template["row"]["height"])
     result = list(shapes)
-    for net in sorted({s.net for s in shapes if s.layer == "metal1" and s.net not in SUPPLIES}):
-        own = [s for s in result if s.layer == "metal1" and s.net == net]
-        for polygon, area in merged_area(own):
-            if area >= least - 1e-9:
-                continue
-            pieces = [s for s in own if polygon.bbox().overlaps(db.Box(s.x1, s.y1, s.x2, s.y2))
-                      or polygon.bbox().touches(db.Box(s.x1, s.y1, s.x2, s.y2))]
-            grown = stretch(pieces, result, area, least, checker, margin, nm(width))
-            if grown is None:
-                raise LayoutError(f"Metal1 of net {net} is {area:.4f} um^2, under M1.d, and cannot be stretched")
-            result.append(grown)
+    for layer, (rule, name) in LEAST_AREA.items():
+        least = rules[rule]
+        margin = nm(template["edge"]["metal1"]) if layer == "metal1" else nm(rules["Mn_b"] / 2)
+        nets = sorted({s.net for s in shapes if s.layer == layer and not (layer == "metal1" and s.net in SUPPLIES)})
+        for net in nets:
+            own = [s for s in result if s.layer == layer and s.net == net]
+            for polygon, area in merged_area(own):
+                if area >= least - 1e-9:
+                    continue
+                pieces = [s for s in own if polygon.bbox().overlaps(db.Box(s.x1, s.y1, s.x2, s.y2))
+                          or polygon.bbox().touches(db.Box(s.x1, s.y1, s.x2, s.y2))]
+                limits = (margin, nm(width) - margin, margin if layer == "metal2" else None,
+                          height - margin if layer == "metal2" else None)
+                grown = stretch(pieces, result + list(keepouts), area, least, checker, limits, nm(width))
+                if grown is None:
+                    raise LayoutError(f"{layer} of net {net} is {area:.4f} um^2, under {name}, "
+                                      f"and cannot be stretched")
+                result.append(grown)
     return result
 
 
-def stretch(pieces, shapes, area, least, checker, margin, width):
-    """Find one extension of a piece, sideways or up and down, that brings it to the least area."""
+def stretch(pieces, shapes, area, least, checker, limits, width):
+    """Find one extension of a piece, sideways or up and down, that brings it to the least area.
+
+    limits are the lowest and highest x and y that the extension may
+    reach, None where the cell sets no limit, and width the cell's width.
+    """
     occupancy = Occupancy(checker, [s for s in shapes if s.layer == "metal1" and s.width >= width])
     occupancy.add(shapes)
     need = (least - area) * 1e6
+    low_x, high_x, low_y, high_y = limits
     for piece in sorted(pieces, key=lambda s: (s.x1, s.y1)):
         across = int(need / piece.height) + 10
         across += (-across) % 5
         along = int(need / piece.width) + 10
         along += (-along) % 5
-        options = [Shape("metal1", piece.x2 - 5, piece.y1, piece.x2 + across, piece.y2, piece.net),
-                   Shape("metal1", piece.x1 - across, piece.y1, piece.x1 + 5, piece.y2, piece.net),
-                   Shape("metal1", piece.x1, piece.y2 - 5, piece.x2, piece.y2 + along, piece.net),
-                   Shape("metal1", piece.x1, piece.y1 - along, piece.x2, piece.y1 + 5, piece.net)]
+        layer = piece.layer
+        options = [Shape(layer, piece.x2 - 5, piece.y1, piece.x2 + across, piece.y2, piece.net),
+                   Shape(layer, piece.x1 - across, piece.y1, piece.x1 + 5, piece.y2, piece.net),
+                   Shape(layer, piece.x1, piece.y2 - 5, piece.x2, piece.y2 + along, piece.net),
+                   Shape(layer, piece.x1, piece.y1 - along, piece.x2, piece.y1 + 5, piece.net)]
         for grown in options:
-            if grown.x1 < margin or grown.x2 > width - margin:
+            if grown.x1 < low_x or grown.x2 > high_x:
+                continue
+            if (low_y is not None and grown.y1 < low_y) or (high_y is not None and grown.y2 > high_y):
                 continue
 
             # a piece inside the polygon gains nothing by growing

@@ -2,6 +2,7 @@
 
 from .clearance import CHECK_LAYERS, Occupancy, bins_of, gap, probe_shape
 from .geometry import Rules, Shape, centred, nm
+from .template import TemplateError
 
 # routing layers, lowest first
 POLY, METAL1, METAL2 = 0, 1, 2
@@ -69,7 +70,7 @@ class Graph:
         rows = [nm(y) for y in template["lanes"]["metal2_rows"]]
         missing = [y for y in rows if y not in self.ys]
         if missing:
-            raise ValueError(f"Metal2 rows {missing} nm lie on no lane")
+            raise TemplateError(f"Metal2 rows {[y / 1000 for y in missing]} um lie on no router lane")
         self.metal2_rows = {self.ys.index(y) for y in rows}
 
         # sizes and margins
@@ -248,7 +249,8 @@ class Graph:
                 if layer not in rules.space:
                     continue
                 if layer in rules.wide and min(shape.width, shape.height) > rules.wide[layer][0]:
-                    raise ValueError(f"routing shape {shape} is wide enough for {layer}'s wide spacing")
+                    raise TemplateError(f"routing shape {shape} is wide enough for {layer}'s wide spacing, "
+                                        f"which the routing graph does not hold")
                 shape_id = len(self.flat)
                 self.flat.append((number, layer, shape.x1, shape.y1, shape.x2, shape.y2))
                 for key in squares(layer, shape, 0):
