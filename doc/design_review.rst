@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 This page is exvalo's own record of the findings in "Design review of the
-architecture" (R1 to R15, and R16 to R20 of its second turn) and of the four cases in "Cases from a second review of the plan", which is a
+architecture" (R1 to R15, R16 to R20 of its second turn, and R28 and
+R30 of its review of the layout generator change) and of the four cases in
+"Cases from a second review of the plan", which is a
 second reading of "exvalo architecture". Each row gives the failing
 case, its severity, the change made to the plan or the reason for none, and
 what covers the row in the project today. When you change a part that a
@@ -370,6 +372,52 @@ covers R16 to R19, and the synthesiser R20.
        study's energy figure waits for the layout
        (``release1:cell:exvalo_fa_1``).
 
+
+Findings R28 and R30
+--------------------
+
+The review of the layout generator change added R26 to R30. The graph
+router and the keep-going build cover R28 and R30. R26, R27 and R29 belong
+to the chains and staggered gate contacts, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered now
+   * - R28
+     - The layout row of the budget could not hold the cells it must
+       build, because the maze router's time grew fast with the column
+       count and CI laid the cells out one at a time.
+     - high
+     - A routing graph built once per cell, with its legality, conflict
+       sets and notch pairs computed from the spacing checks, and
+       PathFinder negotiation on it. Every laid-out cell is timed, the
+       largest cells included, and ``make check`` lays out two cells at a
+       time, each with its own Magic run folder.
+     - ``studies/layout_time/run.sh`` and the layout time table in
+       ``doc/template.rst`` (``exvalo_xor2_1`` about 20 times faster).
+       ``tests/test_graph.py`` holds the graph's limits, conflict sets,
+       the final check and the pass count.
+       ``tests/test_magic.py``, ``test_two_cells_at_once_get_their_own_outputs``.
+       ``exvalo_maj3_1``, ``fa_cmos`` and ``exvalo_fa_1`` do not finish
+       yet (``release1:cell:exvalo_maj3_1``,
+       ``release1:comparison:fa_cmos``, ``release1:cell:exvalo_fa_1``), so
+       the budget's layout row is not set.
+   * - R30
+     - One cell that does not finish stopped ``make check`` before
+       characterisation, ``signoff run`` and the printed pending list.
+     - medium
+     - Layouts run with keep-going. A cell that does not finish writes no
+       GDS, the other cells are built, characterised and judged,
+       ``signoff run`` fails on the missing GDS, ``signoff/pending`` is
+       printed and ``make check`` exits with the worse status.
+     - ``tests/test_keep_going.py``, which lays out ``exvalo_xor2_1`` with
+       one pass in a copy of the project through the Makefile's steps.
 
 Cases from the second review
 ----------------------------

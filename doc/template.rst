@@ -74,9 +74,14 @@ row gets taps from OpenROAD's ``tapcell``.
      - On the contact rows of both bands and on the gate contact line, at
        least M1.a plus M1.b (0.34) apart. The lane at 1.74 lies in the gap
        above the gate pads. The x lanes add the gate and contact positions
-       and the Metal2 tracks to a 0.06 um step. The rails' centre lines are
-       lanes as well, for a Via1 onto a rail. The router draws no long
-       horizontal Metal1 closer than M1.e to a rail.
+       and the Metal2 tracks to a 0.06 um step. A lane beside each rail
+       (y = 0.25 and 3.11) takes a Via1 whose Metal1 meets the rail. The
+       router draws no long horizontal Metal1 closer than M1.e to a rail.
+   * - Metal2 rows
+     - y = 0.25, 0.82, 1.37, 2.08, 2.76
+     - Horizontal Metal2 inside a cell runs only here, at least Mn.a plus
+       Mn.b (0.41) apart and Mn.b/2 inside the cell's edges. The template
+       check refuses rows closer than that.
    * - Metal2 tracks
      - x = 0.24 + 0.48 k
      - Every pin keeps a Via1 landing (0.29 by 0.21 of Metal1, V1.c and
@@ -114,19 +119,104 @@ straps that run to their own rail keep the least contact pitch.
 Routing
 -------
 
-The cell router is a grid maze router on the lanes above. It routes every
-net on Metal1 first, for at most four passes, and then with Metal2 in two
-negotiations of at most 40 and 70 passes. Each pass routes every net again,
-and a net may cross another net's route at a cost that grows from pass to
-pass, so that the nets settle where they clash least (a negotiated rip-up
-and reroute). The first negotiation starts cheap and grows fast. The
-second starts dearer, grows slower and adds more history cost to the nodes
-where nets clashed, and it is tried only when the first leaves nets
-clashing. A net that cannot
-finish within the passes fails the layout with its name, and no layout is
-written. Every pin gets a Via1 landing on a Metal2 track, flat or upright,
-and the placer may widen a cell by one site so that more pins line up with
-a track. Metal2 inside a cell is an obstruction in its LEF.
+The cell router works on a routing graph that it builds once for each
+cell (``exvalo/layout/graph.py``). Its nodes lie on the Metal1 lanes, on
+vertical Metal2 columns and, where a caller allows it, on poly in the gap
+between the bands. Its edges join neighbouring nodes along a lane, across
+lanes and through a Via1, flat or upright. Every node and edge is an
+element with its own shapes, and three relations are computed once from
+the spacing checks of ``exvalo/layout/clearance.py``, which also make the
+final check, so that there is one source of geometric truth.
+
+.. list-table:: What the graph holds
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Relation
+     - Meaning
+   * - Legality
+     - Which nets may use an element beside the fixed shapes (gate pads,
+       contacts, straps, rails and the pin ways). An element that breaks
+       spacing with another net's fixed shape, comes too close to the
+       devices or runs long Metal1 beside a rail is not usable by that net.
+   * - Conflict set
+     - The edges that another net may not use at the same time, because
+       their shapes touch or lie closer than the layer's spacing (M1.b,
+       M2.b, V1.b).
+   * - Notch pairs
+     - The edges that leave a notch when one net uses both without
+       filling the gap between them.
+
+A node's shape lies inside the shape of every edge that meets it, so
+routes are drawn, counted and checked by their edges.
+
+.. list-table:: Graph values
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Item
+     - Value (um)
+     - Reason
+   * - Metal1 lanes
+     - as in the template table
+     - Lanes M1.a plus M1.b apart, so wires on neighbouring lanes do not
+       conflict.
+   * - Metal2 columns
+     - the block's tracks (x = 0.24 + 0.48 k) and every gate and contact
+       column
+     - The block's tracks first, so the cell's Metal2 lines up with the
+       block's. A column on a contact or gate joins a node's two rows, as
+       in the hand trial of exvalo_fa_1 in "exvalo architecture", section
+       "Layout". Columns closer than Mn.a plus Mn.b conflict and cannot
+       carry two nets at once.
+   * - Metal2 rows
+     - y = 0.25, 0.82, 1.37, 2.08, 2.76
+     - Horizontal Metal2 runs only on these rows, at least Mn.a plus Mn.b
+       (0.41) apart. 0.25 is the lane beside the VSS rail.
+   * - Via1
+     - 0.29 by 0.21 of Metal1, flat or upright
+     - V1.c and V1.c1. An upright Via1 has no long horizontal Metal1, so it
+       can land beside a rail.
+
+Before routing, each input and output pin gets its Via1 landing on one of
+the block's Metal2 tracks, and the track's Metal2 from the landing to the
+cell's top or bottom edge is kept out of the cell's own Metal2, the pin's
+own net included. The landing is Metal1 of the pin's net, which the router
+must join. Pins with the fewest landings on their own Metal1 choose first,
+and each takes a landing on its own Metal1 where it can, else the nearest
+one, with the shorter way out first. A pin that gets no landing fails the
+layout with its name.
+
+The nets are then routed by negotiation (PathFinder). Each pass routes
+every net again, in a fixed order. A net may use an edge in another net's
+conflict set at a cost that starts at 1,000 and grows by 1.4 times each
+pass, and every edge where routes still clash after a pass costs 2,000
+more in every later pass, so the nets settle apart. A search checks, at
+each step, that the new edge leaves no notch with the path's last edges,
+the net's route so far and the net's fixed shapes, apart from notches
+along one lane, which a straight run fills. It checks every notch of the
+whole path when the path arrives. When every path that arrives leaves a notch,
+the edges at fault are left out and the search runs again, at most eight
+times. The router tries four passes on Metal1 alone first, so that Metal2
+stays out where Metal1 can finish, and then up to 50 passes with Metal2.
+The passes are fixed counts, so a run is deterministic, and
+``exvalo layout --passes N`` caps them.
+
+A net that cannot finish within the passes fails the layout with its name,
+and no layout is written. When every net has finished, the whole route is
+checked once more with the spacing checks, against the fixed shapes, the
+pin ways and the other nets' routes. A route that the graph allowed and
+this final check refuses is a fault in the graph. The layout then stops
+with the net, both shapes and the rule, and writes nothing.
+``tests/faults/graph_missing_conflict_set.patch`` plants such a fault, and
+signoff's ``faults`` check and ``tests/test_graph.py`` both require the
+final check to name M1.b.
+
+After routing, every Metal1 and Metal2 piece under the kit's least area
+(M1.d, M2.d) is stretched along its lane, clear of the pin ways, and a
+piece that cannot be stretched fails the layout. ``exvalo layout`` prints
+the graph's size, the passes and the processor time of each cell. Metal2
+inside a cell is an obstruction in its LEF.
 
 Split columns
 -------------
@@ -191,31 +281,132 @@ and the full passes, and last with landings on the cell's own pins only. A
 part that fails all three, or a join that does not finish, fails the layout
 with the unrouted nets named, and no layout is written.
 
-The full adder is the reason for parts, and it is not laid out yet. Its
-parts finish: the XOR part and the sum part with paired columns, the carry
-part with split columns in two passes. The join does not: the router
-finds no path for the XOR node ``X``, its complement ``not_X`` and
-``not_A``. In a drawing of the trial join, the sum part's landing of
-``not_X`` lies under that part's own Metal2, because a part's landing
-keeps clear of Metal1 only. Why ``not_A`` finds no path was not found.
-A run of ``exvalo layout exvalo_fa_1`` on this landing took 5 min 19 s
-before it stopped with ``unrouted nets: X, not_A, not_X``, 17.76 um wide
-across its three parts. ``signoff/pending`` lists the cell.
+The full adder is the reason for parts, and it is not laid out yet. On
+the graph router its parts finish: the XOR part with columns paired by
+gate, the sum and carry parts with landings on their own pins only.
+The join of the three parts, 15.84 um (33 sites) wide, leaves the XOR
+node ``X`` and its complement ``not_X`` unrouted after 4 passes on Metal1
+and 50 with Metal2. Laid out in one piece, with the 14 columns that the
+local search places, eight nets (``CI``, ``X``, ``node_X``, ``not_A``,
+``not_CI``, ``not_CO``, ``not_S`` and ``not_X``) stay unrouted after the same
+passes. Both runs and their times are in the layout time table below.
+``signoff/pending`` lists the cell. The chains and staggered gate contacts
+of the architecture's layout plan, which come next, change the placement
+that these runs route.
 
-Laid out in one piece, with 14 columns placed by the local search, the full
-adder's router still left eight to eleven nets clashing after every pass
-that was run, up to 39 passes of the first negotiation and 31 of the
-second. These were runs by hand, with columns paired by gate and with split
-columns, with up to 0.72 um more room at every junction, and with Metal2
-made cheaper than Metal1 for long runs. The crossing estimate counted
-eleven or more forced crossings for the paired placements that the local
-search found, and the placements spread nets such as the XOR node across
-most of the cell. None of these runs was let finish every pass. Two
-further trials by hand did not help either: drawing each part's landings
-with their Via1 and Metal2, which the XOR part then could not finish in any
-of its three ways, and searching from the far group back to the tree when
-the forward search fails, which found the XOR node's path in a trial join
-but not those of the other two nets.
+Before the graph router, the join stopped with ``X``, ``not_A`` and
+``not_X`` unrouted after 5 min 19 s, 17.76 um wide, and runs by hand of
+the cell in one piece left eight to eleven nets clashing after every pass
+that was run.
+
+Layout times
+------------
+
+``studies/layout_time/run.sh`` lays out every cell and test case with this
+tree's router and, given a second tree, with that tree's router too, one
+process each, and writes the processor time of each run (user and system,
+Magic and the parts' processes included) to
+``studies/layout_time/times.csv``. The table below comes from one run of
+it on this landing, four runs at a time on an eight-core machine, with a
+clone of the parent commit, which holds the grid maze router, as the
+second tree.
+
+.. list-table:: Layout time per cell, graph router against the maze router
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Columns
+     - Passes
+     - Graph router (s)
+     - Maze router (s)
+     - Ratio
+   * - exvalo_inv_1
+     - 3
+     - 1
+     - 1
+     - 1.5
+     - 1.1
+     - 0.7
+   * - exvalo_and2_1
+     - 11
+     - 5
+     - 8
+     - 4.2
+     - 10.4
+     - 2.5
+   * - exvalo_xor2_1
+     - 14
+     - 6
+     - 7
+     - 6.6
+     - 135.6
+     - 20.5
+   * - nand2 (test case)
+     - 5
+     - 2
+     - 1
+     - 2.0
+     - 1.2
+     - 0.6
+   * - inv_narrow (test case)
+     - 3
+     - 1
+     - 1
+     - 1.8
+     - 1.3
+     - 0.7
+   * - folded (test case)
+     - 5
+     - 2
+     - 1
+     - 2.2
+     - 1.3
+     - 0.6
+   * - tgate (test case)
+     - 9
+     - 4
+     - 6
+     - 4.4
+     - 3.4
+     - 0.8
+   * - exvalo_maj3_1
+     - does not finish (A, B, C, VDD, not_A, not_B, not_X, not_X_1, not_X_4, not_X_5, not_X_8)
+     - 16
+     - 54
+     - 150.2
+     - not run
+     - none
+   * - fa_cmos (comparison twin)
+     - does not finish (A, B, CI, S, S_1, S_10, S_11, S_2, S_3, S_4, S_5, S_6, S_7, S_8, S_9, not_A, not_B, not_CI)
+     - 51
+     - 240
+     - 1452.9
+     - not run
+     - none
+   * - exvalo_fa_1
+     - does not finish (X, not_X)
+     - 14
+     - 231
+     - 45.2
+     - not run
+     - none
+
+The passes are those that the run printed, over every stage and every
+part that was tried. Building the graph and its relations takes about half
+a second per cell, so the smallest cells take a little longer than before.
+``exvalo_xor2_1``, the slowest cell of the maze router, is about 20 times
+faster and ``exvalo_and2_1`` about 2.5 times. The large cells do not
+finish on the graph router, so their maze router times were not taken
+again in this run. Runs of the maze router on the parent commit, started
+before this study on the same machine, ended ``exvalo_maj3_1`` after
+1,447 s of wall time with twelve nets unrouted, and had not finished
+``fa_cmos`` after 5,562 s of wall time, about 113 minutes of processor
+time in its two parts, when it was stopped.
+
+Each layout runs in one process, apart from the parts of a large cell,
+and ``make check`` runs two layouts at a time. The budget's layout row
+waits until ``exvalo_maj3_1`` and ``fa_cmos`` finish.
 
 How pSD stays continuous
 ------------------------
@@ -287,7 +478,7 @@ column keeps M1.b and, beside the rails, M1.e.
    * - exvalo_inv_1, routed
      - 0 in each of its 3 columns
    * - nand2 test case, routed
-     - 0 in each of its 5 columns
+     - 0 in its first 4 columns, 1 in the last
    * - inv_narrow test case, routed
      - 0, 0, 2
    * - folded test case, routed
@@ -295,9 +486,9 @@ column keeps M1.b and, beside the rails, M1.e.
    * - tgate test case, routed
      - 0 in its first 8 columns, 2 in the last
    * - exvalo_and2_1, routed
-     - 0 in each of its 11 columns
+     - 1 in its third and fourth columns, 0 in the other 9
    * - exvalo_xor2_1, routed
-     - 1 in its third column, 0 in the other 13
+     - 2 in its third column, 1 in its fourth, 0 in the other 12
 
 Contact straps and gate pads take every track inside a logic cell, so the
 block routes over cells on Metal2 and above. The rail width stays at the
@@ -348,24 +539,26 @@ finishes it with Metal2, which its LEF covers with obstructions.
 2.2 times as wide. ``exvalo_xor2_1`` has twelve devices and is 1.75 times
 as wide as the kit's. The placer puts forced Metal1 crossings before
 width, because the narrowest orders (10 and 12 sites) did not finish in the
-router, and the orders with the fewest crossings did. ``exvalo_and2_1``
-finishes in the first negotiation and ``exvalo_xor2_1`` only in the second.
-Pin B of ``exvalo_and2_1`` and pin A of ``exvalo_xor2_1`` have a Via1
-landing each, but the cell's Metal2 crosses the track above and below it,
-so the block router cannot leave the pin on Metal2. ``signoff/pending``
-lists both under ``release1:pin_access``. A keep-out on the track, tried on
-this landing, stopped the router from finishing ``exvalo_and2_1``.
+maze router that came before the graph router, and the orders with the
+fewest crossings did. The graph router keeps the same placements and
+widths. ``exvalo_and2_1`` finishes after 4 passes on Metal1 and 4 with
+Metal2, ``exvalo_xor2_1`` after 4 and 3. Every pin of both cells has its
+Via1 landing and a free Metal2 way to an edge, which the pin access test
+finds in every committed LEF.
 
 Runs
 ----
 
-Every figure on this page comes from ``make check`` on this landing: the
-layouts from ``exvalo layout``, the counts above from
-``exvalo.layout.tracks.free_tracks`` on the same layouts, and the drawn checks
-(drc, abutment, lvs, pex, lef, original) from
+The widths, free track counts and pass counts on this page come from
+``exvalo layout`` runs on this landing and from
+``exvalo.layout.tracks.free_tracks`` on the same layouts. The drawn checks
+(drc, abutment, lvs, pex, lef, original) come from
 ``signoff run signoff/exvalo.toml``, whose report is
-``build/signoff/exvalo/report.json``. Each test case is judged by
-``exvalo check NAME --folder tests/cases --build build/cases --only drc,lvs``.
-The narrowest orders that did not finish, the negotiation that each cell
-needs and the keep-out trial come from ``exvalo layout`` runs by hand on
-this landing.
+``build/signoff/exvalo/report.json``, and each test case is judged by
+``exvalo check NAME --folder tests/cases --build build/cases --only drc,lvs``
+in ``make check``. The layout times come from one run of
+``studies/layout_time/run.sh`` on this landing, and the full adder's runs
+in parts and in one piece from ``exvalo layout exvalo_fa_1`` and from a
+call of ``build_flat`` on its netlist, by hand on this landing. The
+narrowest orders that did not finish come from the maze router on an
+earlier landing.
