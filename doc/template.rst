@@ -168,7 +168,9 @@ routes are drawn, counted and checked by their edges.
        block's. A column on a contact or gate joins a node's two rows, as
        in the hand trial of exvalo_fa_1 in "exvalo architecture", section
        "Layout". Columns closer than Mn.a plus Mn.b conflict and cannot
-       carry two nets at once.
+       carry two nets at once. In a trial run by hand with Metal2 on the
+       block's tracks alone, ``exvalo_xor2_1`` kept ``not_B`` and
+       ``true_B`` unrouted after 4 passes on Metal1 and 80 with Metal2.
    * - Metal2 rows
      - y = 0.25, 0.82, 1.37, 2.08, 2.76
      - Horizontal Metal2 runs only on these rows, at least Mn.a plus Mn.b
