@@ -26,35 +26,25 @@ def builders(monkeypatch):
     return cell, tap
 
 
-def test_passes_reach_build(builders, work_tree, tmp_path):
+@pytest.mark.parametrize("name, passes, builder, options", [
+    ("exvalo_inv_1", 3, "cell", {"passes": 3}),
+    ("exvalo_inv_1", None, "cell", {"passes": None}),
+    ("exvalo_tap", 1, "tap", {}),
+])
+def test_passes_reach_the_builder(name, passes, builder, options, builders, work_tree, tmp_path):
     cell, tap = builders
+    called, idle = (cell, tap) if builder == "cell" else (tap, cell)
 
-    print("lay_out exvalo_inv_1 with passes=3", flush=True)
+    # leave passes out where None, as a caller without the option does
+    extra = {} if passes is None else {"passes": passes}
+    print(f"lay_out {name} with {extra or 'no passes'}", flush=True)
     with pytest.raises(LayoutError):
-        layout.lay_out("exvalo_inv_1", root=work_tree, build_dir=tmp_path / "build", passes=3)
-    assert len(cell.calls) == 1 and not tap.calls
-    arguments, options = cell.calls[0]
-    assert arguments[2] == ["Y = !A"]
-    assert options == {"passes": 3}
-
-
-def test_default_passes_are_none(builders, work_tree, tmp_path):
-    cell, _ = builders
-
-    print("lay_out exvalo_inv_1 without passes", flush=True)
-    with pytest.raises(LayoutError):
-        layout.lay_out("exvalo_inv_1", root=work_tree, build_dir=tmp_path / "build")
-    assert cell.calls[0][1] == {"passes": None}
-
-
-def test_tap_ignores_passes(builders, work_tree, tmp_path):
-    cell, tap = builders
-
-    print("lay_out exvalo_tap with passes=1", flush=True)
-    with pytest.raises(LayoutError):
-        layout.lay_out("exvalo_tap", root=work_tree, build_dir=tmp_path / "build", passes=1)
-    assert len(tap.calls) == 1 and not cell.calls
-    assert tap.calls[0][1] == {}
+        layout.lay_out(name, root=work_tree, build_dir=tmp_path / "build", **extra)
+    assert len(called.calls) == 1 and not idle.calls
+    arguments, recorded = called.calls[0]
+    assert recorded == options
+    if builder == "cell":
+        assert arguments[2] == ["Y = !A"]
 
 
 def test_command_passes_its_option_on(monkeypatch):

@@ -171,8 +171,7 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
 
     # route, with lanes through the split columns' gate contacts too
     lanes = placement.gate_x + placement.contact_x + [x for _, layer, x, _ in groups if layer == "metal1"]
-    limit = {} if passes is None else {"iterations": passes}
-    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False, **limit)
+    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False, iterations=passes)
     shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
     if whole:
         shapes = fix_min_area(shapes, template, width, routed.keepouts)
@@ -202,10 +201,11 @@ def build_part(part, template, pins, passes=None):
     join can reach it. The part is drawn first with split columns and at
     most SPLIT_PASSES passes in each routing stage, then with columns
     paired by gate and the full passes, and last with landings on the
-    cell's own pins (pins here) only. In trial runs on the full adder the
-    carry part settled within two passes with split columns and not within
-    the full passes with paired ones, while the XOR and sum parts settled
-    with paired columns and had not with split ones after 40 passes.
+    cell's own pins (pins here) only. The order comes from the full
+    adder's trials on the maze router that came before the graph router.
+    On the graph router the full adder's XOR part settles with paired
+    columns, and its sum and carry parts only with landings on their own
+    pins.
     """
     ways = {port: "inout" for port in part.ports}
     own = [p for p in pins if p not in SUPPLIES]

@@ -261,15 +261,13 @@ class Occupancy:
                     gaps.append((layer, area, other))
         return gaps, near
 
-    def clear(self, shapes, own=(), ignore=()):
+    def clear(self, shapes, own=()):
         """Tell whether new shapes keep spacing from everything placed.
 
-        The new shapes are one connected piece and own holds the path that
-        joins it to its net. A shape of the same net that does not touch the
+        The new shapes are one connected piece and own holds the other
+        shapes of its net. A shape of the same net that does not touch the
         new shape must keep full spacing unless the gap between the two is
-        filled with metal of the net, so that no notch is left. Shapes in
-        ignore are not held to that, because the path is still on its way to
-        them; the whole path is checked again when it arrives.
+        filled with metal of the net, so that no notch is left.
         """
         judged = self.judge(shapes)
         if judged is None:
@@ -281,8 +279,6 @@ class Occupancy:
             # fill each notch with the net's metal
             filling = None
             for other, area in notches:
-                if other in ignore:
-                    continue
                 if filling is None:
                     filling = self.filling(shape, layer, shapes, own, fill)
                 if not covered(area, filling):
@@ -292,9 +288,8 @@ class Occupancy:
             # one in Bins.gather and the touch test is Shape.touches, both
             # written out because this loop runs too often to afford the
             # calls. A test that would fail the shape asks last whether the
-            # other shape is exempt, being one of the new shapes or in
-            # ignore, because those lookups cost more and seldom hold on
-            # the path.
+            # other shape is one of the new shapes, because that lookup
+            # costs more and seldom holds.
             reach = rules.reach[layer]
             left, right = probe.x1 - reach, probe.x2 + reach
             bottom, top = probe.y1 - reach, probe.y2 + reach
@@ -310,7 +305,7 @@ class Occupancy:
                     continue
                 if filling is None:
                     filling = self.filling(shape, layer, shapes, own, fill)
-                if not covered(gap(probe, other), filling) and other not in ignore and other not in shapes:
+                if not covered(gap(probe, other), filling) and other not in shapes:
                     return False
         return True
 
@@ -331,40 +326,22 @@ class Occupancy:
 
 
 class Trail(list):
-    """Shapes of the path behind a new piece, with those of each check layer and net sorted out once.
+    """Shapes of a net's route, with those of each check layer and net sorted out once.
 
-    A trail made from its parent node's trail holds that trail as origin,
-    the count of its own new shapes in front and the origin's shapes that
-    it dropped at the back, and sorts out its shapes from the origin's.
     The lists sorted out are kept, so a trail must not change once made.
     """
 
-    def __init__(self, shapes=(), origin=None, fresh=0, dropped=()):
+    def __init__(self, shapes=()):
         super().__init__(shapes)
         self.layers = {}
         self.nets = {}
-        self.origin = origin
-        self.fresh = fresh
-        self.dropped = dropped
-
-        # shapes in each step behind the first shape, newest first
-        self.units = ()
 
     def on_layer(self, layer):
         """Return the shapes on a check layer, in order."""
         found = self.layers.get(layer)
         if found is None:
-            origin = self.origin
-            if origin is not None and layer in origin.layers:
-                # take the new shapes, then the origin's less those dropped
-                base = origin.layers[layer]
-                drop = sum(1 for shape in self.dropped if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
-                found = tuple(shape for shape in self[:self.fresh]
-                              if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
-                found += base[:len(base) - drop]
-            else:
-                found = tuple(shape for shape in self if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
-            self.layers[layer] = found
+            found = self.layers[layer] = tuple(shape for shape in self
+                                               if CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
         return found
 
     def of_net(self, layer, net):
@@ -372,19 +349,13 @@ class Trail(list):
         key = (layer, net)
         found = self.nets.get(key)
         if found is None:
-            origin = self.origin
-            if origin is not None and key in origin.nets:
-                # take the new shapes, then the origin's less those dropped
-                base = origin.nets[key]
-                drop = sum(1 for shape in self.dropped
-                           if shape.net == net and CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
-                found = tuple(shape for shape in self[:self.fresh]
-                              if shape.net == net and CHECK_LAYERS.get(shape.layer, shape.layer) == layer)
-                found += base[:len(base) - drop]
-            else:
-                found = tuple(shape for shape in self.on_layer(layer) if shape.net == net)
-            self.nets[key] = found
+            found = self.nets[key] = tuple(shape for shape in self.on_layer(layer) if shape.net == net)
         return found
+
+
+def wide_rails(shapes, width):
+    """Return the supply rails among shapes: Metal1 of VDD or VSS across the whole cell, width in nm."""
+    return [s for s in shapes if s.layer == "metal1" and s.net in ("VDD", "VSS") and s.width >= width]
 
 
 def probe_shape(shape, layer):
@@ -392,14 +363,6 @@ def probe_shape(shape, layer):
     if shape.layer == layer:
         return shape
     return Shape(layer, shape.x1, shape.y1, shape.x2, shape.y2, shape.net)
-
-
-def free_of_notches(occupancy, shapes):
-    """Tell whether a whole path keeps spacing from itself, or fills each gap."""
-    for index, shape in enumerate(shapes):
-        if not occupancy.clear([shape], shapes[:index] + shapes[index + 1:]):
-            return False
-    return True
 
 
 def gap(a, b):

@@ -1,6 +1,6 @@
 """Routing graph of one cell"""
 
-from .clearance import CHECK_LAYERS, Occupancy, bins_of, gap, probe_shape
+from .clearance import CHECK_LAYERS, Bins, Occupancy, bins_of, gap, probe_shape, wide_rails
 from .geometry import Rules, Shape, centred, nm
 from .template import TemplateError
 
@@ -19,9 +19,6 @@ GATE_LANE_FACTOR = 4
 
 # border that Magic's GDS output keeps inside a painted via1 area
 MAGIC_VIA1_BORDER = 0.005
-
-# side of a square of the element index, in nanometres
-INDEX_SQUARE = 500
 
 # net name under which a shape conflicts with the shapes of every net
 STRANGER = "\0stranger"
@@ -131,7 +128,6 @@ class Graph:
 
         # edges along lanes, across lanes and through vias
         self.ends = []
-        self.cost = []
         self.adjacency = [[] for _ in self.nodes]
         column_indexes = [xi for xi, x in enumerate(self.xs) if x in self.columns]
         next_column = dict(zip(column_indexes, column_indexes[1:]))
@@ -172,7 +168,6 @@ class Graph:
         first, second = self.node_number[a], self.node_number[b]
         self.ends.append((first, second))
         cost = self.step_cost(a, b)
-        self.cost.append(cost)
         self.adjacency[first].append((number, second, cost))
         self.adjacency[second].append((number, first, cost))
 
@@ -253,7 +248,7 @@ class Graph:
                                         f"which the routing graph does not hold")
                 shape_id = len(self.flat)
                 self.flat.append((number, layer, shape.x1, shape.y1, shape.x2, shape.y2))
-                for key in squares(layer, shape, 0):
+                for key in Bins.squares(layer, shape.x1, shape.y1, shape.x2, shape.y2):
                     self.index.setdefault(key, []).append(shape_id)
 
         # compare each shape with the later shapes within reach
@@ -263,7 +258,7 @@ class Graph:
             need_squared = need * need
             reach = rules.reach[layer]
             seen = set()
-            for key in squares(layer, Shape(layer, x1, y1, x2, y2), reach):
+            for key in Bins.squares(layer, x1 - reach, y1 - reach, x2 + reach, y2 + reach):
                 for other_id in self.index.get(key, ()):
                     if other_id <= shape_id or other_id in seen:
                         continue
@@ -283,7 +278,7 @@ class Graph:
                     conflicts[other].add(number)
                     if not touching:
                         area = gap(Shape(layer, x1, y1, x2, y2), Shape(layer, u1, v1, u2, v2))
-                        item = (layer, area, None)
+                        item = (layer, area)
                         tables = [self.notches]
                         if not self.in_line(number, other):
                             tables.append(self.turn_notches)
@@ -321,7 +316,7 @@ class Graph:
         """Look up the elements whose shapes on a check layer overlap an area."""
         x1, y1, x2, y2 = area
         found = []
-        for key in squares(layer, Shape(layer, x1, y1, x2, y2), 0):
+        for key in Bins.squares(layer, x1, y1, x2, y2):
             for shape_id in self.index.get(key, ()):
                 number, shape_layer, u1, v1, u2, v2 = self.flat[shape_id]
                 if shape_layer == layer and u1 < x2 and u2 > x1 and v1 < y2 and v2 > y1:
@@ -342,8 +337,7 @@ class Graph:
         which may fill gaps between routed elements. Keep-outs conflict
         with every net.
         """
-        rails = [s for s in fixed if s.layer == "metal1" and s.net in ("VDD", "VSS") and s.width >= self.width]
-        occupancy = Occupancy(self.rules, rails, bins_of(list(fixed) + list(keepouts)))
+        occupancy = Occupancy(self.rules, wide_rails(fixed, self.width), bins_of(list(fixed) + list(keepouts)))
         placed = occupancy.placed
         nets = set(nets)
         self.allowed = []
@@ -419,11 +413,4 @@ class Graph:
 def with_net(shape, net):
     """Return a shape with a net."""
     return Shape(shape.layer, shape.x1, shape.y1, shape.x2, shape.y2, net)
-
-
-def squares(layer, shape, reach):
-    """List the keys of the index squares that a rectangle grown by reach meets."""
-    rows = range((shape.y1 - reach) // INDEX_SQUARE, (shape.y2 + reach) // INDEX_SQUARE + 1)
-    return [(layer, column, row) for column in range((shape.x1 - reach) // INDEX_SQUARE,
-                                                     (shape.x2 + reach) // INDEX_SQUARE + 1) for row in rows]
 

@@ -3,7 +3,7 @@
 import heapq
 from dataclasses import dataclass, field
 
-from .clearance import CHECK_LAYERS, Occupancy, bins_of, covered, gap, probe_shape
+from .clearance import CHECK_LAYERS, Occupancy, bins_of, covered, gap, probe_shape, wide_rails
 from .geometry import Shape, centred, distance
 from .graph import METAL1, METAL2, Graph
 
@@ -197,8 +197,7 @@ def reserve_ways(graph, fixed, groups, pins):
     with the fewest landings on their own Metal1 choose first; each pin
     takes a landing on its Metal1 if it can, else the one nearest to it.
     """
-    rails = [s for s in fixed if s.layer == "metal1" and s.net in SUPPLIES and s.width >= graph.width]
-    occupancy = Occupancy(graph.rules, rails, bins_of(fixed))
+    occupancy = Occupancy(graph.rules, wide_rails(fixed, graph.width), bins_of(fixed))
     top = len(graph.ys) - 1
 
     # list each pin's landings with their ways
@@ -525,7 +524,7 @@ def final_check(graph, fixed, landings, keepouts, added):
     so the error names the net, both shapes and the rule.
     """
     rules = graph.rules
-    rails = [s for s in fixed if s.layer == "metal1" and s.net in SUPPLIES and s.width >= graph.width]
+    rails = wide_rails(fixed, graph.width)
     placed = bins_of(list(fixed) + list(landings.values()) + list(keepouts))
     for net in sorted(added):
         occupancy = Occupancy(rules, rails, placed)
