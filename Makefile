@@ -38,7 +38,7 @@ LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/templ
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2 inv_narrow folded tgate
 
-.PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views clean
+.PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views widths clean
 
 # Later steps take what was built as it stands. -o keeps make from
 # remaking a prerequisite, so a layout that failed is not tried again and
@@ -168,6 +168,10 @@ views: layout char
 	for model in build/verilog/*.v; do \
 	    name=$$(basename $$model .v); cp $$model cells/$$name/$$name.v || exit 1; \
 	done
+
+# write the width table of doc/template.rst from the netlists and lef/; run by hand after views
+widths: $(VENV_READY)
+	$(EXVALO) widths --out doc/widths.rst
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This page is exvalo's own record of the findings in "Design review of the
-architecture" (R1 to R15, R16 to R20 of its second turn, and R28 and
+architecture" (R1 to R15, R16 to R20 of its second turn, and R26 to
 R30 of its review of the layout generator change) and of the four cases in
 "Cases from a second review of the plan", which is a
 second reading of "exvalo architecture". Each row gives the failing
@@ -373,12 +373,13 @@ covers R16 to R19, and the synthesiser R20.
        (``release1:cell:exvalo_fa_1``).
 
 
-Findings R28 and R30
---------------------
+Findings R26 to R30
+-------------------
 
 The review of the layout generator change added R26 to R30. The graph
-router and the keep-going build cover R28 and R30. R26, R27 and R29 belong
-to the chains and staggered gate contacts, which are not built yet.
+router and the keep-going build cover R28 and R30. The lower bound of
+each cell's width covers R27. R26 and R29 belong to the chains and
+staggered gate contacts of the generator, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +390,29 @@ to the chains and staggered gate contacts, which are not built yet.
      - Severity
      - Fix
      - Covered now
+   * - R26
+     - A second gate-contact row in the nMOS band leaves a strap that
+       changes sides between the pad rows 0.42 um where it needs 0.52 um,
+       beside a 0.24 um finger.
+     - high
+     - Staggered pads in the pMOS band only, beside fingers narrow enough
+       for the pad's level. An nMOS-band pad only beside a supply junction.
+       A crossing strap elsewhere keeps 0.78 um.
+     - Not built yet. The generator still draws one gate contact line
+       (``release1:layout:staggered_contacts``).
+   * - R27
+     - The first target of 7 sites for ``exvalo_and2_1`` lay below the
+       rule minimum, because its nMOS row has four chain-ending nets and
+       keeps one break.
+     - high
+     - Every target is at least the cell's lower bound, the longer row's
+       shortest chain from ``Pitches`` with staggered pads, recorded beside
+       the drawn width. The target of ``exvalo_and2_1`` is 8 sites.
+     - ``tests/test_widths.py``, which checks the bounds of
+       ``exvalo_and2_1`` (3.81 um, one nMOS break) and ``exvalo_xor2_1``
+       (3.87 um, no break) against hand sums, and the width table in
+       ``doc/template.rst``. The drawn widths miss their targets
+       (``release1:width:exvalo_and2_1``, ``release1:width:exvalo_xor2_1``).
    * - R28
      - The layout row of the budget could not hold the cells it must
        build, because the maze router's time grew fast with the column
@@ -418,6 +442,18 @@ to the chains and staggered gate contacts, which are not built yet.
        printed and ``make check`` exits with the worse status.
      - ``tests/test_keep_going.py``, which lays out ``exvalo_xor2_1`` with
        one pass in a copy of the project through the Makefile's steps.
+   * - R29
+     - The segment model had no place for cells without transmission
+       gates. ``exvalo_maj3_1``'s pMOS stacks and twin nMOS stacks have
+       different internal nodes, so pairing by diffusion pairs none of its
+       network fingers.
+     - medium
+     - Series branches are paired device by device from their common end
+       nets, 0 loops get one-row segments, and the longer row sets the
+       width.
+     - Not built yet (``release1:layout:chains``). The lower bound treats
+       each row alone, so it holds for ``exvalo_maj3_1`` (9.81 um) without
+       the pairing.
 
 Cases from the second review
 ----------------------------
@@ -562,6 +598,13 @@ this page names as not built yet.
    * - ``release1:template:track_count``
      - The free Metal1 tracks are counted and the rail width chosen when
        the full adder is drawn (R13).
+   * - ``release1:layout:chains``
+     - The placer does not yet build chains of segments or pair series
+       branches (R29).
+   * - ``release1:layout:staggered_contacts``
+     - The generator still draws one gate contact line (R26).
+   * - ``release1:width:exvalo_and2_1``, ``release1:width:exvalo_xor2_1``
+     - The drawn cells are wider than their targets (R27).
    * - ``release1:liberty:*``
      - A cell without Liberty and Verilog views, one row per cell, until
        it is laid out and characterised (R12).

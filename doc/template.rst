@@ -548,6 +548,55 @@ Metal2, ``exvalo_xor2_1`` after 4 and 3. Every pin of both cells has its
 Via1 landing and a free Metal2 way to an edge, which the pin access test
 finds in every committed LEF.
 
+Lower bounds
+------------
+
+A cell's lower bound is the shortest width that its devices allow on this
+template. Each row of fingers is set in every order and flip, and the
+shortest chain is kept, edge to edge: the sum of its junction pitches from
+``Pitches`` with staggered gate pads, so that a signal contact between two
+gates takes 0.57 um (0.51 um between wide fingers) instead of the 0.78 um
+that a strap needs to pass the gate contact line. The longer row is the
+bound, because a placement that lines both rows up in columns is never
+shorter. The search is exact, over subsets, for rows of up to 16 fingers.
+
+You regenerate the table below with ``make widths`` after ``make views``.
+The drawn width comes from the committed LEF, the kit cell's width from the
+kit's standard cell LEF, and the area ratio sets the cell's 3.36 um rows
+against the kit's 3.78 um. The targets are the architecture's, Layout
+section, "Targets".
+
+.. include:: widths.rst
+
+The bounds of ``exvalo_and2_1`` (3.81 um, one break in the nMOS row, whose
+chains end at VSS, ``not_A``, the twin's VDD and X) and of
+``exvalo_xor2_1`` (3.87 um, both rows one chain) equal the architecture's
+hand sums, which ``tests/test_widths.py`` checks. Both cells are drawn
+wider than their targets, because the generator still pairs columns by gate
+net and draws one gate contact line. Their rows in ``signoff/pending``
+(``release1:width:...``) stay until the drawn width meets the target.
+
+Routed gate contacts, a trial not kept
+--------------------------------------
+
+A trial on this landing let the router place every gate contact. The
+placer built chains with each transmission gate's nMOS and pMOS in one
+column, each gate ran on poly to the nearest lane past its endcap, and the
+routing graph held poly and poly contacts on every lane. Pins took their
+landings where the routed metal left room. It was run by hand on
+``exvalo_and2_1`` and ``exvalo_xor2_1`` and was not kept:
+
+* At the lower bound's pitches (9 sites for both cells), neither cell
+  finished in 4 passes on Metal1 and 50 with Metal2 in any variant run:
+  pin landings reserved before routing or taken after it, on the lanes of
+  this template or with lanes added at 0.87, 1.21, 1.55, 1.89 and 2.23 um.
+* With the crossing room kept at signal contacts (10 sites for both),
+  ``exvalo_and2_1`` finished after 8 passes, and ``exvalo check`` found
+  Gat.c, Gat.f, Cnt.f, Act.b and Cnt.b errors in the kit's DRC and two
+  nMOS devices 0.27 um wide in LVS against 0.24 um, where fingers with
+  dog-bones stand beside a column that has a finger in one row only.
+  ``exvalo_xor2_1`` left ``A`` and ``not_B`` unrouted.
+
 Runs
 ----
 

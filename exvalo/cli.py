@@ -42,6 +42,29 @@ def check_command(arguments):
         return 1
 
 
+def widths_command(arguments):
+    """Write the width table of every release cell with a netlist."""
+    from . import widths
+    from .layout.place import PlaceError
+    from .layout.template import TemplateError
+    try:
+        table, site = widths.rows()
+    except (widths.WidthError, PlaceError, TemplateError, OSError) as error:
+        print(f"exvalo widths: {error}", file=sys.stderr)
+        return 1
+    for row in table:
+        bound = "no devices" if row["bound"] is None else f"lower bound {row['bound']:.2f} um"
+        drawn = "not drawn" if row["drawn"] is None else f"drawn {row['drawn']:.2f} um"
+        print(f"exvalo widths: {row['cell']}: {bound}, {drawn}", flush=True)
+    text = widths.write(table, site)
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+        print(f"exvalo widths: table written to {arguments.out}")
+    else:
+        print(text, end="")
+    return 0
+
+
 def need_z3(command):
     """Tell whether z3 can be imported, and say how to get it if not."""
     try:
@@ -194,6 +217,11 @@ def main(argv=None):
     char.add_argument("--schematic", action="store_true",
                       help="simulate the schematic netlists, views under build/char/schematic only")
     char.set_defaults(run=char_command)
+
+    # exvalo widths --out FILE
+    widths = commands.add_parser("widths", help="write the cell width table: lower bound, drawn and kit width")
+    widths.add_argument("--out", help="file for the table (default: print it)")
+    widths.set_defaults(run=widths_command)
 
     # pass what exvalo does not know to signoff, such as --only drc
     arguments, rest = parser.parse_known_args(argv)

@@ -149,3 +149,28 @@ def test_value_past_its_rule_is_reported(template_values, section, key, index, l
     problems = template.consistency(moved(template_values, section, key, index, past))
     assert any(problem in text for text in problems), \
         f"{section}.{key} = {past} gives {problems}, expected a problem with {problem!r}"
+
+
+def kit_copy(tmp_path, text):
+    """Make a kit folder whose rule table holds text."""
+    path = tmp_path / "nokit" / template.RULE_TABLE
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return tmp_path / "nokit"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "cannot be read"),
+    ('{"rules": {}}', "cannot be read"),
+    ('{"drc_rules": [1, 2]}', "no drc_rules table"),
+    ('{"drc_rules": {"Act_b": "wide"}}', "Act_b in the kit's rule table .* is not a number"),
+    ('{"drc_rules": {"Act_b": 0.21}}', "rule Act_c is not in the kit's rule table"),
+])
+def test_garbled_rule_table_is_refused(tmp_path, text, message):
+    with pytest.raises(template.TemplateError, match=message):
+        template.kit_rules(kit_copy(tmp_path, text))
+
+
+def test_missing_rule_table_is_refused(tmp_path):
+    with pytest.raises(template.TemplateError, match="rule table is missing"):
+        template.kit_rules(tmp_path / "nokit")

@@ -203,9 +203,13 @@ class Pitches:
     Gat.d from the gate's endcap. The kit's transistor PCells do the same.
     """
 
-    def __init__(self, template):
+    def __init__(self, template, staggered=False):
         r = template["rules"]
         self.rules = r
+
+        # Staggered gate pads leave a signal strap room to pass between
+        # them, so its contact needs no crossing room (Layout, Design, step 3).
+        self.staggered = staggered
         self.gate = r["Gat_a"]
         self.half_gate = r["Gat_a"] / 2
         self.contacted = r["Cnt_a"] + 2 * r["Cnt_c"]
@@ -262,7 +266,7 @@ class Pitches:
         their rail and need no such room.
         """
         offset = self.half_gate + self.to_contact(width) + self.rules["Cnt_a"] / 2
-        if net is not None and net not in SUPPLIES:
+        if net is not None and net not in SUPPLIES and not self.staggered:
             offset = max(offset, self.split_strap if split else self.crossing)
         return offset
 
@@ -324,6 +328,114 @@ class Pitches:
         n_high = n_low + r["Gat_a"]
         p_low = n_high + r["Gat_b"]
         return (round(n_low, 6), round(n_high, 6)), (round(p_low, 6), round(p_low + r["Gat_a"], 6))
+
+
+# fingers of one row up to which the lower bound searches every chain order
+BOUND_FINGERS = 16
+
+
+@dataclass
+class RowBound:
+    """The shortest chain of one row: its length edge to edge, its fingers in order and its junctions."""
+    length: float
+    fingers: list
+    flips: list
+    junctions: list
+
+    def breaks(self):
+        """Count the diffusion breaks of the chain."""
+        return sum(1 for kind, _, _ in self.junctions if kind == "break")
+
+
+def row_bound(row, kind, pitches, keep_contact, step):
+    """Find the order and flips of one row's fingers with the least length, edges included.
+
+    The length is the sum of the row's junction pitches from Pitches, each
+    snapped up to the grid as the placer snaps it, with no room for gate
+    pads beside the signal contacts when pitches are staggered. The search
+    is exact over every order and flip (dynamic programming over subsets),
+    so it holds at most BOUND_FINGERS fingers.
+    """
+    if not row:
+        raise PlaceError(f"the {kind}MOS row has no fingers to bound")
+    if len(row) > BOUND_FINGERS:
+        raise PlaceError(f"the {kind}MOS row has {len(row)} fingers; the lower bound searches at most "
+                         f"{BOUND_FINGERS}")
+
+    def junction(left, left_flip, right, right_flip):
+        left_net = ends(left, left_flip)[1]
+        right_net = ends(right, right_flip)[0]
+        if left_net != right_net:
+            name = "break"
+        else:
+            name = "contact" if left_net in keep_contact else "shared"
+        pitch = pitches.junction(name, left.width, right.width, strap_net(left_net, kind), strap_net(right_net, kind))
+        return snap_up(pitch, step), (name, left_net, right_net)
+
+    # every pitch once: edges of each finger and flip, and each junction between two
+    count = len(row)
+    states = [(index, flip) for index in range(count) for flip in (False, True)]
+    left_edge = [snap_up(pitches.edge(row[i].width, strap_net(ends(row[i], f)[0], kind)), step) for i, f in states]
+    right_edge = [snap_up(pitches.edge(row[i].width, strap_net(ends(row[i], f)[1], kind)), step) for i, f in states]
+    table = [[junction(row[i], f, row[j], g)[0] for j, g in states] for i, f in states]
+
+    # add one finger at a time, keeping the shortest chain of each set of fingers and its last state
+    size = len(states)
+    infinity = float("inf")
+    best = [[infinity] * size for _ in range(1 << count)]
+    parent = [[-1] * size for _ in range(1 << count)]
+    for state, (index, _) in enumerate(states):
+        best[1 << index][state] = left_edge[state]
+    for mask in range(1, 1 << count):
+        row_best = best[mask]
+        for state in range(size):
+            length = row_best[state]
+            if length == infinity:
+                continue
+            pitches_from = table[state]
+            for following in range(size):
+                bit = 1 << (following >> 1)
+                if mask & bit:
+                    continue
+                total = length + pitches_from[following]
+                if total < best[mask | bit][following] - 1e-9:
+                    best[mask | bit][following] = total
+                    parent[mask | bit][following] = state
+
+    # close each full chain at the right edge and keep the shortest, the lowest state on a tie
+    full = (1 << count) - 1
+    length, last = min((round(best[full][state] + right_edge[state], 6), state) for state in range(size))
+
+    # walk back to the first finger
+    order, flips = [], []
+    mask, state = full, last
+    while state >= 0:
+        index, flip = states[state]
+        order.append(index)
+        flips.append(flip)
+        state, mask = parent[mask][state], mask & ~(1 << index)
+    order.reverse()
+    flips.reverse()
+
+    # name the chain's junctions
+    fingers = [row[index] for index in order]
+    junctions = [junction(a, fa, b, fb)[1] for a, fa, b, fb in zip(fingers, flips, fingers[1:], flips[1:])]
+    return RowBound(length, fingers, flips, junctions)
+
+
+def lower_bound(fingers, template, keep_contact):
+    """Return the lower bound of a cell's width in um and each row's shortest chain (R27).
+
+    Each row is bounded alone, by its shortest chain with staggered gate
+    pads. A real placement also lines the rows' fingers up in columns, so
+    it is never narrower than the longer row's chain.
+    """
+    pitches = Pitches(template, staggered=True)
+    step = template["grid"]["step"]
+    rows = {}
+    for kind in ("p", "n"):
+        rows[kind] = row_bound([f for f in fingers if f.kind == kind], kind, pitches, keep_contact, step)
+    return max(row.length for row in rows.values()), rows
 
 
 def snap_up(value, step):

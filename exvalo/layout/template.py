@@ -37,12 +37,23 @@ def kit_rules(pdk_root=None):
     if not path.is_file():
         raise TemplateError(f"the kit's rule table is missing: {path}")
 
+    # read the table, refusing one that is not the kit's JSON form
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise TemplateError(f"the kit's rule table cannot be read: {path}: {error}") from None
+    if not isinstance(table, dict):
+        raise TemplateError(f"the kit's rule table has no drc_rules table: {path}")
+
     # pick the rules used
-    table = json.loads(path.read_text())["drc_rules"]
     rules = {}
     for name in RULES_USED:
         if name in table:
-            rules[name] = float(table[name])
+            try:
+                rules[name] = float(table[name])
+            except (TypeError, ValueError):
+                raise TemplateError(f"rule {name} in the kit's rule table {path} is not a number: "
+                                    f"{table[name]!r}") from None
         elif name in RULES_NOT_IN_TABLE:
             rules[name] = RULES_NOT_IN_TABLE[name]
         else:

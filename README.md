@@ -201,6 +201,11 @@ The committed views are `lib/typ/`, `lib/slow/` and `cells/NAME/NAME.v`.
 run `make views` and commit its output whenever a change is meant to move
 the figures.
 
+`make widths` then writes `doc/widths.rst`, the width table of
+`doc/template.rst`. It gives each release cell's lower bound, the shortest
+width that its rows of fingers allow, beside the drawn width from `lef/`
+and the kit cell's width from the kit's LEF.
+
 ## Reading the sign-off
 
 The last line of `signoff run` is the verdict. `SIGNOFF PASS` means every
