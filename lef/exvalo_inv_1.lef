@@ -15,9 +15,9 @@ MACRO exvalo_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.16 0.825 1.45 ;
-        RECT 0.615 1.29 0.875 1.45 ;
-        RECT 0.615 1.445 0.825 1.56 ;
+        RECT 0.575 1.395 0.865 1.605 ;
+        RECT 0.59 1.42 0.85 1.58 ;
+        RECT 0.86 1.395 1.015 1.605 ;
     END
   END A
   PIN Y
@@ -25,12 +25,16 @@ MACRO exvalo_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 0.4 0.345 0.69 ;
-        RECT 0.225 0.4 0.485 0.9 ;
-        RECT 0.225 1.97 0.485 2.81 ;
-        RECT 0.275 0.74 0.435 1.45 ;
-        RECT 0.275 1.29 0.435 1.82 ;
-        RECT 0.275 1.66 0.435 2.16 ;
+        RECT 0.095 1.03 0.385 1.24 ;
+        RECT 0.16 1.08 0.38 1.24 ;
+        RECT 0.22 1.08 0.38 1.58 ;
+        RECT 0.22 1.08 0.44 1.24 ;
+        RECT 0.22 1.42 0.38 1.92 ;
+        RECT 0.22 1.76 0.38 2.26 ;
+        RECT 0.22 2.1 0.44 2.26 ;
+        RECT 0.28 0.74 0.44 1.24 ;
+        RECT 0.335 0.4 0.595 0.9 ;
+        RECT 0.335 1.97 0.595 2.81 ;
     END
   END Y
   PIN VDD
@@ -53,10 +57,10 @@ MACRO exvalo_inv_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.87 0 1.13 0.9 ;
-      RECT 0.87 0.4 1.13 0.9 ;
-      RECT 0.87 1.97 1.13 2.81 ;
-      RECT 0.87 1.97 1.13 3.36 ;
+      RECT 0.845 0 1.105 0.9 ;
+      RECT 0.845 0.4 1.105 0.9 ;
+      RECT 0.845 1.97 1.105 2.81 ;
+      RECT 0.845 1.97 1.105 3.36 ;
   END
 END exvalo_inv_1
 

@@ -1,5 +1,6 @@
 """Cell layout from a netlist"""
 
+import math
 import multiprocessing
 from dataclasses import dataclass, field
 
@@ -21,6 +22,12 @@ LEAST_AREA = {"metal1": ("M1_d", "M1.d"), "metal2": ("Mn_d", "M2.d")}
 
 # routing passes per stage for a part's first try with split columns
 SPLIT_PASSES = 8
+
+# gate contacts of a cell in one piece, tried in turn
+PAD_TRIALS = ("staggered", "routed")
+
+# border that Magic's GDS output keeps inside a painted via1 area
+MAGIC_VIA1_BORDER = 0.005
 
 
 class LayoutError(Exception):
@@ -131,15 +138,28 @@ def fingers_of(cell, template):
     return fingers
 
 
-def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=None):
+def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=None, pads=None):
     """Lay out a cell in one piece: fold, place, draw, route and add the pins.
 
     pins are the ports that get a Via1 landing on a Metal2 track, every
     signal port where None. A part of a cell (whole false) is left
     without the Metal1 area fix, which the joined cell gets once. split
     draws each transmission gate as a split column, and passes caps the
-    router's passes in every stage.
+    router's passes in every stage. pads chooses the gate contacts:
+    "staggered" where the router places them and signal contacts sit at
+    the least pitch, "routed" where the router places them and signal
+    contacts keep room for a strap to pass a pad, "line" on one gate
+    contact line before routing. None tries "staggered", then "routed".
     """
+    if pads is None:
+        for number, trial in enumerate(PAD_TRIALS, start=1):
+            try:
+                return build_flat(cell, template, ways, pins, whole, split, passes, trial)
+            except RouteError as error:
+                if number == len(PAD_TRIALS):
+                    raise
+                print(f"exvalo layout: {cell.name} with {trial} gate contacts: {error}; "
+                      f"trying {PAD_TRIALS[number]} gate contacts", flush=True)
 
     # fold into fingers
     fingers = fingers_of(cell, template)
@@ -147,14 +167,20 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
     # place and draw the devices
     if pins is None:
         pins = [p for p in cell.ports if p not in SUPPLIES]
-    placement = place(fingers, template, contact_nets(cell, fingers), pins, split)
+    routed_pads = pads != "line"
+    placement = place(fingers, template, contact_nets(cell, fingers), pins, split or routed_pads, routed_pads,
+                      pads == "staggered")
     width = placement.width
     device_shapes, groups = draw(placement, template)
-    contact_shapes, groups = gate_contacts(groups, template)
-    device_shapes += contact_shapes
+    if not routed_pads:
+        contact_shapes, groups = gate_contacts(groups, template)
+        device_shapes += contact_shapes
+    else:
+        column_shapes, groups = metal2_columns(groups, template, width)
+        device_shapes += column_shapes
     rail_shapes = {r.net: r for r in rails(template, width)}
     fixed = list(rail_shapes.values()) + [s for s in device_shapes if s.layer in (
-        "metal1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
+        "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
 
     # collect the terminals, supplies joined through their rails
     terminals = []
@@ -171,7 +197,8 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
 
     # route, with lanes through the split columns' gate contacts too
     lanes = placement.gate_x + placement.contact_x + [x for _, layer, x, _ in groups if layer == "metal1"]
-    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=False, iterations=passes)
+    routed = route(template, width, lanes, fixed, terminals, pins, allow_poly=routed_pads, iterations=passes,
+                   gate_line=not routed_pads)
     shapes = list(rail_shapes.values()) + nwell(template, width) + device_shapes + routed.shapes
     if whole:
         shapes = fix_min_area(shapes, template, width, routed.keepouts)
@@ -179,6 +206,60 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
     ports = pin_ports(cell, ways, shapes, rail_shapes, routed.access)
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
                       passes=routed.passes, graph=routed.graph, keepouts=routed.keepouts)
+
+
+def metal2_columns(groups, template, width):
+    """Join a signal net's pMOS and nMOS contacts that stand one above the other by a Metal2 column.
+
+    Only inner junctions get a column: at the cell's first and last
+    junctions Metal1 runs across the gap with no gate beyond it. Each end
+    takes a flat Via1 on its strap, the nMOS one raised so that its
+    Metal1 keeps M1.b from the VSS rail. Returns the new shapes and the
+    terminal groups, each column's straps joined into one.
+    """
+    rules = template["rules"]
+    height = template["row"]["height"]
+    middle = nm(height / 2)
+    metal1 = (rules["V1_a"] + 2 * rules["V1_c1"], rules["V1_a"] + 2 * rules["V1_c"])
+    metal2 = (rules["V1_a"] + 2 * rules["Mn_c"], rules["V1_a"] + 2 * rules["Mn_c1"])
+    via = rules["V1_a"] + 2 * MAGIC_VIA1_BORDER
+    lowest = template["rails"]["width"] / 2 + rules["M1_b"] + metal1[1] / 2
+
+    # Each landing is a Metal1 piece of its own, so it is drawn tall enough
+    # for M1.d, growing away from its rail.
+    tall = math.ceil(rules["M1_d"] / metal1[0] / template["grid"]["step"] - 1e-9) * template["grid"]["step"]
+
+    # find the straps of each net at each x, in the pMOS and the nMOS band
+    straps = {}
+    for index, (net, layer, x, shapes) in enumerate(groups):
+        if layer != "metal1" or net in SUPPLIES or not shapes:
+            continue
+        side = "p" if shapes[0].y1 > middle else "n"
+        straps.setdefault((net, round(x, 3)), {})[side] = index
+    xs = sorted({round(x, 3) for _, layer, x, _ in groups if layer == "metal1"})
+    inner = set(xs[1:-1])
+
+    shapes, joined, result = [], set(), []
+    for (net, x), sides in sorted(straps.items()):
+        if len(sides) < 2 or x not in inner:
+            continue
+        top, bottom = groups[sides["p"]][3][0], groups[sides["n"]][3][0]
+        top_y = (top.y1 + top.y2) / 2000
+        bottom_y = max((bottom.y1 + bottom.y2) / 2000, lowest)
+        half = metal1[0] / 2
+        top_edge = top_y + metal1[1] / 2
+        bottom_edge = bottom_y - metal1[1] / 2
+        column = [box("metal1", x - half, top_edge - tall, x + half, top_edge, net),
+                  centred("via1", x, top_y, via, via, net),
+                  box("metal1", x - half, bottom_edge, x + half, bottom_edge + tall, net),
+                  centred("via1", x, bottom_y, via, via, net),
+                  box("metal2", x - metal2[0] / 2, bottom_y - metal2[1] / 2, x + metal2[0] / 2,
+                      top_y + metal2[1] / 2, net)]
+        shapes += column
+        joined |= {sides["p"], sides["n"]}
+        result.append((net, "metal1", x, groups[sides["p"]][3] + groups[sides["n"]][3] + column))
+    result += [group for index, group in enumerate(groups) if index not in joined]
+    return shapes, result
 
 
 def pin_ports(cell, ways, shapes, rail_shapes, landings):
@@ -209,9 +290,9 @@ def build_part(part, template, pins, passes=None):
     """
     ways = {port: "inout" for port in part.ports}
     own = [p for p in pins if p not in SUPPLIES]
-    trials = [("split columns", dict(split=True, passes=SPLIT_PASSES)),
-              ("paired columns", {}),
-              (f"landings on {', '.join(own) or 'no pin'} only", dict(pins=own))]
+    trials = [("split columns", dict(split=True, passes=SPLIT_PASSES, pads="line")),
+              ("paired columns", dict(pads="line")),
+              (f"landings on {', '.join(own) or 'no pin'} only", dict(pins=own, pads="line"))]
     for number, (label, options) in enumerate(trials, start=1):
         try:
             if passes is not None:
@@ -284,7 +365,7 @@ def build_parts(cell, template, ways, parts, passes=None):
     keepouts = [s.moved(dx, 0) for layout, dx in zip(layouts, offsets) for s in layout.keepouts if s.net in ways]
     fixed = list(rail_shapes.values()) + keepouts + [s for s in shapes if s.layer in (
         "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
-    routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False, iterations=passes)
+    routed = route(template, width, lanes, fixed, terminals, [], allow_poly=False, iterations=passes, gate_line=True)
     shapes = list(rail_shapes.values()) + nwell(template, width) + shapes + routed.shapes
     shapes = fix_min_area(shapes, template, width, keepouts)
 

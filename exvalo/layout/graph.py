@@ -4,9 +4,12 @@ from .clearance import CHECK_LAYERS, Bins, Occupancy, bins_of, gap, probe_shape,
 from .geometry import Rules, Shape, centred, nm
 from .template import TemplateError
 
-# routing layers, lowest first
-POLY, METAL1, METAL2 = 0, 1, 2
+# routing layers, lowest first, and the pins' own nodes, which have no shape
+POLY, METAL1, METAL2, PIN = 0, 1, 2, 3
 LAYER_NAMES = {POLY: "poly", METAL1: "metal1", METAL2: "metal2"}
+
+# Via1 landings tried at a pin node: flat and upright, each centred, up and down
+ACCESS_VARIANTS = 6
 
 # cost per nanometre on each layer, and per via
 LAYER_COST = {POLY: 3, METAL1: 1, METAL2: 6}
@@ -39,8 +42,9 @@ class Graph:
     of its edges.
     """
 
-    def __init__(self, template, width, x_lanes, allow_metal2=True, allow_poly=False):
+    def __init__(self, template, width, x_lanes, allow_metal2=True, allow_poly=False, pins=(), gate_line=False):
         r = template["rules"]
+        self.pins = sorted(pins)
         self.rules = Rules(r)
         self.width = nm(width)
         self.height = nm(template["row"]["height"])
@@ -62,8 +66,14 @@ class Graph:
         # and whose Metal2 stays inside the cell, so that a supply contact in
         # the other band can reach its rail through Metal2.
         self.rail_lane = nm((r["V1_a"] + 2 * r["Mn_c1"]) / 2 + r["Mn_b"] / 2)
-        self.ys = [self.rail_lane] + [nm(y) for y in template["lanes"]["y"]] + [self.height - self.rail_lane]
-        self.gap_index = self.ys.index(nm(template["gate_contact"]["y"]))
+        # A cell drawn with one gate contact line gets a lane on it, which
+        # the lanes for routed gate contacts do not hold.
+        lanes = {nm(y) for y in template["lanes"]["y"]}
+        gate_y = nm(template["gate_contact"]["y"])
+        if gate_line:
+            lanes.add(gate_y)
+        self.ys = [self.rail_lane] + sorted(lanes) + [self.height - self.rail_lane]
+        self.gap_index = self.ys.index(gate_y) if gate_line else None
         rows = [nm(y) for y in template["lanes"]["metal2_rows"]]
         missing = [y for y in rows if y not in self.ys]
         if missing:
@@ -113,7 +123,7 @@ class Graph:
             keys += [(METAL2, xi, yi) for yi in range(len(self.ys)) for xi in range(len(self.xs))
                      if self.xs[xi] in self.columns]
         if self.allow_poly:
-            keys += [(POLY, xi, self.gap_index) for xi in range(len(self.xs))]
+            keys += [(POLY, xi, yi) for yi in range(1, len(self.ys) - 1) for xi in range(len(self.xs))]
         for key in keys:
             layer, xi, yi = key
             x, y = self.point(*key)
@@ -124,29 +134,100 @@ class Graph:
                 self.nodes.append(key)
                 self.shapes.append(shapes)
                 self.layer.append(layer)
+        # one node for each pin, which its way edges reach
+        for pin in self.pins:
+            key = (PIN, self.pins.index(pin), 0)
+            self.node_number[key] = len(self.nodes)
+            self.nodes.append(key)
+            self.shapes.append(())
+            self.layer.append(PIN)
         self.node_count = len(self.nodes)
 
         # edges along lanes, across lanes and through vias
         self.ends = []
+        self.reserved = {}
+        self.way_pin = {}
         self.adjacency = [[] for _ in self.nodes]
         column_indexes = [xi for xi, x in enumerate(self.xs) if x in self.columns]
         next_column = dict(zip(column_indexes, column_indexes[1:]))
         for key in self.nodes:
             layer, xi, yi = key
+            if layer == PIN:
+                continue
 
             # Metal2 steps from column to column, the other layers from lane to lane
             following = [(layer, next_column.get(xi, -1) if layer == METAL2 else xi + 1, yi)]
-            if layer != POLY:
-                following.append((layer, xi, yi + 1))
+            following.append((layer, xi, yi + 1))
             if layer == METAL1:
                 following += [(METAL2, xi, yi), (POLY, xi, yi)]
             for other in following:
                 if other in self.node_number and self.joins(key, other):
                     self.add_edge(key, other)
 
-                    # a Via1 may also stand upright, which lets it land beside a rail
-                    if other[0] == METAL2:
+                    # a Via1 or a poly contact may also stand upright, which lets it land beside a rail or strap
+                    if other[0] != key[0]:
                         self.add_edge(key, other, upright=True)
+        self.add_ways()
+
+    def add_ways(self):
+        """Add each pin's way edges: a Via1 landing on a track and its Metal2 way out to an edge.
+
+        A way edge joins a Metal1 node on a block track to the pin's node.
+        It draws the landing's Metal1 only, because the block router places
+        the Via1. Its way, the Via1 and the Metal2 to the top or bottom
+        edge, is reserved: it conflicts with the shapes of every net, the
+        pin's own included, and is never drawn.
+        """
+        top = len(self.ys) - 1
+        for key in list(self.nodes):
+            layer, xi, yi = key
+            if layer != METAL1 or self.xs[xi] not in self.tracks or yi in (0, top):
+                continue
+            for variant in range(ACCESS_VARIANTS):
+                landing = self.access_shape(key, variant)
+                if not self.inside(landing):
+                    continue
+                for up in (True, False):
+                    way = self.way_shapes(landing, up)
+                    for index, pin in enumerate(self.pins):
+                        number = len(self.shapes)
+                        self.shapes.append((landing,))
+                        self.layer.append(METAL1)
+                        self.reserved[number] = tuple(way)
+                        self.way_pin[number] = pin
+                        first, second = self.node_number[key], self.node_number[(PIN, index, 0)]
+                        self.ends.append((first, second))
+                        cost = VIA1_COST + way[0].height
+                        self.adjacency[first].append((number, second, cost))
+                        self.adjacency[second].append((number, first, cost))
+
+    def access_shape(self, key, variant):
+        """Return the Metal1 of a Via1 landing at a node, flat or upright, centred or moved up or down.
+
+        A moved landing has one edge on the edge of a minimum-width wire or
+        strap through the node, which keeps a landing on a strap beside the
+        rails clear of them.
+        """
+        upright, move = divmod(variant, 3)
+        x, y = self.point(*key)
+        width, height = self.via_metal1[::-1] if upright else self.via_metal1
+        y += (0, 1, -1)[move] * (height - self.size[METAL1]) / 2
+        return centred("metal1", x, y, width, height)
+
+    def way_shapes(self, landing, up):
+        """Return the Metal2 and Via1 that a block router needs from a landing to the top or bottom edge."""
+        x = (landing.x1 + landing.x2) // 2
+        y = (landing.y1 + landing.y2) // 2
+        half_wire = round(self.size[METAL2] * 500)
+        half_pad = round(self.via_metal2[1] * 500)
+        half_via = round(self.via * 500)
+        metal = (Shape("metal2", x - half_wire, y - half_pad, x + half_wire, self.height) if up else
+                 Shape("metal2", x - half_wire, 0, x + half_wire, y + half_pad))
+        return [metal, Shape("via1", x - half_via, y - half_via, x + half_via, y + half_via)]
+
+    def pin_node(self, pin):
+        """Return the node number of a pin."""
+        return self.node_number[(PIN, self.pins.index(pin), 0)]
 
     def joins(self, a, b):
         """Tell whether the graph has an edge between two nodes."""
@@ -186,9 +267,10 @@ class Graph:
         """Return the shapes of a poly contact or a Via1 above a node, the Via1 flat or upright."""
         x, y = self.point(*low)
         if low[0] == POLY:
+            pad = (self.contact + 2 * self.metal1_endcap, self.contact)
             return [centred("poly", x, y, self.poly_pad, self.poly_pad),
                     centred("polycont", x, y, self.contact, self.contact),
-                    centred("metal1", x, y, self.contact + 2 * self.metal1_endcap, self.contact)]
+                    centred("metal1", x, y, *(pad[::-1] if upright else pad))]
         landing = self.via_metal1[::-1] if upright else self.via_metal1
         return [centred("metal1", x, y, *landing),
                 centred("via1", x, y, self.via, self.via),
@@ -236,10 +318,12 @@ class Graph:
         self.flat = []
         self.index = {}
         self.filler_cache = {}
+        reserved_ids = set()
+        self.way_blocks = {}
         for number, shapes in enumerate(self.shapes):
             if number < self.node_count:
                 continue
-            for shape in shapes:
+            for shape in shapes + self.reserved.get(number, ()):
                 layer = CHECK_LAYERS.get(shape.layer, shape.layer)
                 if layer not in rules.space:
                     continue
@@ -248,6 +332,8 @@ class Graph:
                                         f"which the routing graph does not hold")
                 shape_id = len(self.flat)
                 self.flat.append((number, layer, shape.x1, shape.y1, shape.x2, shape.y2))
+                if shape not in shapes:
+                    reserved_ids.add(shape_id)
                 for key in Bins.squares(layer, shape.x1, shape.y1, shape.x2, shape.y2):
                     self.index.setdefault(key, []).append(shape_id)
 
@@ -276,6 +362,14 @@ class Graph:
                             continue
                     conflicts[number].add(other)
                     conflicts[other].add(number)
+
+                    # a reserved way leaves no notch, and blocks its own pin's metal too
+                    if shape_id in reserved_ids or other_id in reserved_ids:
+                        if shape_id in reserved_ids:
+                            self.way_blocks.setdefault(number, set()).add(other)
+                        if other_id in reserved_ids:
+                            self.way_blocks.setdefault(other, set()).add(number)
+                        continue
                     if not touching:
                         area = gap(Shape(layer, x1, y1, x2, y2), Shape(layer, u1, v1, u2, v2))
                         item = (layer, area)
@@ -344,6 +438,19 @@ class Graph:
         self.own_gaps = {}
         self.own_fill = {}
         for number, shapes in enumerate(self.shapes):
+            reserved = [with_net(s, STRANGER) for s in self.reserved.get(number, ())]
+
+            # a pin's way edge is its own, and its way keeps clear of every fixed shape
+            pin = self.way_pin.get(number)
+            if pin is not None:
+                found = occupancy.open_gaps([with_net(s, pin) for s in shapes] + reserved) if pin in nets else None
+                self.allowed.append(frozenset([pin] if found is not None else []))
+                if found is not None and found[0]:
+                    self.own_gaps[(number, pin)] = tuple(found[0])
+                if found is not None and found[1]:
+                    self.own_fill[(number, pin)] = tuple(found[1])
+                continue
+
             # an element with nothing near is free for every net
             if occupancy.open_gaps([with_net(s, STRANGER) for s in shapes]) is not None:
                 self.allowed.append(None)

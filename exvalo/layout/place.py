@@ -56,6 +56,8 @@ class Placement:
     gate_x: list
     width: float
     contact_x: list = field(default_factory=list)
+    routed_pads: bool = False
+    staggered: bool = False
 
 
 def make_columns(fingers, pairing=None):
@@ -79,17 +81,19 @@ def make_columns(fingers, pairing=None):
     return columns
 
 
-def transmission_gates(fingers, widest_p):
-    """Pair nMOS and pMOS fingers that join the same two signal nets under different gates.
+def transmission_gates(fingers, widest_p, supplies=False):
+    """Pair nMOS and pMOS fingers that join the same two nets under different gates.
 
     Each pair becomes a split column. A pMOS finger wider than widest_p
-    leaves no room for the split gate contacts and stays unpaired. Returns
-    the split columns and the fingers left over, in netlist order.
+    leaves no room for the split gate contacts and stays unpaired. With
+    supplies set, a pair may hold a supply too, as a 1 loop's pMOS and
+    its twin nMOS from VDD do. Returns the split columns and the fingers
+    left over, in netlist order.
     """
     taken = set()
     columns = []
     for n in fingers:
-        if n.kind != "n" or {n.drain, n.source} & set(SUPPLIES):
+        if n.kind != "n" or ({n.drain, n.source} & set(SUPPLIES) and not supplies):
             continue
         for p in fingers:
             if (p.kind == "p" and id(p) not in taken and p.gate != n.gate and p.width <= widest_p + 1e-9
@@ -203,13 +207,16 @@ class Pitches:
     Gat.d from the gate's endcap. The kit's transistor PCells do the same.
     """
 
-    def __init__(self, template, staggered=False):
+    def __init__(self, template, staggered=False, routed_pads=False):
         r = template["rules"]
         self.rules = r
 
         # Staggered gate pads leave a signal strap room to pass between
         # them, so its contact needs no crossing room (Layout, Design, step 3).
+        # Where the router places the gate contacts, a split column needs
+        # no room for pads beside its cut either.
         self.staggered = staggered
+        self.routed_pads = routed_pads
         self.gate = r["Gat_a"]
         self.half_gate = r["Gat_a"] / 2
         self.contacted = r["Cnt_a"] + 2 * r["Cnt_c"]
@@ -266,6 +273,7 @@ class Pitches:
         their rail and need no such room.
         """
         offset = self.half_gate + self.to_contact(width) + self.rules["Cnt_a"] / 2
+        split = split and not self.routed_pads
         if net is not None and net not in SUPPLIES and not self.staggered:
             offset = max(offset, self.split_strap if split else self.crossing)
         return offset
@@ -273,7 +281,7 @@ class Pitches:
     def edge(self, width, net=None, split=False):
         """Return the least distance from the cell edge to an end gate."""
         least = self.edge_margin + self.reach(width, net, split)
-        if split:
+        if split and not self.routed_pads:
             least = max(least, self.split_poly + self.rules["Gat_b"] / 2)
         return least
 
@@ -287,6 +295,8 @@ class Pitches:
         """
         r = self.rules
         left_split, right_split = splits
+        if self.routed_pads:
+            left_split = right_split = False
         if kind in ("shared", "contact") and abs(left - right) > 1e-9:
             least = self.step_down
         else:
@@ -600,7 +610,7 @@ def ranking(score, site):
     return (crossings, round(snap_up(extent, site), 6), density, extent, length)
 
 
-def place(fingers, template, keep_contact, pins=(), split=False):
+def place(fingers, template, keep_contact, pins=(), split=False, routed_pads=False, staggered=False):
     """Order columns and orient fingers, with the fewest forced crossings, then the narrowest.
 
     keep_contact holds every net that needs a contact wherever it appears in
@@ -609,13 +619,15 @@ def place(fingers, template, keep_contact, pins=(), split=False):
     """
     step = template["grid"]["step"]
     site = template["site"]["width"]
-    pitches = Pitches(template)
+    pitches = Pitches(template, staggered, routed_pads)
     if not fingers:
         raise PlaceError("the netlist has no devices to place")
 
     # search pairings and column orders
     best = None
-    splits, rest = transmission_gates(fingers, pitches.split_fits(template)) if split else ([], fingers)
+    widest_p = template["pmos"]["band_top"] - template["pmos"]["band_bottom"] if routed_pads else \
+        pitches.split_fits(template)
+    splits, rest = transmission_gates(fingers, widest_p, routed_pads) if split else ([], fingers)
     for pairing in pairings(rest, PAIRING_LIMIT):
         columns = splits + make_columns(rest, pairing)
         count = len(columns)
@@ -650,7 +662,7 @@ def place(fingers, template, keep_contact, pins=(), split=False):
     ordered = [columns[i] for i in order]
     slots = {"p": p_slots, "n": n_slots}
     choice = None
-    for extra in range(EXTRA_SITES + 1):
+    for extra in range((0 if routed_pads else EXTRA_SITES) + 1):
         width = snap_up(extent, site) + extra * site
         spare = round((width - extent) / step)
         centre = spare // 2
@@ -661,7 +673,8 @@ def place(fingers, template, keep_contact, pins=(), split=False):
     _, width, shift = choice
     xs = [round(x + shift, 6) for x in xs]
     flips = {"p": p_flips, "n": n_flips}
-    return Placement(ordered, flips, {"p": p_slots, "n": n_slots}, xs, round(width, 6))
+    return Placement(ordered, flips, {"p": p_slots, "n": n_slots}, xs, round(width, 6), routed_pads=routed_pads,
+                     staggered=staggered)
 
 
 def contact_stack(low, high, rules):
@@ -781,6 +794,26 @@ def split_gates(column, x, pitches, template):
     return shapes, terminals
 
 
+def gate_stub(finger, x, template, reach_lane):
+    """Draw a finger's gate with its endcaps, out into the gap to the nearest lane where reach_lane is set.
+
+    The router contacts the gate on a lane, so a gate that no column
+    carries across the gap runs on to the first lane beyond its endcap
+    where a poly node keeps Gat.d from the finger.
+    """
+    rules = template["rules"]
+    half_gate = rules["Gat_a"] / 2
+    low, high = finger_span(finger.kind, finger.width, template)
+    bottom, top = low - rules["Gat_c"], high + rules["Gat_c"]
+    if reach_lane:
+        lanes = template["lanes"]["y"]
+        if finger.kind == "n":
+            top = max(top, min(y for y in lanes if y - half_gate >= high + rules["Gat_d"] - 1e-9) + half_gate)
+        else:
+            bottom = min(bottom, max(y for y in lanes if y + half_gate <= low - rules["Gat_d"] + 1e-9) - half_gate)
+    return box("poly", x - half_gate, round(bottom, 6), x + half_gate, round(top, 6), finger.gate)
+
+
 def draw(placement, template):
     """Draw diffusion, gates, contacts and their Metal1 straps.
 
@@ -789,7 +822,7 @@ def draw(placement, template):
     """
     rules = template["rules"]
     step = template["grid"]["step"]
-    pitches = Pitches(template)
+    pitches = Pitches(template, placement.staggered, placement.routed_pads)
     half_gate = rules["Gat_a"] / 2
     gate_y = template["gate_contact"]["y"]
     height = template["row"]["height"]
@@ -867,6 +900,19 @@ def draw(placement, template):
     # poly columns, each reaching the gate contact line
     for position, column in enumerate(placement.columns):
         x = placement.gate_x[position]
+        if placement.routed_pads:
+            for finger in (column.n, column.p):
+                if finger is not None:
+                    stub = gate_stub(finger, x, template, column.split or None in (column.n, column.p))
+                    shapes.append(stub)
+                    terminals.append((finger.gate, "poly", round(x, 6), [stub]))
+            if not column.split and column.n is not None and column.p is not None:
+                low = finger_span("n", column.n.width, template)[1]
+                high = finger_span("p", column.p.width, template)[0]
+                bridge = box("poly", x - half_gate, low, x + half_gate, high, column.gate)
+                shapes.append(bridge)
+                terminals.append((column.gate, "poly", round(x, 6), [bridge]))
+            continue
         if column.split:
             split_shapes, split_terminals = split_gates(column, x, pitches, template)
             shapes += split_shapes

@@ -4,8 +4,7 @@ import heapq
 from dataclasses import dataclass, field
 
 from .clearance import CHECK_LAYERS, Occupancy, bins_of, covered, gap, probe_shape, wide_rails
-from .geometry import Shape, centred, distance
-from .graph import METAL1, METAL2, Graph
+from .graph import PIN, Graph, with_net
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -14,11 +13,12 @@ METAL1_PASSES = 4
 PASSES = 50
 
 # Negotiation: the cost of sharing room with one other net in the first
-# pass, its growth per pass, and the cost added to an element each pass
-# that a route clashes on it.
+# pass, then for each negotiation tried in turn, the growth of that cost
+# per pass and the cost added to an element each pass that a route clashes
+# on it. Negotiation on a dense cell settles or not depending on these in
+# no simple way, so a cell that one leaves clashing gets the next.
 PRESENT_COST = 1000
-PRESENT_GROWTH = 1.4
-HISTORY_COST = 2000
+NEGOTIATIONS = [(1.25, 2000), (1.15, 4000), (1.1, 2000)]
 
 # arrivals at one target node that a search tries before giving it up
 TARGET_ARRIVALS = 6
@@ -28,9 +28,6 @@ TRAIL_ELEMENTS = 24
 
 # searches of one join, each leaving out the elements at fault in the last
 RETRIES = 8
-
-# Via1 landings tried at a pin node: flat and upright, each centred, up and down
-ACCESS_VARIANTS = 6
 
 # rule names for the final check's messages, by check layer
 RULE_NAMES = {"metal1": "M1.b", "metal2": "M2.b", "via1": "V1.b", "contact": "Cnt.b", "poly": "Gat.b"}
@@ -90,53 +87,74 @@ def describe(shape):
 
 
 def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_metal2=True,
-          iterations=None, allow_poly=False):
-    """Route every net between its terminals, after reserving each pin's way out on Metal2.
+          iterations=None, allow_poly=False, gate_line=False):
+    """Route every net between its terminals, each pin out to a Via1 landing with a free Metal2 way.
 
     fixed holds every shape already drawn, terminals the joined groups of
     each net and pins the nets that need a Via1 landing on a Metal2 track
-    with a free Metal2 way to the cell's top or bottom edge. The nets are
+    with a free Metal2 way to the cell's top or bottom edge. A pin's way
+    is one more terminal of its net, reached through the graph's way
+    edges, so that the ways are negotiated with the routes. The nets are
     routed on Metal1 alone first and then with Metal2, each stage a fixed
     number of passes with the nets in a fixed order, so the result is
     deterministic. iterations caps the passes of every stage.
     """
-    graph = Graph(template, width, x_lanes, allow_metal2, allow_poly)
+    graph = Graph(template, width, x_lanes, allow_metal2, allow_poly, pins, gate_line)
 
-    # join touching terminals, then reserve the pin ways
+    # join touching terminals and judge every element beside the fixed shapes
     groups = merged_groups(terminals)
-    landings, keepouts = reserve_ways(graph, fixed, groups, pins)
-    for pin, landing in sorted(landings.items()):
-        add_to_groups(groups, pin, [landing])
+    for pin in pins:
+        groups.setdefault(pin, [])
     nets = sorted(groups)
-    graph.judge(list(fixed) + list(landings.values()), keepouts, nets)
+    graph.judge(list(fixed), [], nets)
     print(f"exvalo route: graph of {graph.size_text()}", flush=True)
 
-    # nodes of each group; supplies last, then nets with more groups first
+    # nodes of each group, a pin's own node as one more group
     node_groups = {net: [(graph.nodes_on(shapes, net), shapes) for shapes in groups[net]] for net in nets}
-    order = list(order or sorted(nets, key=lambda n: (n in SUPPLIES, -len(groups[n]), n)))
+    for pin in pins:
+        if not any(graph.allowed[edge] for edge, pin_of in graph.way_pin.items() if pin_of == pin):
+            raise RouteError([pin], f"pin {pin} has no Via1 landing on a Metal2 track with a free Metal2 way "
+                                    f"to the cell's top or bottom edge")
+        node_groups[pin].append(({graph.pin_node(pin)}, []))
 
-    # Metal1 first, so that Metal2 stays out where Metal1 can finish
+    # supplies last, then nets with more groups first
+    order = list(order or sorted(nets, key=lambda n: (n in SUPPLIES, -len(node_groups[n]), n)))
+
+    # each negotiation in turn, Metal1 first, so that Metal2 stays out where Metal1 can finish
     stages = [(False, METAL1_PASSES if allow_metal2 else (iterations or PASSES))]
     if allow_metal2:
         stages.append((True, PASSES))
-    done, failed, total = [], [], 0
-    for metal2, passes in stages:
-        passes = min(passes, iterations) if iterations else passes
-        routes, used, failed = negotiate(graph, order, node_groups, passes, metal2)
-        total += used
+    done, failed, total, routes = [], [], 0, None
+    for growth, history in NEGOTIATIONS:
+        for metal2, passes in stages:
+            passes = min(passes, iterations) if iterations else passes
+            routes, used, failed = negotiate(graph, order, node_groups, passes, metal2, growth, history)
+            total += used
+            if routes is not None:
+                break
+            done.append(f"{passes} with Metal2" if metal2 else f"{passes} on Metal1")
         if routes is not None:
             break
-        done.append(f"{passes} with Metal2" if metal2 else f"{passes} on Metal1")
+        print(f"exvalo route: negotiation with growth {growth} and history {history} left "
+              f"{', '.join(failed)} unrouted", flush=True)
     else:
         raise RouteError(failed, "after " + ", ".join(done) + " passes")
 
+    # each pin's landing and way
+    landings, keepouts = {}, []
+    for pin in sorted(pins):
+        edge = next(element for element in routes[pin] if graph.way_pin.get(element) == pin)
+        landings[pin] = graph.drawn(edge, pin)[0]
+        keepouts += [with_net(shape, f"way:{pin}") for shape in graph.reserved[edge]]
+
     # draw every route, then check the whole with the spacing checks
     added = {net: [shape for element in routes[net] if element >= graph.node_count
-                   for shape in graph.drawn(element, net)] for net in order}
+                   for shape in graph.drawn(element, net) if graph.way_pin.get(element) is None]
+             for net in order}
     final_check(graph, fixed, landings, keepouts, added)
     shapes = [shape for net in order for shape in added[net]]
     shapes += [landings[pin] for pin in sorted(landings)]
-    return Routed(shapes, dict(landings), order, total, keepouts, graph.size_text())
+    return Routed(shapes, landings, order, total, keepouts, graph.size_text())
 
 
 def merged_groups(terminals):
@@ -159,91 +177,9 @@ def add_to_groups(groups, net, shapes):
     groups[net] = kept + [joined]
 
 
-# pin ways
-
-def access_shape(graph, node, net, variant):
-    """Return the Metal1 of a Via1 landing at a node, flat or upright, centred or moved up or down.
-
-    A moved landing has one edge on the edge of a minimum-width wire or
-    strap through the node, which keeps a landing on a strap beside the
-    rails clear of them.
-    """
-    upright, move = divmod(variant, 3)
-    x, y = graph.point(*graph.nodes[node])
-    width, height = graph.via_metal1[::-1] if upright else graph.via_metal1
-    y += (0, 1, -1)[move] * (height - graph.size[METAL1]) / 2
-    return centred("metal1", x, y, width, height, net)
-
-
-def way_shapes(graph, landing, net, up):
-    """Return the Metal2 and Via1 that a block router needs from a landing to the top or bottom edge."""
-    x = (landing.x1 + landing.x2) // 2
-    y = (landing.y1 + landing.y2) // 2
-    half_wire = round(graph.size[METAL2] * 500)
-    half_pad = round(graph.via_metal2[1] * 500)
-    half_via = round(graph.via * 500)
-    owner = f"way:{net}"
-    metal = (Shape("metal2", x - half_wire, y - half_pad, x + half_wire, graph.height, owner) if up else
-             Shape("metal2", x - half_wire, 0, x + half_wire, y + half_pad, owner))
-    return [metal, Shape("via1", x - half_via, y - half_via, x + half_via, y + half_via, owner)]
-
-
-def reserve_ways(graph, fixed, groups, pins):
-    """Give each pin a Via1 landing on a Metal2 track and keep that track's way to an edge free.
-
-    The landing is Metal1 of the pin's net that the router must join. The
-    way is kept out of the cell's own Metal2 of every net, the pin's own
-    included, because a block router reaches the pin through it. Pins
-    with the fewest landings on their own Metal1 choose first; each pin
-    takes a landing on its Metal1 if it can, else the one nearest to it.
-    """
-    occupancy = Occupancy(graph.rules, wide_rails(fixed, graph.width), bins_of(fixed))
-    top = len(graph.ys) - 1
-
-    # list each pin's landings with their ways
-    options = {}
-    for pin in sorted(pins):
-        own = [s for group in groups.get(pin, []) for s in group if s.layer == "metal1"]
-        found = []
-        for node, (layer, xi, yi) in enumerate(graph.nodes):
-            if layer != METAL1 or graph.xs[xi] not in graph.tracks or yi in (0, top):
-                continue
-            for variant in range(ACCESS_VARIANTS):
-                landing = access_shape(graph, node, pin, variant)
-                if not graph.inside(landing):
-                    continue
-                judged = occupancy.open_gaps([landing])
-                if judged is None or judged[0]:
-                    continue
-                reach = min((distance(landing, s) for s in own), default=0.0)
-                for up in (True, False):
-                    way = way_shapes(graph, landing, pin, up)
-                    length = way[0].height
-                    found.append(((reach, length, yi, xi, variant, not up), landing, way))
-        found.sort(key=lambda item: item[0])
-        options[pin] = found
-
-    # reserve in order of fewest landings on the pin's own Metal1
-    chosen, keepouts = {}, []
-    for pin in sorted(pins, key=lambda p: (sum(1 for item in options[p] if item[0][0] == 0), p)):
-        for _, landing, way in options[pin]:
-            if any(graph.rules.conflict(a, b) for a in way for b in keepouts if a.layer == b.layer):
-                continue
-            if not occupancy.clear([landing]):
-                continue
-            chosen[pin] = landing
-            keepouts += way
-            occupancy.add([landing])
-            break
-        else:
-            raise RouteError([pin], f"pin {pin} has no Via1 landing on a Metal2 track with a free Metal2 way "
-                                    f"to the cell's top or bottom edge")
-    return chosen, keepouts
-
-
 # negotiation
 
-def negotiate(graph, order, node_groups, passes, metal2):
+def negotiate(graph, order, node_groups, passes, metal2, growth, history_cost):
     """Route every net in order, pass after pass, until no two nets share room.
 
     Each pass routes every net again. Using an element beside another
@@ -259,7 +195,7 @@ def negotiate(graph, order, node_groups, passes, metal2):
     routes = {}
     unfinished = []
     for number in range(passes):
-        present = PRESENT_COST * PRESENT_GROWTH ** number
+        present = PRESENT_COST * growth ** number
         failed = []
         for net in order:
             old = routes.pop(net, None)
@@ -272,21 +208,27 @@ def negotiate(graph, order, node_groups, passes, metal2):
             routes[net] = found
             enter(graph, users, net, found)
 
-        # find the elements where nets still clash
+        # find the elements where nets still clash, and a pin's own metal across its way
         clashing = {}
         for net in order:
-            for element in routes.get(net, ()):
+            route_elements = routes.get(net, ())
+            for element in route_elements:
                 crowd = users[element]
                 if len(crowd) > 1 or net not in crowd:
                     clashing.setdefault(net, []).append(element)
+                blocked = graph.way_blocks.get(element) if graph.way_pin.get(element) == net else None
+                across = [other for other in route_elements if other in blocked] if blocked else []
+                if across:
+                    clashing.setdefault(net, []).extend(across)
         print(f"exvalo route: pass {number + 1}{' with Metal2' if metal2 else ''}: "
               f"{len(failed)} nets without a path, {len(clashing)} nets clashing", flush=True)
         if not failed and not clashing:
             return routes, number + 1, []
         for elements in clashing.values():
             for element in elements:
-                history[element] += HISTORY_COST
+                history[element] += history_cost
         unfinished = sorted(set(failed) | set(clashing))
+        graph.last_routes = (dict(routes), clashing)
     return None, passes, unfinished
 
 
@@ -314,14 +256,28 @@ def leave(graph, users, net, elements):
 
 
 def route_net(graph, usable, net, groups, present, history, users):
-    """Join a net's groups one by one, nearest first.
+    """Join a net's groups one by one, growing a tree from each group in turn until one joins them all.
 
     groups holds each group's nodes and shapes. Returns the edges of the
     route in order, empty for a net that is joined already, or None when
-    a group cannot be reached.
+    no start reaches every group. The start matters because each step
+    must fill its gaps to the tree so far, so a tree grown from one group
+    may wall itself off from another that a tree from elsewhere reaches.
     """
     if not groups or any(not nodes for nodes, _ in groups):
         return None
+    for start in range(len(groups)):
+        # a tree cannot grow out of a pin's node
+        if all(graph.layer[node] == PIN for node in groups[start][0]):
+            continue
+        found = grow_tree(graph, usable, net, groups[start:] + groups[:start], present, history, users)
+        if found is not None:
+            return found
+    return None
+
+
+def grow_tree(graph, usable, net, groups, present, history, users):
+    """Join a net's groups one by one to a tree grown from the first group, nearest first."""
     tree = set(groups[0][0])
     pending = [(set(nodes), shapes) for nodes, shapes in groups[1:]]
     drawn = []
@@ -406,7 +362,7 @@ def search(graph, usable, net, sources, targets, members, ahead, present, histor
                 return path, node
             flaws.add(flaw)
             continue
-        if cost > best[node]:
+        if cost > best[node] or graph.layer[node] == PIN:
             continue
 
         # step to each neighbour
