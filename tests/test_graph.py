@@ -80,13 +80,13 @@ def test_edge_at_spacing_from_a_fixed_shape(layer, layer_number, width, space, n
                                             template_values):
     rules = template_values["rules"]
 
-    # a vertical edge at x = 1.2, on a block track, between the lanes at 0.82 and 1.37
+    # a vertical edge at x = 1.2, on a block track, between the lanes at 0.82 and 1.16
     wall_x = 1.2 + rules[width] / 2 + rules[space] + offset
     wall = box(layer, wall_x, 0.6, wall_x + 0.3, 1.6, "B")
     print(f"{layer} wall {rules[space] + offset:.3f} um from the edge, {name} is {rules[space]}", flush=True)
     graph = graph_with(template_values, [wall])
     edge = edge_between(graph, (layer_number, column(graph, 1.2), lane(graph, 0.82)),
-                        (layer_number, column(graph, 1.2), lane(graph, 1.37)))
+                        (layer_number, column(graph, 1.2), lane(graph, 1.16)))
     assert usable_by(graph, edge, "A") is usable
 
 
@@ -114,7 +114,7 @@ def test_own_shape_too_close_is_a_gap_to_fill(template_values):
     print("own Metal1 wall just inside M1.b", flush=True)
     graph = graph_with(template_values, [wall])
     edge = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 0.82)),
-                        (METAL1, column(graph, 1.2), lane(graph, 1.37)))
+                        (METAL1, column(graph, 1.2), lane(graph, 1.16)))
     assert usable_by(graph, edge, "A")
     assert not usable_by(graph, edge, "B")
     assert graph.own_gaps[(edge, "A")]
@@ -127,7 +127,7 @@ def test_metal2_columns_conflict_only_closer_than_m2_b(apart, conflicting, templ
     print(f"two Metal2 columns {apart} um apart", flush=True)
     graph = graph_with(template_values, [], lanes=(1.2, round(1.2 + apart, 3)))
     edges = [edge_between(graph, (METAL2, column(graph, x), lane(graph, 0.82)),
-                          (METAL2, column(graph, x), lane(graph, 1.37))) for x in (1.2, round(1.2 + apart, 3))]
+                          (METAL2, column(graph, x), lane(graph, 1.16))) for x in (1.2, round(1.2 + apart, 3))]
     assert (edges[1] in graph.conflicts[edges[0]]) is conflicting
     assert (edges[0] in graph.conflicts[edges[1]]) is conflicting
 
@@ -135,19 +135,19 @@ def test_metal2_columns_conflict_only_closer_than_m2_b(apart, conflicting, templ
 def test_metal1_lanes_at_the_lane_pitch_do_not_conflict(template_values):
     graph = graph_with(template_values, [])
 
-    # horizontal edges on the lanes at 2.08 and 2.42, 0.34 apart
+    # horizontal edges on the lanes at 1.84 and 2.18, 0.34 apart
     print("Metal1 edges on neighbouring lanes", flush=True)
-    low = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 2.08)),
-                       (METAL1, column(graph, 1.2) + 1, lane(graph, 2.08)))
-    high = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 2.42)),
-                        (METAL1, column(graph, 1.2) + 1, lane(graph, 2.42)))
+    low = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 1.84)),
+                       (METAL1, column(graph, 1.2) + 1, lane(graph, 1.84)))
+    high = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 2.18)),
+                        (METAL1, column(graph, 1.2) + 1, lane(graph, 2.18)))
     assert high not in graph.conflicts[low]
 
     # but a vertical edge one fine step beside another does
-    first = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 2.08)),
-                         (METAL1, column(graph, 1.2), lane(graph, 2.42)))
-    second = edge_between(graph, (METAL1, column(graph, 1.2) + 3, lane(graph, 2.08)),
-                          (METAL1, column(graph, 1.2) + 3, lane(graph, 2.42)))
+    first = edge_between(graph, (METAL1, column(graph, 1.2), lane(graph, 1.84)),
+                         (METAL1, column(graph, 1.2), lane(graph, 2.18)))
+    second = edge_between(graph, (METAL1, column(graph, 1.2) + 3, lane(graph, 1.84)),
+                          (METAL1, column(graph, 1.2) + 3, lane(graph, 2.18)))
     assert second in graph.conflicts[first]
     assert second in graph.notches[first]
 
@@ -244,15 +244,15 @@ def test_offender_names_the_rule_of_a_clash(template_values):
 
 def test_pin_without_a_landing_fails_naming_it(template_values):
     width = 1.92
-    graph = Graph(template_values, width, [0.96])
 
     # cover the whole cell's inside with Metal1 of another net
     blanket = box("metal1", 0.09, 0.40, width - 0.09, 2.96, "W")
     pad = box("metal1", 0.88, 1.29, 1.04, 1.45, "P")
-    fixed = rails(template_values, width) + [blanket]
-    print("reserving a way for a pin under a blanket", flush=True)
+    fixed = rails(template_values, width) + [blanket, pad]
+    terminals = [route.Terminal("P", [pad]), route.Terminal("W", [blanket])]
+    print("routing a pin under a blanket", flush=True)
     with pytest.raises(route.RouteError) as error:
-        route.reserve_ways(graph, fixed, {"P": [[pad]], "W": [[blanket]]}, ["P"])
+        route.route(template_values, width, [0.96], fixed, terminals, ["P"])
     assert error.value.nets == ["P"]
     assert "pin P" in str(error.value)
 
@@ -260,20 +260,20 @@ def test_pin_without_a_landing_fails_naming_it(template_values):
 @pytest.mark.parametrize("pad_x", [0.72, 1.68])
 def test_landing_sits_on_the_pins_own_metal(pad_x, template_values):
     width = 2.4
-    graph = Graph(template_values, width, [pad_x])
-    pad = box("metal1", pad_x - 0.13, 1.29, pad_x + 0.13, 1.45, "P")
+    pad = box("metal1", pad_x - 0.13, 1.43, pad_x + 0.13, 1.59, "P")
     fixed = rails(template_values, width) + [pad]
-    print(f"reserving a way for a pin pad at x = {pad_x}", flush=True)
-    landings, keepouts = route.reserve_ways(graph, fixed, {"P": [[pad]]}, ["P"])
-    landing = landings["P"]
+    print(f"routing a pin pad at x = {pad_x}", flush=True)
+    routed = route.route(template_values, width, [pad_x], fixed, [route.Terminal("P", [pad])], ["P"])
+    landing = routed.access["P"]
     assert landing.touches(pad)
     assert (landing.x1 + landing.x2) // 2 == nm(pad_x)
-    assert {s.layer for s in keepouts} == {"metal2", "via1"}
-    metal = [s for s in keepouts if s.layer == "metal2"][0]
+    assert {s.layer for s in routed.keepouts} == {"metal2", "via1"}
+    assert {s.net for s in routed.keepouts} == {"way:P"}
+    metal = [s for s in routed.keepouts if s.layer == "metal2"][0]
     assert metal.y1 == 0 or metal.y2 == nm(template_values["row"]["height"])
 
 
-ONE_PASS = "after 1 on Metal1, 1 with Metal2 passes"
+ONE_PASS = "after 1 on Metal1, 1 with Metal2 passes in each of 3 negotiations"
 
 
 @pytest.mark.parametrize("name, folder, detail", [("tgate", "tests/cases", ONE_PASS),

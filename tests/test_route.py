@@ -52,8 +52,8 @@ def walled_case(template_values, walled=True):
     """
     width = 1.92
     lanes = [0.24, 0.96, 1.68]
-    left = box("metal1", 0.16, 1.30, 0.32, 1.46, "A")
-    right = box("metal1", 1.60, 1.30, 1.76, 1.46, "A")
+    left = box("metal1", 0.16, 1.42, 0.32, 1.58, "A")
+    right = box("metal1", 1.60, 1.42, 1.76, 1.58, "A")
     fixed = rails(template_values, width) + [left, right]
     terminals = [route.Terminal("A", [left]), route.Terminal("A", [right])]
 

@@ -135,7 +135,9 @@ def test_table_rows_give_the_area_against_the_kit(work_tree, template_values):
     table, site = widths.rows(work_tree, template_values, names={"exvalo_and2_1", "exvalo_tap"})
     found = {row["cell"]: row for row in table}
 
-    # hand: 5.28 um by 3.36 um against the kit's 2.40 um by 3.78 um
-    assert found["exvalo_and2_1"]["ratio"] == pytest.approx(round(5.28 * 3.36 / (2.40 * 3.78), 2))
+    # hand: the committed LEF's width by 3.36 um against the kit's 2.40 um by 3.78 um
+    drawn = widths.lef_sizes(work_tree / "lef" / "exvalo_and2_1.lef")["exvalo_and2_1"][0]
+    assert found["exvalo_and2_1"]["drawn"] == drawn
+    assert found["exvalo_and2_1"]["ratio"] == pytest.approx(round(drawn * 3.36 / (2.40 * 3.78), 2))
     assert found["exvalo_and2_1"]["target"] == 8
     assert found["exvalo_tap"]["bound"] is None and found["exvalo_tap"]["kit"] is None

@@ -8,8 +8,9 @@ from .template import TemplateError
 POLY, METAL1, METAL2, PIN = 0, 1, 2, 3
 LAYER_NAMES = {POLY: "poly", METAL1: "metal1", METAL2: "metal2"}
 
-# Via1 landings tried at a pin node: flat and upright, each centred, up and down
-ACCESS_VARIANTS = 6
+# Via1 landings of a pin's way edges: flat and upright, each centred,
+# moved up and moved down, which lets a landing sit on a strap beside a rail
+ACCESS_VARIANTS = ((False, 0), (False, 1), (False, -1), (True, 0), (True, 1), (True, -1))
 
 # cost per nanometre on each layer, and per via
 LAYER_COST = {POLY: 3, METAL1: 1, METAL2: 6}
@@ -183,7 +184,7 @@ class Graph:
             layer, xi, yi = key
             if layer != METAL1 or self.xs[xi] not in self.tracks or yi in (0, top):
                 continue
-            for variant in range(ACCESS_VARIANTS):
+            for variant in ACCESS_VARIANTS:
                 landing = self.access_shape(key, variant)
                 if not self.inside(landing):
                     continue
@@ -204,14 +205,15 @@ class Graph:
     def access_shape(self, key, variant):
         """Return the Metal1 of a Via1 landing at a node, flat or upright, centred or moved up or down.
 
-        A moved landing has one edge on the edge of a minimum-width wire or
-        strap through the node, which keeps a landing on a strap beside the
-        rails clear of them.
+        variant holds whether the landing stands upright and its move: 0
+        centred, 1 up, -1 down. A moved landing has one edge on the edge
+        of a minimum-width wire or strap through the node, which keeps a
+        landing on a strap beside the rails clear of them.
         """
-        upright, move = divmod(variant, 3)
+        upright, move = variant
         x, y = self.point(*key)
         width, height = self.via_metal1[::-1] if upright else self.via_metal1
-        y += (0, 1, -1)[move] * (height - self.size[METAL1]) / 2
+        y += move * (height - self.size[METAL1]) / 2
         return centred("metal1", x, y, width, height)
 
     def way_shapes(self, landing, up):

@@ -124,21 +124,21 @@ def route(template, width, x_lanes, fixed, terminals, pins, order=None, allow_me
     stages = [(False, METAL1_PASSES if allow_metal2 else (iterations or PASSES))]
     if allow_metal2:
         stages.append((True, PASSES))
-    done, failed, total, routes = [], [], 0, None
+    failed, total, routes = [], 0, None
+    stages = [(metal2, min(passes, iterations) if iterations else passes) for metal2, passes in stages]
     for growth, history in NEGOTIATIONS:
         for metal2, passes in stages:
-            passes = min(passes, iterations) if iterations else passes
             routes, used, failed = negotiate(graph, order, node_groups, passes, metal2, growth, history)
             total += used
             if routes is not None:
                 break
-            done.append(f"{passes} with Metal2" if metal2 else f"{passes} on Metal1")
         if routes is not None:
             break
         print(f"exvalo route: negotiation with growth {growth} and history {history} left "
               f"{', '.join(failed)} unrouted", flush=True)
     else:
-        raise RouteError(failed, "after " + ", ".join(done) + " passes")
+        done = ", ".join(f"{passes} with Metal2" if metal2 else f"{passes} on Metal1" for metal2, passes in stages)
+        raise RouteError(failed, f"after {done} passes in each of {len(NEGOTIATIONS)} negotiations")
 
     # each pin's landing and way
     landings, keepouts = {}, []
