@@ -12,9 +12,9 @@ module exvalo_and2_1 (A, B, X);
     // delays from the Liberty tables
     specify
         // typ Liberty, pin X related_pin A: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (A +=> X) = (0.271357, 0.237842);
+        (A +=> X) = (0.281682, 0.246109);
         // typ Liberty, pin X related_pin B: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (B +=> X) = (0.308614, 0.331368);
+        (B +=> X) = (0.290823, 0.308792);
     endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module exvalo_inv_1 (A, Y);
     // delays from the Liberty tables
     specify
         // typ Liberty, pin Y related_pin A: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (A -=> Y) = (0.193005, 0.173104);
+        (A -=> Y) = (0.192373, 0.17258);
     endspecify
 endmodule
 `endcelldefine

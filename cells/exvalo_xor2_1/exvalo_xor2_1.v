@@ -12,9 +12,9 @@ module exvalo_xor2_1 (A, B, X);
     // delays from the Liberty tables
     specify
         // typ Liberty, pin X related_pin A: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (A => X) = (0.321249, 0.328289);
+        (A => X) = (0.319668, 0.32049);
         // typ Liberty, pin X related_pin B: cell_rise and cell_fall at index_1 0.174 ns, index_2 0.039 pF
-        (B => X) = (0.401676, 0.406322);
+        (B => X) = (0.352794, 0.355551);
     endspecify
 endmodule
 `endcelldefine
