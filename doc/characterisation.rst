@@ -514,12 +514,12 @@ point, in the unit tests of ``tests/test_char_checks.py``.
        is VDD^2 times the capacitance that the output switches, taken from
        the extracted netlist. It adds the junctions of the two drains from
        their extracted area and perimeter with the kit's JUNCAP2 values
-       (0.809 fF), the wiring capacitors to the supplies (0.373 fF), the
-       wiring capacitor to A counted twice (0.094 fF) and the gate-drain
+       (0.606 fF), the wiring capacitors to the supplies (0.451 fF), the
+       wiring capacitor to A counted twice (0.127 fF) and the gate-drain
        overlap and fringe of both devices counted twice (1.630 fF). That is
-       2.906 fF and 4.185 fJ. Liberty's ``rise_power`` is 3.840 fJ, 0.917
+       2.814 fF and 4.053 fJ. Liberty's ``rise_power`` is 3.801 fJ, 0.938
        of the hand value, inside the test's bound of 0.65 to 1.5. Its
-       ``fall_power`` is -0.381 fJ and must stay under a quarter of the
+       ``fall_power`` is -0.509 fJ and must stay under a quarter of the
        rise, so a factor of 2 or swapped rise and fall fails. The fall is
        negative because the charge that A's rising edge couples into VDD
        flows back into the supply.
@@ -534,8 +534,8 @@ point, in the unit tests of ``tests/test_char_checks.py``.
        ``test_specify_checker_refuses_*`` tests
    * - Delay against a finer step
      - exvalo_inv_1 at typ, 0.174 ns and 0.039 pF, with 100 steps and with
-       1,000 steps per window. Rise 192.655 ps against 192.564 ps, fall
-       172.813 ps against 172.945 ps, inside the test's 1 % or 1 ps.
+       1,000 steps per window. Rise 192.373 ps against 192.335 ps, fall
+       172.580 ps against 172.751 ps, inside the test's 1 % or 1 ps.
      - ``test_delay_at_a_tenth_of_the_time_step``
 
 Pin capacitance has no own check, because signoff's ``arcs`` check

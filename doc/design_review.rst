@@ -378,8 +378,9 @@ Findings R26 to R30
 
 The review of the layout generator change added R26 to R30. The graph
 router and the keep-going build cover R28 and R30. The lower bound of
-each cell's width covers R27. R26 and R29 belong to the chains and
-staggered gate contacts of the generator, which are not built yet.
+each cell's width covers R27. The router's gate contacts cover R26. The
+chains cover R29 for transmission gates and twins, and the pairing of
+series branches that it asks for is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +399,14 @@ staggered gate contacts of the generator, which are not built yet.
      - Staggered pads in the pMOS band only, beside fingers narrow enough
        for the pad's level. An nMOS-band pad only beside a supply junction.
        A crossing strap elsewhere keeps 0.78 um.
-     - Not built yet. The generator still draws one gate contact line
+     - The router places every gate contact, on a lane that the graph
+       allows beside the fixed shapes, so no second contact row is drawn
+       in the nMOS band and a contact in the pMOS band sits only under a
+       finger narrow enough for its lane. ``tests/test_graph.py``,
+       ``test_gate_contact_under_a_pmos_finger_keeps_gat_d_and_cnt_e``,
+       checks the limits at 1.84 and 2.18 um, and ``tests/test_route.py``
+       finds contacts in the pMOS band of ``exvalo_xor2_1``, which signoff's
+       drc and lvs judge. The issue's four separate pad cases are not built
        (``release1:layout:staggered_contacts``).
    * - R27
      - The first target of 7 sites for ``exvalo_and2_1`` lay below the
@@ -411,8 +419,8 @@ staggered gate contacts of the generator, which are not built yet.
      - ``tests/test_widths.py``, which checks the bounds of
        ``exvalo_and2_1`` (3.81 um, one nMOS break) and ``exvalo_xor2_1``
        (3.87 um, no break) against hand sums, and the width table in
-       ``doc/template.rst``. The drawn widths miss their targets
-       (``release1:width:exvalo_and2_1``, ``release1:width:exvalo_xor2_1``).
+       ``doc/template.rst``. Both cells are drawn at their bound, 8 and 9
+       sites.
    * - R28
      - The layout row of the budget could not hold the cells it must
        build, because the maze router's time grew fast with the column
@@ -451,9 +459,13 @@ staggered gate contacts of the generator, which are not built yet.
      - Series branches are paired device by device from their common end
        nets, 0 loops get one-row segments, and the longer row sets the
        width.
-     - Not built yet (``release1:layout:chains``). The lower bound treats
-       each row alone, so it holds for ``exvalo_maj3_1`` (9.81 um) without
-       the pairing.
+     - A transmission gate's nMOS and pMOS, and a 1 loop's pMOS with its
+       twin nMOS from VDD, share one column, paired by their diffusion
+       nets. ``tests/test_place_cells.py`` checks that ``exvalo_xor2_1``
+       forms one chain in each row and that ``exvalo_and2_1`` keeps only
+       the one nMOS break. Series branches are not paired yet
+       (``release1:layout:chains``). The lower bound treats each row alone,
+       so it holds for ``exvalo_maj3_1`` (9.81 um) without the pairing.
 
 Cases from the second review
 ----------------------------
@@ -599,12 +611,10 @@ this page names as not built yet.
      - The free Metal1 tracks are counted and the rail width chosen when
        the full adder is drawn (R13).
    * - ``release1:layout:chains``
-     - The placer does not yet build chains of segments or pair series
-       branches (R29).
+     - The placer does not yet pair series branches (R29).
    * - ``release1:layout:staggered_contacts``
-     - The generator still draws one gate contact line (R26).
-   * - ``release1:width:exvalo_and2_1``, ``release1:width:exvalo_xor2_1``
-     - The drawn cells are wider than their targets (R27).
+     - The issue's four pad cases are not built as separate test cases
+       (R26).
    * - ``release1:liberty:*``
      - A cell without Liberty and Verilog views, one row per cell, until
        it is laid out and characterised (R12).

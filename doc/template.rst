@@ -56,10 +56,10 @@ row gets taps from OpenROAD's ``tapcell``.
        margin together give NW.c at the cell's sides. Kept.
    * - Gate contact line
      - y = 1.37
-     - Cnt.e (0.14): the contact spans 1.29 to 1.45 and keeps 0.22 from the
+     - Used only by the parts of a large cell (see "Large cells in parts").
+       Cnt.e (0.14): the contact spans 1.29 to 1.45 and keeps 0.22 from the
        nMOS band and 0.24 from the pMOS band. The poly pad is 0.30 square
-       (Cnt.d, 0.07). Moved down 0.01 from the trial so that a flat Via1
-       landing on the lane above keeps M1.b from every gate pad.
+       (Cnt.d, 0.07). The router adds a lane on it for those parts.
    * - pSD band
      - 1.39 to 3.18, full cell width
      - Covers Magic's own pSD, which reaches pSD.i (0.30) around every pMOS
@@ -70,15 +70,19 @@ row gets taps from OpenROAD's ``tapcell``.
      - Half of Act.b, Gat.b and M1.b, so two abutted cells keep the full
        spacing.
    * - Router lanes
-     - y = 0.48, 0.82, 1.37, 1.74, 2.08, 2.42, 2.76, and x every 0.06
-     - On the contact rows of both bands and on the gate contact line, at
-       least M1.a plus M1.b (0.34) apart. The lane at 1.74 lies in the gap
-       above the gate pads. The x lanes add the gate and contact positions
-       and the Metal2 tracks to a 0.06 um step. A lane beside each rail
-       (y = 0.25 and 3.11) takes a Via1 whose Metal1 meets the rail. The
-       router draws no long horizontal Metal1 closer than M1.e to a rail.
+     - y = 0.48, 0.82, 1.16, 1.50, 1.84, 2.18, 2.76, and x every 0.06
+     - At least M1.a plus M1.b (0.34) apart. 0.48 and 2.76 run through the
+       first nMOS and pMOS contact of a finger, 0.82 through the second
+       nMOS contact. 1.16 and 1.50 lie in the gap and 1.84 and 2.18 in the
+       pMOS band's free room above narrow fingers, where the router may put
+       a gate contact (see "Gate contacts"). 1.50 is the one lane where a
+       gate contact fits between a 0.74 um nMOS and a 1.12 um pMOS finger.
+       The x lanes add the gate and contact positions and the Metal2
+       tracks to a 0.06 um step. A lane beside each rail (y = 0.25 and
+       3.11) takes a Via1 whose Metal1 meets the rail. The router draws no
+       long horizontal Metal1 closer than M1.e to a rail.
    * - Metal2 rows
-     - y = 0.25, 0.82, 1.37, 2.08, 2.76
+     - y = 0.25, 0.82, 1.50, 2.18, 2.76
      - Horizontal Metal2 inside a cell runs only here, at least Mn.a plus
        Mn.b (0.41) apart and Mn.b/2 inside the cell's edges. The template
        check refuses rows closer than that.
@@ -109,12 +113,18 @@ Where two fingers of different widths share diffusion, the wider finger's
 diffusion runs Act.c (0.23 um) past its gate before it steps down, and the
 step keeps Gat.d from the narrower gate.
 
-Every poly column is contacted on the gate contact line before routing.
-A contact strap of a signal net, or of a supply in the other band (the twin
-nMOS of a 1 loop takes VDD in the nMOS band), sits at least 0.39 um from
-the next gate's centre: half a gate pad's Metal1, M1.b and half a minimum
-wire. Its Metal1 can then cross the gap between the gate pads. Supply
-straps that run to their own rail keep the least contact pitch.
+The placer sets each row as a chain of fingers that share diffusion. The
+nMOS and pMOS of each transmission gate, which join the same two nets under
+different gates, stand in one column, and so do a 1 loop's pMOS and its twin
+nMOS from VDD. The other fingers are paired by gate. The column order is
+searched in full up to eight columns and by a seeded local search above,
+and each row's flips share the most diffusion. A contact then sits at the
+least pitch from both gates beside it (0.285 um from a narrow gate, 0.255
+um from a wide one), because the router places the gate contacts where the
+straps leave room (see "Gate contacts"). Where the router cannot finish a
+cell at that pitch, the cell is placed again with 0.39 um between a signal
+contact and the next gate, half a gate pad's Metal1, M1.b and half a
+minimum wire, so that a strap can pass a pad on the same level.
 
 Routing
 -------
@@ -180,20 +190,26 @@ routes are drawn, counted and checked by their edges.
      - V1.c and V1.c1. An upright Via1 has no long horizontal Metal1, so it
        can land beside a rail.
 
-Before routing, each input and output pin gets its Via1 landing on one of
-the block's Metal2 tracks, and the track's Metal2 from the landing to the
-cell's top or bottom edge is kept out of the cell's own Metal2, the pin's
-own net included. The landing is Metal1 of the pin's net, which the router
-must join. Pins with the fewest landings on their own Metal1 choose first,
-and each takes a landing on its own Metal1 where it can, else the nearest
-one, with the shorter way out first. A pin that gets no landing fails the
-layout with its name.
+Each input and output pin needs a Via1 landing on one of the block's
+Metal2 tracks and that track's Metal2 from the landing to the cell's top or
+bottom edge, free of the cell's own Metal2, the pin's own net included. The
+graph holds a way edge for each pin from every Metal1 node on a track to
+the pin's own node, flat or upright, centred or moved up or down, with the
+way out to either edge. The way edge draws the landing's Metal1, and its
+Via1 and Metal2 way are reserved: they conflict with every net's shapes
+and are never drawn. The pin's node is one more terminal of its net, so
+the ways are negotiated with the routes. A pin whose way edges are all
+refused beside the fixed shapes fails the layout with its name.
 
-The nets are then routed by negotiation (PathFinder). Each pass routes
-every net again, in a fixed order. A net may use an edge in another net's
-conflict set at a cost that starts at 1,000 and grows by 1.4 times each
-pass, and every edge where routes still clash after a pass costs 2,000
-more in every later pass, so the nets settle apart. A search checks, at
+The nets are routed by negotiation (PathFinder). Each pass routes every net
+again, in a fixed order. A net may use an edge in another net's conflict
+set at a cost that starts at 1,000 and grows by a fixed factor each pass,
+and every edge where routes still clash after a pass costs a fixed amount
+more in every later pass, so the nets settle apart. A pin's own Metal2
+across its way counts as a clash. A net is grown from each of its terminals
+in turn until one tree reaches them all, because each step must fill its
+gaps to the tree so far and a tree from one terminal can wall itself off
+from another. A search checks, at
 each step, that the new edge leaves no notch with the path's last edges,
 the net's route so far and the net's fixed shapes, apart from notches
 along one lane, which a straight run fills. It checks every notch of the
@@ -201,8 +217,12 @@ whole path when the path arrives. When every path that arrives leaves a notch,
 the edges at fault are left out and the search runs again, at most eight
 times. The router tries four passes on Metal1 alone first, so that Metal2
 stays out where Metal1 can finish, and then up to 50 passes with Metal2.
-The passes are fixed counts, so a run is deterministic, and
-``exvalo layout --passes N`` caps them.
+Whether a dense cell settles depends on the growth and the history cost in
+no simple way, so a cell that one negotiation leaves clashing gets the next
+of three, each from the start: growth 1.25 and history 2,000, then 1.15 and
+4,000, then 1.1 and 2,000. On this landing ``exvalo_xor2_1`` finishes in the
+first and ``exvalo_and2_1`` in the second. The passes are fixed counts, so a
+run is deterministic, and ``exvalo layout --passes N`` caps them.
 
 A net that cannot finish within the passes fails the layout with its name,
 and no layout is written. When every net has finished, the whole route is
@@ -219,6 +239,47 @@ After routing, every Metal1 and Metal2 piece under the kit's least area
 piece that cannot be stretched fails the layout. ``exvalo layout`` prints
 the graph's size, the passes and the processor time of each cell. Metal2
 inside a cell is an obstruction in its LEF.
+
+Gate contacts
+-------------
+
+The router places every gate contact of a cell in one piece. Each gate's
+poly runs over its finger with its endcaps, on across the gap where one
+column holds both fingers of one gate, and on to the first lane past its
+endcap where a column holds two gates. The graph holds poly on every lane,
+vertical and horizontal, and a poly contact with a flat or upright Metal1
+pad at every poly node. Its legality check keeps routed poly off the
+diffusion by Gat.d and off the diffusion contacts by Cnt.f, and a poly
+contact off the diffusion by Cnt.e, so a contact in the pMOS band's free
+room sits only under a finger narrow enough for its lane.
+
+.. list-table:: Gate contact levels
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Lane (um)
+     - Widest pMOS finger above a contact (um)
+     - Governing rule
+   * - 1.84
+     - 0.82
+     - Gat.d (0.07) from the poly pad's top at 1.99 and Cnt.e (0.14) from
+       the contact's top at 1.92, both to 2.06
+   * - 2.18
+     - 0.48
+     - The same from 2.33 and 2.26, both to 2.40
+
+``tests/test_graph.py`` checks both limits with a finger at the limit and
+one 0.005 um wider. A transmission gate pair whose gates cross between its
+two columns, as in ``exvalo_xor2_1``, gets a poly Z from the router: one
+gate net runs on poly from one column's pMOS half to the other's nMOS half,
+and the other crosses it on Metal1 between two contacts.
+
+Where a net has a contact in both rows of one inner junction, a Metal2
+column joins them before routing, with a flat Via1 on each strap. The nMOS
+landing is raised to keep M1.b from the VSS rail, and each landing is drawn
+0.315 um tall, away from its rail, to hold M1.d on its own. The columns at
+the cell's first and last junction are left to Metal1, which crosses the
+gap there with no gate beyond it.
 
 Split columns
 -------------
@@ -255,11 +316,10 @@ of the column and the pMOS half's to the right.
      - 0.875, 1.27 between two
      - Gat.b between poly pads
 
-The placer draws split columns only where it is asked to, for the parts of
-a large cell. The cells of a single network keep columns paired by gate. A
-trial transmission gate case drawn with a split column passed the kit's DRC
-and LVS through ``signoff run signoff/cell.toml -D cell=tgate --only
-drc,lvs``.
+The values above hold for the parts of a large cell, which keep the gate
+contact line. A cell in one piece draws a split column's halves as two
+separate gates whose contacts the router places, with no pad room beside
+the cut.
 
 Large cells in parts
 --------------------
@@ -480,20 +540,20 @@ column keeps M1.b and, beside the rails, M1.e.
    * - exvalo_inv_1, routed
      - 0 in each of its 3 columns
    * - nand2 test case, routed
-     - 0 in its first 4 columns, 1 in the last
+     - 0 in each of its 4 columns
    * - inv_narrow test case, routed
      - 0, 0, 2
    * - folded test case, routed
-     - 0, 0, 0, 0, 2
+     - 0 in each of its 4 columns
    * - tgate test case, routed
-     - 0 in its first 8 columns, 2 in the last
+     - 0 in each of its 5 columns
    * - exvalo_and2_1, routed
-     - 1 in its third and fourth columns, 0 in the other 9
+     - 1 in its second column, 0 in the other 7
    * - exvalo_xor2_1, routed
-     - 2 in its third column, 1 in its fourth, 0 in the other 12
+     - 0 in each of its 9 columns
 
-Contact straps and gate pads take every track inside a logic cell, so the
-block routes over cells on Metal2 and above. The rail width stays at the
+Contact straps and gate contacts take every track inside a logic cell, so
+the block routes over cells on Metal2 and above. The rail width stays at the
 trial's 0.44 um until the full adder's netlist is counted, as the design
 review's finding R13 asks. A wider choice of 0.30 um would give the cell
 router two more lanes.
@@ -507,46 +567,45 @@ Cell widths
    * - Cell
      - Width (um)
      - Sites
+     - Sites on the gate contact line
    * - exvalo_inv_1
      - 1.44
+     - 3
      - 3
    * - exvalo_tap
      - 0.96
      - 2
+     - 2
    * - nand2 (test case)
-     - 2.40
+     - 1.92
+     - 4
      - 5
    * - inv_narrow (test case)
      - 1.44
      - 3
+     - 3
    * - folded (test case)
-     - 2.40
+     - 1.92
+     - 4
      - 5
    * - tgate (test case)
-     - 4.32
+     - 2.40
+     - 5
      - 9
    * - exvalo_and2_1
-     - 5.28
-     - 11 (the kit's ``sg13g2_and2_1``: 2.40 um, 5 sites of 0.48)
+     - 3.84
+     - 8
+     - 11
    * - exvalo_xor2_1
-     - 6.72
-     - 14 (the kit's ``sg13g2_xor2_1``: 3.84 um, 8 sites of 0.48)
+     - 4.32
+     - 9
+     - 14
 
-The NAND2 grew from 4 to 5 sites when signal straps took the room to
-cross the gap between the gate pads. The transmission gate case uses Metal2:
-the router does not finish it on Metal1 alone within its four passes, and
-finishes it with Metal2, which its LEF covers with obstructions.
-
-``exvalo_and2_1`` has ten devices against the kit cell's six, and it is
-2.2 times as wide. ``exvalo_xor2_1`` has twelve devices and is 1.75 times
-as wide as the kit's. The placer puts forced Metal1 crossings before
-width, because the narrowest orders (10 and 12 sites) did not finish in the
-maze router that came before the graph router, and the orders with the
-fewest crossings did. The graph router keeps the same placements and
-widths. ``exvalo_and2_1`` finishes after 4 passes on Metal1 and 4 with
-Metal2, ``exvalo_xor2_1`` after 4 and 3. Every pin of both cells has its
-Via1 landing and a free Metal2 way to an edge, which the pin access test
-finds in every committed LEF.
+The last column gives the width of the same cell on the earlier generator,
+which contacted every gate on one line before routing. Every cell of the
+table finishes with staggered gate contacts at the least pitch, and every
+pin has its Via1 landing and a free Metal2 way to an edge, which the pin
+access test finds in every committed LEF.
 
 Lower bounds
 ------------
@@ -554,11 +613,12 @@ Lower bounds
 A cell's lower bound is the shortest width that its devices allow on this
 template. Each row of fingers is set in every order and flip, and the
 shortest chain is kept, edge to edge: the sum of its junction pitches from
-``Pitches`` with staggered gate pads, so that a signal contact between two
-gates takes 0.57 um (0.51 um between wide fingers) instead of the 0.78 um
-that a strap needs to pass the gate contact line. The longer row is the
-bound, because a placement that lines both rows up in columns is never
-shorter. The search is exact, over subsets, for rows of up to 16 fingers.
+``Pitches`` with staggered gate contacts, so that a signal contact between
+two gates takes 0.57 um (0.51 um between wide fingers) instead of the 0.78
+um that a strap needs to pass a gate contact on its own level. The longer
+row is the bound, because a placement that lines both rows up in columns is
+never shorter. The search is exact, over subsets, for rows of up to 16
+fingers.
 
 You regenerate the table below with ``make widths`` after ``make views``.
 The drawn width comes from the committed LEF, the kit cell's width from the
@@ -571,31 +631,56 @@ section, "Targets".
 The bounds of ``exvalo_and2_1`` (3.81 um, one break in the nMOS row, whose
 chains end at VSS, ``not_A``, the twin's VDD and X) and of
 ``exvalo_xor2_1`` (3.87 um, both rows one chain) equal the architecture's
-hand sums, which ``tests/test_widths.py`` checks. Both cells are drawn
-wider than their targets, because the generator still pairs columns by gate
-net and draws one gate contact line. Their rows in ``signoff/pending``
-(``release1:width:...``) stay until the drawn width meets the target.
+hand sums, which ``tests/test_widths.py`` checks. Both cells are drawn at
+their bound and their target.
 
-Routed gate contacts, a trial not kept
---------------------------------------
+Before and after
+----------------
 
-A trial on this landing let the router place every gate contact. The
-placer built chains with each transmission gate's nMOS and pMOS in one
-column, each gate ran on poly to the nearest lane past its endcap, and the
-routing graph held poly and poly contacts on every lane. Pins took their
-landings where the routed metal left room. It was run by hand on
-``exvalo_and2_1`` and ``exvalo_xor2_1`` and was not kept:
+``studies/width/run.sh 8cadab2`` compares each redrawn cell's typical
+Liberty and LEF at the parent commit, drawn on the gate contact line, with
+those committed now. Delay is the worst ``cell_rise`` or ``cell_fall`` and
+energy the mean of the ``rise_power`` and ``fall_power`` entries, all at the
+nominal point of the Verilog delays (0.174 ns, 0.039 pF). Every figure comes
+from ``exvalo char`` on the extracted layout, and
+``studies/width/figures.csv`` holds the run's output.
 
-* At the lower bound's pitches (9 sites for both cells), neither cell
-  finished in 4 passes on Metal1 and 50 with Metal2 in any variant run:
-  pin landings reserved before routing or taken after it, on the lanes of
-  this template or with lanes added at 0.87, 1.21, 1.55, 1.89 and 2.23 um.
-* With the crossing room kept at signal contacts (10 sites for both),
-  ``exvalo_and2_1`` finished after 8 passes, and ``exvalo check`` found
-  Gat.c, Gat.f, Cnt.f, Act.b and Cnt.b errors in the kit's DRC and two
-  nMOS devices 0.27 um wide in LVS against 0.24 um, where fingers with
-  dog-bones stand beside a column that has a finger in one row only.
-  ``exvalo_xor2_1`` left ``A`` and ``not_B`` unrouted.
+.. list-table:: Redrawn cells at the nominal point, typical corner
+   :header-rows: 1
+
+   * - Cell
+     - Area before (um2)
+     - Area now (um2)
+     - Worst delay before (ps)
+     - Worst delay now (ps)
+     - Mean arc energy before (fJ)
+     - Mean arc energy now (fJ)
+   * - exvalo_inv_1
+     - 4.84
+     - 4.84
+     - 193.0
+     - 192.4
+     - 1.97
+     - 1.83
+   * - exvalo_and2_1
+     - 17.74
+     - 12.90
+     - 331.4
+     - 308.8
+     - 7.20
+     - 6.67
+   * - exvalo_xor2_1
+     - 22.58
+     - 14.52
+     - 406.3
+     - 355.6
+     - 9.81
+     - 8.64
+
+``exvalo_xor2_1`` loses 36 % of its area, 12 % of its worst delay and 12 % of
+its mean arc energy, ``exvalo_and2_1`` 27 %, 7 % and 7 %. The largest single
+arc energy of ``exvalo_and2_1`` grew from 9.22 fJ to 9.83 fJ.
+``exvalo_inv_1`` keeps its width and changes by its new gate contact only.
 
 Runs
 ----

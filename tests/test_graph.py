@@ -11,7 +11,7 @@ from exvalo import netlist as netlist_reader
 from exvalo.layout import route
 from exvalo.layout.cell import LayoutError, fix_min_area, merged_area, rails
 from exvalo.layout.geometry import Shape, box, nm
-from exvalo.layout.graph import METAL1, METAL2, Graph
+from exvalo.layout.graph import METAL1, METAL2, POLY, Graph
 from exvalo.layout.template import TemplateError
 
 from conftest import ROOT
@@ -238,6 +238,31 @@ def test_offender_names_the_rule_of_a_clash(template_values):
     with pytest.raises(route.GraphError) as error:
         route.final_check(graph, fixed, {}, [], {"B": [second], "A": [first]})
     assert error.value.rule == "M1.b"
+
+
+# gate contacts in the pMOS band's free room
+
+@pytest.mark.parametrize("level, finger", [(2.18, 0.48), (1.84, 0.82)])
+@pytest.mark.parametrize("past, usable", [(0.0, True), (0.005, False)])
+def test_gate_contact_under_a_pmos_finger_keeps_gat_d_and_cnt_e(level, finger, past, usable, template_values):
+    rules = template_values["rules"]
+    top = template_values["pmos"]["band_top"]
+
+    # hand: the poly pad's top and the contact's top both lie at the level plus 0.15 and 0.08,
+    # so a finger may reach down to the level plus Gat.d plus half the pad, Cnt.e plus half the contact
+    pad = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+    assert top - finger == pytest.approx(level + max(pad + rules["Gat_d"], rules["Cnt_a"] / 2 + rules["Cnt_e"]))
+
+    # a pMOS finger of net G's gate over x = 1.2, its diffusion 0.5 um either side
+    width = finger + past
+    diffusion = box("pdiff", 0.7, round(top - width, 3), 1.7, top)
+    gate = box("poly", 1.135, round(top - width - rules["Gat_c"], 3), 1.265, top + rules["Gat_c"], "G")
+    print(f"pMOS finger {width:.3f} um above a gate contact at y = {level}", flush=True)
+    graph = Graph(template_values, 2.4, [1.2], allow_poly=True)
+    graph.judge(rails(template_values, 2.4) + [diffusion, gate], [], ["G"])
+    contact = edge_between(graph, (POLY, column(graph, 1.2), lane(graph, level)),
+                           (METAL1, column(graph, 1.2), lane(graph, level)))
+    assert usable_by(graph, contact, "G") == usable
 
 
 # pin ways

@@ -102,3 +102,40 @@ def test_plain_placement_pairs_columns_by_gate(template_values):
         fingers += fold(device, widest_finger(template_values, device.kind))
     placement = place(fingers, template_values, contact_nets(cell_netlist, fingers))
     assert not any(column.split for column in placement.columns)
+
+
+def chain_placement(name, values):
+    """Place one release cell as build_flat places it first: routed, staggered gate contacts."""
+    cell_netlist = netlist_reader.read(ROOT / "cells" / name / f"{name}.spice")
+    fingers = cell.fingers_of(cell_netlist, values)
+    pins = [port for port in cell_netlist.ports if port not in ("VDD", "VSS")]
+    return place(fingers, values, contact_nets(cell_netlist, fingers), pins, split=True, routed_pads=True,
+                 staggered=True)
+
+
+def breaks(placement, kind):
+    """Count the diffusion breaks of one row, a column without a finger there counting as one."""
+    return sum(1 for junction, _, _ in placement.slots[kind][1:-1] if junction in ("break", "edge"))
+
+
+def test_xor2_forms_one_unbroken_chain_in_each_row(template_values):
+    print("placing exvalo_xor2_1 in chains", flush=True)
+    placement = chain_placement("exvalo_xor2_1", template_values)
+    assert breaks(placement, "p") == 0 and breaks(placement, "n") == 0
+
+    # the crossed pair: both X pass pairs stand in split columns of their own
+    pairs = sorted((column.n.device, column.p.device) for column in placement.columns if column.split)
+    assert pairs == [("XMN_X_1", "XMP_X_1"), ("XMN_X_2", "XMP_X_2")]
+    assert placement.width == pytest.approx(9 * 0.48)
+
+
+def test_and2_keeps_only_the_break_that_its_nmos_row_forces(template_values):
+    print("placing exvalo_and2_1 in chains", flush=True)
+    placement = chain_placement("exvalo_and2_1", template_values)
+    assert breaks(placement, "p") == 0
+    assert breaks(placement, "n") == 1
+
+    # the twin nMOS from VDD pairs with the pMOS that joins the same nets
+    pairs = sorted((column.n.device, column.p.device) for column in placement.columns if column.split)
+    assert pairs == [("XMN_X_1", "XMP_X_1"), ("XMN_X_2", "XMP_X_2")]
+    assert placement.width == pytest.approx(8 * 0.48)

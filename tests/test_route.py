@@ -172,3 +172,9 @@ def test_xor2_builds_under_other_hash_seeds_give_identical_tcl(tmp_path, work_tr
         scripts.append(path.read_bytes())
     assert scripts[0] == scripts[1]
     assert b"paint metal2" in scripts[0]
+
+    # the router puts some gate contacts in the pMOS band's free room, above the band's bottom edge
+    lines = scripts[0].decode().splitlines()
+    contacts = [lines[index - 1].split()[2:6] for index, line in enumerate(lines) if line == "paint polycont"]
+    bottoms = [float(values[1].removesuffix("um")) for values in contacts]
+    assert any(bottom > 1.69 for bottom in bottoms), bottoms

@@ -615,7 +615,11 @@ def place(fingers, template, keep_contact, pins=(), split=False, routed_pads=Fal
 
     keep_contact holds every net that needs a contact wherever it appears in
     diffusion: ports, supplies, gate nets and nets of three or more fingers.
-    With split set, each transmission gate becomes a split column.
+    With split set, each transmission gate becomes a split column. With
+    routed_pads set the router places the gate contacts: a split column
+    takes no pad room, may hold a supply (a 1 loop's pMOS with its twin
+    nMOS), and the cell takes no extra site for its pins. staggered drops
+    the crossing room beside signal contacts too.
     """
     step = template["grid"]["step"]
     site = template["site"]["width"]

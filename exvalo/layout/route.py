@@ -228,7 +228,6 @@ def negotiate(graph, order, node_groups, passes, metal2, growth, history_cost):
             for element in elements:
                 history[element] += history_cost
         unfinished = sorted(set(failed) | set(clashing))
-        graph.last_routes = (dict(routes), clashing)
     return None, passes, unfinished
 
 
