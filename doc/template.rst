@@ -131,9 +131,10 @@ Routing
 
 The cell router works on a routing graph that it builds once for each
 cell (``exvalo/layout/graph.py``). Its nodes lie on the Metal1 lanes, on
-vertical Metal2 columns and, where a caller allows it, on poly in the gap
-between the bands. Its edges join neighbouring nodes along a lane, across
-lanes and through a Via1, flat or upright. Every node and edge is an
+vertical Metal2 columns, on poly on every lane for a cell whose gate
+contacts it places, and one for each pin. Its edges join neighbouring
+nodes along a lane, across lanes and through a Via1 or a poly contact,
+flat or upright, and each pin's node through its way edges. Every node and edge is an
 element with its own shapes, and three relations are computed once from
 the spacing checks of ``exvalo/layout/clearance.py``, which also make the
 final check, so that there is one source of geometric truth.
@@ -145,8 +146,8 @@ final check, so that there is one source of geometric truth.
    * - Relation
      - Meaning
    * - Legality
-     - Which nets may use an element beside the fixed shapes (gate pads,
-       contacts, straps, rails and the pin ways). An element that breaks
+     - Which nets may use an element beside the fixed shapes (gates,
+       diffusion, contacts, straps, Metal2 columns and rails). An element that breaks
        spacing with another net's fixed shape, comes too close to the
        devices or runs long Metal1 beside a rail is not usable by that net.
    * - Conflict set
@@ -182,7 +183,7 @@ routes are drawn, counted and checked by their edges.
        block's tracks alone, ``exvalo_xor2_1`` kept ``not_B`` and
        ``true_B`` unrouted after 4 passes on Metal1 and 80 with Metal2.
    * - Metal2 rows
-     - y = 0.25, 0.82, 1.37, 2.08, 2.76
+     - y = 0.25, 0.82, 1.50, 2.18, 2.76
      - Horizontal Metal2 runs only on these rows, at least Mn.a plus Mn.b
        (0.41) apart. 0.25 is the lane beside the VSS rail.
    * - Via1
@@ -343,18 +344,17 @@ and the full passes, and last with landings on the cell's own pins only. A
 part that fails all three, or a join that does not finish, fails the layout
 with the unrouted nets named, and no layout is written.
 
-The full adder is the reason for parts, and it is not laid out yet. On
-the graph router its parts finish: the XOR part with columns paired by
-gate, the sum and carry parts with landings on their own pins only.
-The join of the three parts, 15.84 um (33 sites) wide, leaves the XOR
-node ``X`` and its complement ``not_X`` unrouted after 4 passes on Metal1
-and 50 with Metal2. Laid out in one piece, with the 14 columns that the
-local search places, eight nets (``CI``, ``X``, ``node_X``, ``not_A``,
-``not_CI``, ``not_CO``, ``not_S`` and ``not_X``) stay unrouted after the same
-passes. Both runs and their times are in the layout time table below.
-``signoff/pending`` lists the cell. The chains and staggered gate contacts
-of the architecture's layout plan, which come next, change the placement
-that these runs route.
+The full adder is the reason for parts, and it is not laid out yet. Its
+parts keep the gate contact line. On this landing the XOR part finishes
+with columns paired by gate and the carry part with split columns, the sum
+part only with landings on its own pins, and the join of the three parts,
+17.76 um wide, leaves ``X``, ``not_A``, ``not_CI`` and ``not_X`` unrouted
+after 4 passes on Metal1 and 50 with Metal2 in each of the three
+negotiations, in 376.3 s of processor time (the layout time study). Laid
+out in one piece by a call of ``build_flat`` by hand, with the local
+search's 14 columns, it leaves twelve nets unrouted with staggered gate
+contacts (292.9 s) and eleven with the crossing room kept (398.5 s).
+``signoff/pending`` lists the cell.
 
 Before the graph router, the join stopped with ``X``, ``not_A`` and
 ``not_X`` unrouted after 5 min 19 s, 17.76 um wide, and runs by hand of
@@ -370,101 +370,98 @@ process each, and writes the processor time of each run (user and system,
 Magic and the parts' processes included) to
 ``studies/layout_time/times.csv``. The table below comes from one run of
 it on this landing, four runs at a time on an eight-core machine, with a
-clone of the parent commit, which holds the grid maze router, as the
-second tree.
+clone of the parent commit, which draws every cell on the gate contact
+line, as the second tree. The run was stopped after 40 minutes of wall
+time, when ``fa_cmos`` had not ended.
 
-.. list-table:: Layout time per cell, graph router against the maze router
+.. list-table:: Layout time per cell, routed gate contacts against the gate contact line
    :header-rows: 1
 
    * - Cell
      - Sites
      - Columns
      - Passes
-     - Graph router (s)
-     - Maze router (s)
-     - Ratio
+     - This landing (s)
+     - Sites on the parent
+     - Parent (s)
    * - exvalo_inv_1
      - 3
      - 1
-     - 1
-     - 1.5
-     - 1.1
-     - 0.7
-   * - exvalo_and2_1
-     - 11
-     - 5
-     - 8
-     - 4.2
-     - 10.4
-     - 2.5
-   * - exvalo_xor2_1
-     - 14
-     - 6
-     - 7
-     - 6.6
-     - 135.6
-     - 20.5
-   * - nand2 (test case)
-     - 5
      - 2
-     - 1
-     - 2.0
-     - 1.2
-     - 0.6
+     - 4.6
+     - 3
+     - 1.5
+   * - exvalo_and2_1
+     - 8
+     - 5
+     - 72
+     - 41.9
+     - 11
+     - 5.0
+   * - exvalo_xor2_1
+     - 9
+     - 6
+     - 39
+     - 35.9
+     - 14
+     - 6.6
+   * - nand2 (test case)
+     - 4
+     - 2
+     - 2
+     - 8.7
+     - 5
+     - 2.1
    * - inv_narrow (test case)
      - 3
      - 1
-     - 1
-     - 1.8
-     - 1.3
-     - 0.7
+     - 2
+     - 5.2
+     - 3
+     - 1.7
    * - folded (test case)
-     - 5
+     - 4
      - 2
      - 1
-     - 2.2
-     - 1.3
-     - 0.6
+     - 6.6
+     - 5
+     - 1.8
    * - tgate (test case)
+     - 5
+     - 3
      - 9
-     - 4
-     - 6
-     - 4.4
-     - 3.4
-     - 0.8
+     - 14.0
+     - 9
+     - 3.7
    * - exvalo_maj3_1
-     - does not finish (A, B, C, VDD, not_A, not_B, not_X, not_X_1, not_X_4, not_X_5, not_X_8)
+     - does not finish (A, B, C, not_A, not_B, not_X, not_X_1, not_X_4, not_X_8)
      - 16
-     - 54
-     - 150.2
+     - 324
+     - 1481.4
+     - does not finish
      - not run
-     - none
-   * - fa_cmos (comparison twin)
-     - does not finish (A, B, CI, S, S_1, S_10, S_11, S_2, S_3, S_4, S_5, S_6, S_7, S_8, S_9, not_A, not_B, not_CI)
-     - 51
-     - 240
-     - 1452.9
-     - not run
-     - none
    * - exvalo_fa_1
-     - does not finish (X, not_X)
+     - does not finish (X, not_A, not_CI, not_X)
      - 14
-     - 231
-     - 45.2
+     - 538
+     - 376.3
+     - does not finish
      - not run
-     - none
+   * - fa_cmos (comparison twin)
+     - did not end; stopped after 35 min of processor time
+     - 51
+     - not counted
+     - over 2115
+     - does not finish
+     - not run
 
-The passes are those that the run printed, over every stage and every
-part that was tried. Building the graph and its relations takes about half
-a second per cell, so the smallest cells take a little longer than before.
-``exvalo_xor2_1``, the slowest cell of the maze router, is about 20 times
-faster and ``exvalo_and2_1`` about 2.5 times. The large cells do not
-finish on the graph router, so their maze router times were not taken
-again in this run. Runs of the maze router on the parent commit, started
-before this study on the same machine, ended ``exvalo_maj3_1`` after
-1,447 s of wall time with twelve nets unrouted, and had not finished
-``fa_cmos`` after 5,562 s of wall time, about 113 minutes of processor
-time in its two parts, when it was stopped.
+The passes are those that the run printed, over every stage, negotiation,
+kind of gate contacts and part that was tried. Each cell now builds a graph with poly on every lane and a way edge
+for each pin, about 7 s and 19 s of processor time for ``exvalo_xor2_1``
+without and with its three pins, so every cell takes longer than on the
+gate contact line. ``exvalo_and2_1`` finishes in the second negotiation.
+A cell that does not finish tries both kinds of gate contacts with three
+negotiations each, which makes its failure slow.
 
 Each layout runs in one process, apart from the parts of a large cell,
 and ``make check`` runs two layouts at a time. The budget's layout row
@@ -693,8 +690,8 @@ The widths, free track counts and pass counts on this page come from
 ``build/signoff/exvalo/report.json``, and each test case is judged by
 ``exvalo check NAME --folder tests/cases --build build/cases --only drc,lvs``
 in ``make check``. The layout times come from one run of
-``studies/layout_time/run.sh`` on this landing, and the full adder's runs
-in parts and in one piece from ``exvalo layout exvalo_fa_1`` and from a
-call of ``build_flat`` on its netlist, by hand on this landing. The
-narrowest orders that did not finish come from the maze router on an
-earlier landing.
+``studies/layout_time/run.sh`` on this landing, stopped as the section
+says, and the full adder's runs in one piece from a call of ``build_flat``
+on its netlist, by hand on this landing. The width table comes from
+``make widths`` and the figures before and after from
+``studies/width/run.sh 8cadab2``, both on this landing.
