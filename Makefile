@@ -36,7 +36,7 @@ PROVED := $(shell $(PYTHON) -c 'from exvalo import library; print(" ".join(n for
 LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/template.toml
 
 # test cases that show the placer and router on netlists outside the library
-CASES := nand2 inv_narrow folded tgate
+CASES := nand2 inv_narrow folded tgate mux2
 
 .PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views widths clean
 

@@ -124,7 +124,13 @@ um from a wide one), because the router places the gate contacts where the
 straps leave room (see "Gate contacts"). Where the router cannot finish a
 cell at that pitch, the cell is placed again with 0.39 um between a signal
 contact and the next gate, half a gate pad's Metal1, M1.b and half a
-minimum wire, so that a strap can pass a pad on the same level.
+minimum wire, so that a strap can pass a pad on the same level. Where that
+does not finish either, the cell is drawn as the earlier generator drew
+it: columns paired by gate, every gate contacted on the gate contact line
+before routing, and the 0.39 um room beside each signal contact. The
+``mux2`` test case, two transmission gates into one output pin, is drawn
+that way, because the router leaves ``B`` and ``Y`` unrouted with its own
+gate contacts.
 
 Routing
 -------
@@ -460,8 +466,11 @@ kind of gate contacts and part that was tried. Each cell now builds a graph with
 for each pin, about 7 s and 19 s of processor time for ``exvalo_xor2_1``
 without and with its three pins, so every cell takes longer than on the
 gate contact line. ``exvalo_and2_1`` finishes in the second negotiation.
-A cell that does not finish tries both kinds of gate contacts with three
-negotiations each, which makes its failure slow.
+A cell that does not finish tries both kinds of its own gate contacts with
+three negotiations each, and then the gate contact line, which makes its
+failure slow. ``mux2``, added after this run, took 145.1 s of processor time in one
+``exvalo layout`` run on this landing, most of it in the two trials that
+fail, and finished in 66 passes in all.
 
 Each layout runs in one process, apart from the parts of a large cell,
 and ``make check`` runs two layouts at a time. The budget's layout row
@@ -589,6 +598,10 @@ Cell widths
      - 2.40
      - 5
      - 9
+   * - mux2 (test case, gate contact line)
+     - 3.36
+     - 7
+     - not drawn before
    * - exvalo_and2_1
      - 3.84
      - 8
@@ -600,9 +613,9 @@ Cell widths
 
 The last column gives the width of the same cell on the earlier generator,
 which contacted every gate on one line before routing. Every cell of the
-table finishes with staggered gate contacts at the least pitch, and every
-pin has its Via1 landing and a free Metal2 way to an edge, which the pin
-access test finds in every committed LEF.
+table but ``mux2`` finishes with staggered gate contacts at the least
+pitch, and every pin has its Via1 landing and a free Metal2 way to an edge,
+which the pin access test finds in every committed LEF.
 
 Lower bounds
 ------------

@@ -23,8 +23,10 @@ LEAST_AREA = {"metal1": ("M1_d", "M1.d"), "metal2": ("Mn_d", "M2.d")}
 # routing passes per stage for a part's first try with split columns
 SPLIT_PASSES = 8
 
-# gate contacts of a cell in one piece, tried in turn
-PAD_TRIALS = ("staggered", "routed")
+# gate contacts of a cell in one piece, tried in turn; the gate contact
+# line last, which draws wider cells but finishes some that the router's
+# own contacts do not
+PAD_TRIALS = ("staggered", "routed", "line")
 
 # border that Magic's GDS output keeps inside a painted via1 area
 MAGIC_VIA1_BORDER = 0.005
@@ -149,7 +151,7 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
     "staggered" where the router places them and signal contacts sit at
     the least pitch, "routed" where the router places them and signal
     contacts keep room for a strap to pass a pad, "line" on one gate
-    contact line before routing. None tries "staggered", then "routed".
+    contact line before routing. None tries them in that order.
     """
     if pads is None:
         for number, trial in enumerate(PAD_TRIALS, start=1):
