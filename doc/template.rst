@@ -127,10 +127,7 @@ contact and the next gate, half a gate pad's Metal1, M1.b and half a
 minimum wire, so that a strap can pass a pad on the same level. Where that
 does not finish either, the cell is drawn as the earlier generator drew
 it: columns paired by gate, every gate contacted on the gate contact line
-before routing, and the 0.39 um room beside each signal contact. The
-``mux2`` test case, two transmission gates into one output pin, is drawn
-that way, because the router leaves ``B`` and ``Y`` unrouted with its own
-gate contacts.
+before routing, and the 0.39 um room beside each signal contact.
 
 Routing
 -------
@@ -468,9 +465,10 @@ without and with its three pins, so every cell takes longer than on the
 gate contact line. ``exvalo_and2_1`` finishes in the second negotiation.
 A cell that does not finish tries both kinds of its own gate contacts with
 three negotiations each, and then the gate contact line, which makes its
-failure slow. ``mux2``, added after this run, took 145.1 s of processor time in one
-``exvalo layout`` run on this landing, most of it in the two trials that
-fail, and finished in 66 passes in all.
+failure slow. ``mux2``, two transmission gates into one output pin with
+their gates crossed, was added after this run. One ``exvalo layout`` run of
+it on this landing finished with staggered gate contacts in 17 passes and
+24.8 s of processor time, 7 sites wide.
 
 Each layout runs in one process, apart from the parts of a large cell,
 and ``make check`` runs two layouts at a time. The budget's layout row
@@ -598,7 +596,7 @@ Cell widths
      - 2.40
      - 5
      - 9
-   * - mux2 (test case, gate contact line)
+   * - mux2 (test case)
      - 3.36
      - 7
      - not drawn before
@@ -613,8 +611,8 @@ Cell widths
 
 The last column gives the width of the same cell on the earlier generator,
 which contacted every gate on one line before routing. Every cell of the
-table but ``mux2`` finishes with staggered gate contacts at the least
-pitch, and every pin has its Via1 landing and a free Metal2 way to an edge,
+table finishes with staggered gate contacts at the least pitch, and every
+pin has its Via1 landing and a free Metal2 way to an edge,
 which the pin access test finds in every committed LEF.
 
 Lower bounds

@@ -139,3 +139,34 @@ def test_and2_keeps_only_the_break_that_its_nmos_row_forces(template_values):
     pairs = sorted((column.n.device, column.p.device) for column in placement.columns if column.split)
     assert pairs == [("XMN_X_1", "XMP_X_1"), ("XMN_X_2", "XMP_X_2")]
     assert placement.width == pytest.approx(8 * 0.48)
+
+
+def test_a_cell_falls_back_to_the_gate_contact_line(template_values, monkeypatch):
+    # refuse every route with the router's own gate contacts, as for a cell that they cannot finish
+    real_route = cell.route
+    tried = []
+
+    def refusing_route(*arguments, **options):
+        tried.append(options["allow_poly"])
+        if options["allow_poly"]:
+            raise cell.RouteError(["Y"], "refused by the test")
+        return real_route(*arguments, **options)
+
+    monkeypatch.setattr(cell, "route", refusing_route)
+    print("laying out nand2 with the router's own gate contacts refused", flush=True)
+    layout = cell.build(CASES / "nand2" / "nand2.spice", template_values)
+    assert tried == [True, True, False]
+
+    # the gate contact line's pads: every polycont sits on the line
+    line = round(template_values["gate_contact"]["y"] * 1000)
+    contacts = [s for s in layout.shapes if s.layer == "polycont"]
+    assert contacts and all((s.y1 + s.y2) // 2 == line for s in contacts)
+
+
+def test_a_cell_that_no_kind_of_gate_contact_finishes_names_its_nets(template_values, monkeypatch):
+    def refusing_route(*arguments, **options):
+        raise cell.RouteError(["Y"], "refused by the test")
+
+    monkeypatch.setattr(cell, "route", refusing_route)
+    with pytest.raises(cell.RouteError, match="unrouted nets: Y"):
+        cell.build(CASES / "nand2" / "nand2.spice", template_values)
