@@ -432,7 +432,10 @@ series branches that it asks for is not built yet.
        largest cells included, and ``make check`` lays out two cells at a
        time, each with its own Magic run folder.
      - ``studies/layout_time/run.sh`` and the layout time table in
-       ``doc/template.rst`` (``exvalo_xor2_1`` about 20 times faster).
+       ``doc/template.rst``. The graph router made ``exvalo_xor2_1``
+       about 20 times faster than the maze router on its landing; with
+       poly and the pin ways in its graph it takes 35.9 s on this
+       landing, against 6.6 s on the gate contact line.
        ``tests/test_graph.py`` holds the graph's limits, conflict sets,
        the final check and the pass count.
        ``tests/test_magic.py``, ``test_two_cells_at_once_get_their_own_outputs``.

@@ -75,8 +75,9 @@ a layout, and `make` exits non-zero.
 `make check` first proves every committed netlist that has a function with
 `exvalo prove`. It then rebuilds the cells, lays out the test netlists of
 `tests/cases` (a NAND2, an inverter at the synthesiser's narrow internal
-widths, an inverter folded into two fingers and a transmission gate with
-its control and data inverters) and runs `exvalo check` on them for DRC and
+widths, an inverter folded into two fingers, a transmission gate with
+its control and data inverters, and two transmission gates into one output
+pin with their gates crossed) and runs `exvalo check` on them for DRC and
 LVS, and characterises the cells at both corners. The unit tests run after
 that, because some of them simulate the extracted netlists that
 characterisation leaves in `build/extracted`. Last, `make check` re-runs the
@@ -239,10 +240,12 @@ does for `tests/cases/nand2`. A name with no netlist at
 `FOLDER/NAME/NAME.spice` stops `exvalo check` with that path and a non-zero
 exit before `signoff run` starts.
 
-The cell router works on a routing graph that it builds once for each
-cell, and negotiates the nets apart pass after pass. Before it routes, it
-gives each pin a Via1 landing on one of the block's Metal2 tracks and keeps
-that track's Metal2 way to the cell's edge free. `exvalo layout` prints the
+The placer sets each row of fingers as a chain, with each transmission
+gate's two devices in one column. The cell router works on a routing graph
+that it builds once for each cell, places every gate contact itself, and
+negotiates the nets apart pass after pass. Each pin's Via1 landing on one
+of the block's Metal2 tracks, with that track's Metal2 way to the cell's
+edge kept free, is negotiated with the routes. `exvalo layout` prints the
 graph's size, the passes and the processor time. A cell with two or more
 pass networks and more than eight columns, such as the full adder, is laid
 out in parts that run in parallel, and the parts are then joined.
