@@ -9,6 +9,7 @@ import klayout.db as db
 from .. import netlist as netlist_reader
 from .fold import fold
 from .geometry import Rules, Shape, box, centred, nm
+from .graph import MAGIC_VIA1_BORDER
 from . import partition
 from .place import EXHAUSTIVE_COLUMNS, draw, make_columns, place
 from .clearance import Occupancy
@@ -27,9 +28,6 @@ SPLIT_PASSES = 8
 # line last, which draws wider cells but finishes some that the router's
 # own contacts do not
 PAD_TRIALS = ("staggered", "routed", "line")
-
-# border that Magic's GDS output keeps inside a painted via1 area
-MAGIC_VIA1_BORDER = 0.005
 
 
 class LayoutError(Exception):

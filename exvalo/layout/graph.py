@@ -136,8 +136,8 @@ class Graph:
                 self.shapes.append(shapes)
                 self.layer.append(layer)
         # one node for each pin, which its way edges reach
-        for pin in self.pins:
-            key = (PIN, self.pins.index(pin), 0)
+        for index in range(len(self.pins)):
+            key = (PIN, index, 0)
             self.node_number[key] = len(self.nodes)
             self.nodes.append(key)
             self.shapes.append(())
