@@ -273,11 +273,13 @@ Findings R1 to R15
      - The template study counts free tracks for the full adder's netlist
        and picks the rail width before the full adder is drawn. A 0.30 um
        rail frees two more tracks, and the power grid follows the choice.
-     - The rails stay at the trial width of 0.44 um, and
-       ``tests/test_template.py`` checks that the template's values keep to
-       their rules. The track count is done when the full adder is drawn.
-       Pending ``release1:template:track_count`` and
-       ``release1:cell:exvalo_fa_1``.
+     - ``exvalo tracks`` counts the free tracks over the full adder's
+       placed devices: three in each middle column with 0.44 um rails and
+       with 0.30 um rails alike, because the contact straps take 0.42 and
+       2.94 in every column. The rails stay at 0.44 um
+       (``doc/template.rst``, "Free Metal1 tracks"), and
+       ``tests/test_tracks.py`` checks the count. The full adder's DRC and
+       LVS wait for its layout, pending ``release1:cell:exvalo_fa_1``.
    * - R14
      - In a trial network where the twin nMOS's gate came from an internal
        inverter, the node rose about 3 ps (6 %) sooner without the twin.
@@ -608,11 +610,8 @@ this page names as not built yet.
      - The cell is not drawn, so the layout test of folded fingers has no
        cell (R2).
    * - ``release1:cell:exvalo_fa_1``
-     - The cell is not drawn, so the folding test and the track count have
-       no cell (R2, R13).
-   * - ``release1:template:track_count``
-     - The free Metal1 tracks are counted and the rail width chosen when
-       the full adder is drawn (R13).
+     - The cell is not drawn, so its drawn checks and the test that repeats
+       its layout byte for byte have no layout (R2, R13).
    * - ``release1:layout:chains``
      - The placer does not yet pair series branches (R29).
    * - ``release1:layout:staggered_contacts``

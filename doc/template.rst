@@ -118,7 +118,11 @@ nMOS and pMOS of each transmission gate, which join the same two nets under
 different gates, stand in one column, and so do a 1 loop's pMOS and its twin
 nMOS from VDD. The other fingers are paired by gate. The column order is
 searched in full up to eight columns and by a seeded local search above,
-and each row's flips share the most diffusion. A contact then sits at the
+and each row's flips share the most diffusion. A step of the local search
+swaps two columns, reverses a run of columns or moves one column
+elsewhere, and it keeps an order that scores as well as the last one, so
+that it drifts across the many orders of a large cell that score alike.
+With swaps alone it stopped one site above the full adder's lower bound. A contact then sits at the
 least pitch from both gates beside it (0.285 um from a narrow gate, 0.255
 um from a wide one), because the router places the gate contacts where the
 straps leave room (see "Gate contacts"). Where the router cannot finish a
@@ -348,16 +352,59 @@ part that fails all three, or a join that does not finish, fails the layout
 with the unrouted nets named, and no layout is written.
 
 The full adder is the reason for parts, and it is not laid out yet. Its
-parts keep the gate contact line. On this landing the XOR part finishes
-with columns paired by gate and the carry part with split columns, the sum
-part only with landings on its own pins, and the join of the three parts,
-17.76 um wide, leaves ``X``, ``not_A``, ``not_CI`` and ``not_X`` unrouted
-after 4 passes on Metal1 and 50 with Metal2 in each of the three
-negotiations, in 376.3 s of processor time (the layout time study). Laid
-out in one piece by a call of ``build_flat`` by hand, with the local
-search's 14 columns, it leaves twelve nets unrouted with staggered gate
-contacts (292.9 s) and eleven with the crossing room kept (398.5 s).
-``signoff/pending`` lists the cell.
+parts keep the gate contact line. The XOR part finishes with columns
+paired by gate and the carry part with split columns, the sum part only
+with landings on its own pins, and the join of the three parts, 17.76 um
+wide, leaves ``X``, ``not_A``, ``not_CI`` and ``not_X`` unrouted after 4
+passes on Metal1 and 50 with Metal2 in each of the three negotiations, in
+376.3 s of processor time (the layout time study). ``signoff/pending``
+lists the cell.
+
+In one piece the placer now finds the order of the architecture's hand
+trial, 18 sites at the lower bound of 8.37 um: the CO inverter, the XOR
+segment (the ``not_B`` inverter, the XOR pair, the ``true_B`` inverter),
+the carry segment (the ``not_A`` inverter, the carry pair, the ``not_CI``
+inverter), the sum segment (the X inverter, the sum pair, the ``not_X``
+inverter) and the S inverter, each row one chain. A call of
+``build_flat`` by hand with staggered gate contacts on that placement
+leaves ten nets unrouted after 4 + 50 passes in each of the three
+negotiations, in 136.1 s of processor time. Trials by hand on a copy of
+the tree, whose scripts were not kept, showed three causes.
+
+* Pins. A Metal2 column joins the rows at every inner signal junction,
+  0.57 um from the next, and a pin's way keeps Mn.b from each column, so
+  a way clears the columns only over a supply junction or near a cell end,
+  where the columns stand 1.14 um apart or more. Each of the five pins
+  needs one of those places. The order that the placer found before the
+  local search gained its new moves put the A and B inverters beside one
+  supply junction.
+* Lanes. A Metal2 column's raised nMOS Via1 landing blocks the 0.82 lane,
+  so Metal1 crosses a column on four lanes (1.16 to 2.18), and Metal2 rows
+  cannot cross a column at all. Between the columns of ``not_CI`` and
+  ``X``, the CI pin's landing and gate contact, ``X``, ``not_X``,
+  ``not_CI`` and ``node_X`` all pass. The five pins with ``X`` and
+  ``not_X`` alone, seven nets, never settled, neither in 120 passes at
+  growth 1.25 and history cost 2,000 nor in 60 passes at each of five
+  other settings (growth 1.0 to 1.1, history cost 2,000 to 50,000).
+* Crossed pairs. ``X`` and ``not_X`` cross in the carry pair, and the two
+  nets alone needed 11 passes. A poly pad and a poly wire beside it need
+  0.395 um centre to centre (half the 0.30 um pad, Gat.b and half a
+  gate), more than the 0.34 um lane pitch, so between the pair's gates,
+  0.57 um apart, the poly Z and the other net's two gate contacts fit
+  only with the Z's lower bar in the nMOS band's free room, as in
+  ``exvalo_xor2_1``.
+
+With the lanes moved up by 0.05 um (0.87 to 2.23, so that a flat nMOS
+landing at 0.505 um keeps M1.b from the lowest), a Metal2 row at 3.155 um
+under the VDD rail and the pMOS landing lowered to 2.70 um so that the row
+clears the columns, the full adder came down to four clashing nets
+(``not_S`` and ``not_CO`` could not leave the new row beside the output
+pins). The same template left ``not_X`` of ``exvalo_and2_1`` unrouted and
+broke M1.d on a landing of ``exvalo_xor2_1``, so it was not taken.
+The crossed pair's 0.79 um room of the hand trial, Metal2 joins chosen
+by the router instead of drawn columns, and other negotiation settings
+were each tried on their own too, and each left eight or more nets
+clashing after every pass.
 
 Before the graph router, the join stopped with ``X``, ``not_A`` and
 ``not_X`` unrouted after 5 min 19 s, 17.76 um wide, and runs by hand of
@@ -557,10 +604,36 @@ column keeps M1.b and, beside the rails, M1.e.
      - 0 in each of its 9 columns
 
 Contact straps and gate contacts take every track inside a logic cell, so
-the block routes over cells on Metal2 and above. The rail width stays at the
-trial's 0.44 um until the full adder's netlist is counted, as the design
-review's finding R13 asks. A wider choice of 0.30 um would give the cell
-router two more lanes.
+the block routes over cells on Metal2 and above.
+
+The design review's finding R13 asks for the count on the full adder's
+netlist before the full adder is drawn. ``exvalo tracks NAME`` places and
+draws a cell's devices as the router's first trial receives them, with the
+Metal2 columns between the rows but no routes, and prints the free tracks
+of each site column. ``--rails W`` counts with another rail width. No
+routed layout can have more free tracks than this drawing.
+
+.. list-table:: Free Metal1 tracks over exvalo_fa_1's placed devices, from exvalo tracks
+   :header-rows: 1
+
+   * - Rails
+     - Free tracks in the 18 site columns
+   * - 0.44 um
+     - 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 2 2
+   * - 0.30 um
+     - 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 2 2
+
+Over a middle column the tracks at 1.26, 1.68 and 2.10 stay free. The
+tracks at 0.42 and 2.94 lie within M1.b of the contact straps, whose
+contacts span 0.40 to 0.56 and 2.65 to 2.81 um in every column of a chain
+without breaks, and the tracks at 0.84 and 2.52 lie within M1.b of the
+Via1 landings of the Metal2 columns. Narrower rails free 0.42 and 2.94
+only where no contact stands, and the full adder has no such column, so
+the rails stay at 0.44 um and the power grid's followpins keep that width.
+The cell router's own lanes do not depend on the rail width either,
+because its lowest and highest lanes run through the contact rows.
+``tests/test_tracks.py`` checks the count of a middle column and that both
+rail widths give the same counts.
 
 Cell widths
 -----------

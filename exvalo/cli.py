@@ -159,6 +159,41 @@ def char_command(arguments):
     return 0
 
 
+def tracks_command(arguments):
+    """Print the free Metal1 tracks over each site column of a cell's placed devices."""
+    from .layout import template
+    from .layout.cell import LayoutError, placed
+    from .layout.place import PlaceError
+    from .layout.template import TemplateError
+    from .layout.tracks import free_tracks
+    from .netlist import NetlistError
+    netlist = Path(arguments.folder) / arguments.name / f"{arguments.name}.spice"
+    try:
+        values = template.load()
+        if arguments.rails is not None:
+            values["rails"]["width"] = arguments.rails
+        layout = placed(netlist, values)
+    except (LayoutError, PlaceError, TemplateError, NetlistError, OSError) as error:
+        print(f"exvalo tracks: {arguments.name}: {error}", file=sys.stderr)
+        return 1
+    counts = free_tracks(layout, values)
+    print(f"exvalo tracks: {arguments.name}: {len(counts)} site columns, rails {values['rails']['width']} um, "
+          f"devices placed and drawn without routes", flush=True)
+    print("free tracks per column: " + " ".join(str(count) for count in counts))
+    return 0
+
+
+def width_value(text):
+    """Read a positive length in um."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text}") from None
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"must be above 0, not {value}")
+    return value
+
+
 def positive(text):
     """Read a whole number of one or more."""
     try:
@@ -222,6 +257,13 @@ def main(argv=None):
     widths = commands.add_parser("widths", help="write the cell width table: lower bound, drawn and kit width")
     widths.add_argument("--out", help="file for the table (default: print it)")
     widths.set_defaults(run=widths_command)
+
+    # exvalo tracks N [--rails W]
+    track_count = commands.add_parser("tracks", help="count free Metal1 tracks over a cell's placed devices")
+    track_count.add_argument("name")
+    track_count.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
+    track_count.add_argument("--rails", type=width_value, metavar="W", help="rail width in um (default: the template's)")
+    track_count.set_defaults(run=tracks_command)
 
     # pass what exvalo does not know to signoff, such as --only drc
     arguments, rest = parser.parse_known_args(argv)

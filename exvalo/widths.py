@@ -65,6 +65,32 @@ def bound(path, template):
     return place.lower_bound(fingers, template, layout_cell.contact_nets(cell, fingers))
 
 
+def composition(reference, kit):
+    """Return the width and height of a kit cell or a sum of kit cells, such as 2 sg13g2_xor2_1 + sg13g2_mux2_1.
+
+    Returns None for a reference that names no kit cell, and refuses a
+    sum with a part that the kit does not hold or whose heights differ.
+    """
+    parts = [part.split() for part in reference.split("+")]
+    if len(parts) == 1 and len(parts[0]) == 1 and parts[0][0] not in kit:
+        return None
+    width, height = 0.0, None
+    for words in parts:
+        if len(words) == 1:
+            count, name = 1, words[0]
+        elif len(words) == 2 and words[0].isdigit() and int(words[0]) > 0:
+            count, name = int(words[0]), words[1]
+        else:
+            return None
+        if name not in kit:
+            raise WidthError(f"kit reference {reference!r}: the kit's LEF has no cell {name}")
+        if height is not None and abs(kit[name][1] - height) > 1e-9:
+            raise WidthError(f"kit reference {reference!r}: its cells differ in height")
+        width += count * kit[name][0]
+        height = kit[name][1]
+    return round(width, 6), height
+
+
 def rows(root=".", template=None, pdk_root=None, names=None):
     """Return one row of the width table for each release cell with a netlist, or for those named."""
     template = template or load(pdk_root=pdk_root)
@@ -92,11 +118,11 @@ def rows(root=".", template=None, pdk_root=None, names=None):
         if lef.is_file():
             row["drawn"] = lef_sizes(lef)[name][0]
 
-        # the kit cell, where one is named
-        reference = entry.get("kit_reference", "")
-        if reference in kit:
-            width, kit_height = kit[reference]
-            row["kit"] = reference
+        # the kit cell or composition, where one is named
+        found = composition(entry.get("kit_reference", ""), kit)
+        if found is not None:
+            width, kit_height = found
+            row["kit"] = entry["kit_reference"]
             row["kit_sites"] = sites(width, site)
             if row["drawn"] is not None:
                 row["ratio"] = round(row["drawn"] * height / (width * kit_height), 2)

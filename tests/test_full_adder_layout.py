@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from exvalo import netlist as netlist_reader
 from exvalo.layout.cell import contact_nets
 from exvalo.layout.fold import fold
@@ -27,12 +29,18 @@ magic.write_tcl(layout, sys.argv[2])
 """
 
 
-def test_every_full_adder_finger_lies_inside_its_band(template_values):
-    print(f"placing and drawing {NAME}", flush=True)
+def full_adder_fingers(template_values):
+    """Read the full adder and fold its devices into fingers."""
     cell_netlist = netlist_reader.read(NETLIST)
     fingers = []
     for device in cell_netlist.devices:
         fingers += fold(device, widest_finger(template_values, device.kind))
+    return cell_netlist, fingers
+
+
+def test_every_full_adder_finger_lies_inside_its_band(template_values):
+    print(f"placing and drawing {NAME}", flush=True)
+    cell_netlist, fingers = full_adder_fingers(template_values)
     placement = place(fingers, template_values, contact_nets(cell_netlist, fingers))
     shapes, _ = draw(placement, template_values)
 
@@ -64,3 +72,24 @@ def test_full_adder_layout_repeats_byte_for_byte(tmp_path, work_tree):
     subprocess.run([sys.executable, "-c", BUILD_SCRIPT, str(NETLIST), str(again)],
                    check=True, cwd=work_tree, env=environment)
     assert again.read_bytes() == BUILT_SCRIPT.read_bytes()
+
+
+def test_full_adder_placement_reaches_its_lower_bound(template_values):
+    from exvalo.layout.place import lower_bound, snap_up
+
+    # The local search moves whole runs of columns, so it finds the order of
+    # the architecture's hand trial: output inverter, XOR, carry and sum
+    # segments, output inverter, each row one chain.
+    print(f"placing {NAME} with staggered gate contacts", flush=True)
+    cell_netlist, fingers = full_adder_fingers(template_values)
+    keep = contact_nets(cell_netlist, fingers)
+    placement = place(fingers, template_values, keep, split=True, routed_pads=True, staggered=True)
+    bound, _ = lower_bound(fingers, template_values, keep)
+    site = template_values["site"]["width"]
+    assert bound == pytest.approx(8.37, abs=1e-6)
+    assert placement.width == pytest.approx(snap_up(bound, site)) == pytest.approx(18 * site)
+    gates = [(column.p.gate, column.n.gate) for column in placement.columns]
+    assert gates[0] in (("not_CO", "not_CO"), ("not_S", "not_S"))
+    assert gates[-1] in (("not_CO", "not_CO"), ("not_S", "not_S"))
+    assert all(kind == "contact" for kind, _, _ in placement.slots["p"][1:-1])
+    assert all(kind == "contact" for kind, _, _ in placement.slots["n"][1:-1])

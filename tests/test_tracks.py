@@ -43,3 +43,38 @@ def test_shape_just_outside_spacing_blocks_nothing(values):
     assert tracks.free_tracks(bare(values, extra=[clear]), values) == [5, 5]
     near = box("metal1", 0.1, 0.40, 0.3, 0.585, "n1")
     assert tracks.free_tracks(bare(values, extra=[near]), values) == [4, 5]
+
+
+def test_full_adder_placement_keeps_three_tracks_with_either_rail_width(capsys):
+    from exvalo import cli
+
+    # Hand count over a middle column: of the seven tracks between the rails,
+    # 0.42 and 2.94 lie within M1.b of the contact straps (0.40 to 0.56 and
+    # 2.65 to 2.81 um contacts), 0.84 within M1.b of a Metal2 column's raised
+    # nMOS landing and 2.52 of its pMOS landing, which leaves 1.26, 1.68, 2.10.
+    print("counting free tracks over exvalo_fa_1 with 0.44 and 0.30 um rails", flush=True)
+    counts = {}
+    for rails_width in ("0.44", "0.30"):
+        assert cli.main(["tracks", "exvalo_fa_1", "--rails", rails_width]) == 0
+        line = capsys.readouterr().out.strip().splitlines()[-1]
+        assert line.startswith("free tracks per column: ")
+        counts[rails_width] = [int(word) for word in line.split(":")[1].split()]
+    assert counts["0.44"] == counts["0.30"]
+    assert counts["0.44"][len(counts["0.44"]) // 2] == 3
+    assert max(counts["0.44"]) == 3
+
+
+def test_track_count_of_a_missing_netlist_fails(capsys, tmp_path):
+    from exvalo import cli
+
+    assert cli.main(["tracks", "exvalo_fa_1", "--folder", str(tmp_path)]) == 1
+    assert "exvalo_fa_1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["0", "-0.3", "wide"])
+def test_track_count_refuses_a_garbled_rail_width(text):
+    from exvalo import cli
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["tracks", "exvalo_fa_1", "--rails", text])
+    assert stop.value.code == 2

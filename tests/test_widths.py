@@ -141,3 +141,35 @@ def test_table_rows_give_the_area_against_the_kit(work_tree, template_values):
     assert found["exvalo_and2_1"]["ratio"] == pytest.approx(round(drawn * 3.36 / (2.40 * 3.78), 2))
     assert found["exvalo_and2_1"]["target"] == 8
     assert found["exvalo_tap"]["bound"] is None and found["exvalo_tap"]["kit"] is None
+
+
+# kit sizes in um as the kit's LEF gives them
+KIT = {"sg13g2_xor2_1": (3.84, 3.78), "sg13g2_mux2_1": (4.8, 3.78), "sg13g2_inv_1": (1.44, 3.78),
+       "short_cell": (1.0, 3.0)}
+
+
+@pytest.mark.parametrize("reference", ["2 sg13g2_xor2_1 + sg13g2_mux2_1", "sg13g2_mux2_1 + 2 sg13g2_xor2_1"])
+def test_full_adder_composition_adds_its_kit_cells_in_either_order(reference):
+    # two 8-site XORs and a 10-site mux, 12.48 um as the architecture's Targets give
+    assert widths.composition(reference, KIT) == (pytest.approx(12.48), 3.78)
+    assert widths.sites(widths.composition(reference, KIT)[0], 0.48) == 26
+
+
+def test_one_kit_cell_is_its_own_composition():
+    assert widths.composition("sg13g2_inv_1", KIT) == (1.44, 3.78)
+
+
+@pytest.mark.parametrize("reference", ["", "composition of kit cells with the fewest devices",
+                                       "sg13g2_tiehi, sg13g2_tielo", "0 sg13g2_xor2_1 + sg13g2_mux2_1"])
+def test_prose_or_garbled_reference_names_no_width(reference):
+    assert widths.composition(reference, KIT) is None
+
+
+def test_composition_with_a_cell_the_kit_lacks_fails():
+    with pytest.raises(widths.WidthError, match="no cell nokit_xor2_1"):
+        widths.composition("2 nokit_xor2_1 + sg13g2_mux2_1", KIT)
+
+
+def test_composition_of_cells_of_two_heights_fails():
+    with pytest.raises(widths.WidthError, match="differ in height"):
+        widths.composition("sg13g2_inv_1 + short_cell", KIT)

@@ -161,23 +161,12 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
                 print(f"exvalo layout: {cell.name} with {trial} gate contacts: {error}; "
                       f"trying {PAD_TRIALS[number]} gate contacts", flush=True)
 
-    # fold into fingers
-    fingers = fingers_of(cell, template)
-
     # place and draw the devices
     if pins is None:
         pins = [p for p in cell.ports if p not in SUPPLIES]
     routed_pads = pads != "line"
-    placement = place(fingers, template, contact_nets(cell, fingers), pins, split or routed_pads, routed_pads,
-                      pads == "staggered")
+    placement, device_shapes, groups = draw_devices(cell, template, pins, split, pads)
     width = placement.width
-    device_shapes, groups = draw(placement, template)
-    if not routed_pads:
-        contact_shapes, groups = gate_contacts(groups, template)
-        device_shapes += contact_shapes
-    else:
-        column_shapes, groups = metal2_columns(groups, template, width)
-        device_shapes += column_shapes
     rail_shapes = {r.net: r for r in rails(template, width)}
     fixed = list(rail_shapes.values()) + [s for s in device_shapes if s.layer in (
         "metal1", "metal2", "via1", "poly", "polycont", "ndiff", "pdiff", "ndiffc", "pdiffc")]
@@ -206,6 +195,40 @@ def build_flat(cell, template, ways, pins=None, whole=True, split=False, passes=
     ports = pin_ports(cell, ways, shapes, rail_shapes, routed.access)
     return CellLayout(cell.name, width, template["row"]["height"], shapes, ports, lanes=lanes,
                       passes=routed.passes, graph=routed.graph, keepouts=routed.keepouts)
+
+
+def draw_devices(cell, template, pins, split=False, pads="staggered"):
+    """Fold, place and draw a cell's devices with their gate contacts or Metal2 columns, before routing.
+
+    Returns the placement, the shapes and the terminal groups.
+    """
+    fingers = fingers_of(cell, template)
+    routed_pads = pads != "line"
+    placement = place(fingers, template, contact_nets(cell, fingers), pins, split or routed_pads, routed_pads,
+                      pads == "staggered")
+    shapes, groups = draw(placement, template)
+    if not routed_pads:
+        contact_shapes, groups = gate_contacts(groups, template)
+        shapes += contact_shapes
+    else:
+        column_shapes, groups = metal2_columns(groups, template, placement.width)
+        shapes += column_shapes
+    return placement, shapes, groups
+
+
+def placed(path, template):
+    """Draw a cell's devices as the router's first trial receives them, on rails, without routes.
+
+    The free Metal1 tracks of this drawing bound those of any routed
+    layout of the cell from above.
+    """
+    cell = netlist_reader.read(path)
+    if not cell.devices:
+        raise LayoutError(f"{path}: subcircuit {cell.name} has no devices")
+    pins = [p for p in cell.ports if p not in SUPPLIES]
+    placement, shapes, _ = draw_devices(cell, template, pins, pads=PAD_TRIALS[0])
+    width = placement.width
+    return CellLayout(cell.name, width, template["row"]["height"], rails(template, width) + shapes, [])
 
 
 def metal2_columns(groups, template, width):

@@ -647,12 +647,13 @@ def place(fingers, template, keep_contact, pins=(), split=False, routed_pads=Fal
         score, detail = evaluate(columns, order, keep_contact, pitches, step)
         local = (ranking(score, site), columns, tuple(order), detail)
         for _ in range(LOCAL_SEARCH_STEPS):
-            i, j = generator.sample(range(count), 2)
-            trial = list(local[2])
-            trial[i], trial[j] = trial[j], trial[i]
+            trial = neighbour(local[2], generator)
             score, detail = evaluate(columns, trial, keep_contact, pitches, step)
             score = ranking(score, site)
-            if score < local[0]:
+
+            # Accept an equal score too, so that the search drifts across
+            # plateaus, where most orders of a large cell score alike.
+            if score <= local[0]:
                 local = (score, columns, tuple(trial), detail)
         if best is None or local[0] < best[0]:
             best = local
@@ -679,6 +680,26 @@ def place(fingers, template, keep_contact, pins=(), split=False, routed_pads=Fal
     flips = {"p": p_flips, "n": n_flips}
     return Placement(ordered, flips, {"p": p_slots, "n": n_slots}, xs, round(width, 6), routed_pads=routed_pads,
                      staggered=staggered)
+
+
+def neighbour(order, generator):
+    """Return a column order one move from order: a swap, a reversed run or a moved column.
+
+    Swaps alone do not carry a whole segment of columns to the far end
+    of the row, which a full adder's best order needs.
+    """
+    trial = list(order)
+    move = generator.randrange(3)
+    first, last = sorted(generator.sample(range(len(trial)), 2))
+    if move == 0:
+        trial[first], trial[last] = trial[last], trial[first]
+    elif move == 1:
+        trial[first:last + 1] = reversed(trial[first:last + 1])
+    elif generator.randrange(2):
+        trial.insert(last, trial.pop(first))
+    else:
+        trial.insert(first, trial.pop(last))
+    return trial
 
 
 def contact_stack(low, high, rules):

@@ -227,6 +227,12 @@ Lay out one cell and sign it off alone, with the tap beside it:
 cell that does not finish within them writes no GDS. The tap has no
 routing and ignores the option.
 
+`exvalo tracks NAME` places and draws a cell's devices without routing
+them and prints the free Metal1 tracks of the block over each site column.
+`--rails W` counts with rails W um wide instead of the template's. It
+needs no layout, so it also counts a cell that the router does not finish
+yet, such as `exvalo_fa_1`.
+
 `exvalo check` judges the Liberty that `exvalo char` left in
 `build/lib/typ` and `build/lib/slow`, so characterise the cell first when
 you want its logic, liberty and arcs checks. A routed block does not exist
