@@ -397,10 +397,19 @@ the tree, whose scripts were not kept, showed three causes.
 With the lanes moved up by 0.05 um (0.87 to 2.23, so that a flat nMOS
 landing at 0.505 um keeps M1.b from the lowest), a Metal2 row at 3.155 um
 under the VDD rail and the pMOS landing lowered to 2.70 um so that the row
-clears the columns, the full adder came down to four clashing nets
-(``not_S`` and ``not_CO`` could not leave the new row beside the output
-pins). The same template left ``not_X`` of ``exvalo_and2_1`` unrouted and
-broke M1.d on a landing of ``exvalo_xor2_1``, so it was not taken.
+clears the columns, the full adder came down to four clashing nets.
+``not_S`` and ``not_CO`` found no path even alone there, because the
+output inverters lost their gate contact: between a 0.74 um nMOS and a
+1.12 um pMOS finger, Cnt.e puts a contact's centre between 1.29 and 1.54
+um, and the moved lanes run at 1.21 and 1.55. The architecture's hand trial used lanes 0.365 um apart, so that a Via1
+landing beside a wire keeps M1.b, and gate pads at levels of their own,
+which this graph does not hold. The moved template also left ``not_X``
+of ``exvalo_and2_1`` unrouted and broke M1.d on a landing of
+``exvalo_xor2_1``, so it was not taken. Lanes at 0.87, 1.30, 1.64, 1.98
+and 2.32 um, with flat landings at both ends of each column, keep the
+output inverters' contacts and one more lane across the columns, but the
+full adder still left eight nets clashing, and both smaller cells broke
+M1.d on a landing.
 The crossed pair's 0.79 um room of the hand trial, Metal2 joins chosen
 by the router instead of drawn columns, and other negotiation settings
 were each tried on their own too, and each left eight or more nets
