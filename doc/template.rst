@@ -115,23 +115,24 @@ step keeps Gat.d from the narrower gate.
 
 The placer sets each row as a chain of fingers that share diffusion. The
 nMOS and pMOS of each transmission gate, which join the same two nets under
-different gates, stand in one column, and so do a 1 loop's pMOS and its twin
-nMOS from VDD. The other fingers are paired by gate. The column order is
-searched in full up to eight columns and by a seeded local search above,
+different gates, stand in one column, and so do a 1 loop's pMOS and its
+twin nMOS from VDD. The other fingers are paired by gate. The column order
+is searched in full up to eight columns and by a seeded local search above,
 and each row's flips share the most diffusion. A step of the local search
-swaps two columns, reverses a run of columns or moves one column
-elsewhere, and it keeps an order that scores as well as the last one, so
-that it drifts across the many orders of a large cell that score alike.
-With swaps alone it stopped one site above the full adder's lower bound. A contact then sits at the
-least pitch from both gates beside it (0.285 um from a narrow gate, 0.255
-um from a wide one), because the router places the gate contacts where the
-straps leave room (see "Gate contacts"). Where the router cannot finish a
-cell at that pitch, the cell is placed again with 0.39 um between a signal
-contact and the next gate, half a gate pad's Metal1, M1.b and half a
-minimum wire, so that a strap can pass a pad on the same level. Where that
-does not finish either, the cell is drawn as the earlier generator drew
-it: columns paired by gate, every gate contacted on the gate contact line
-before routing, and the 0.39 um room beside each signal contact.
+swaps two columns, reverses a run of columns or moves one column elsewhere,
+and it keeps an order that scores as well as the last one, so that it
+drifts across the many orders of a large cell that score alike. With swaps
+alone it stopped one site above the full adder's lower bound. A contact
+then sits at the least pitch from both gates beside it (0.285 um from a
+narrow gate, 0.255 um from a wide one), because the router places the gate
+contacts where the straps leave room (see "Gate contacts"). Where the
+router cannot finish a cell at that pitch, the cell is placed again with
+0.39 um between a signal contact and the next gate, half a gate pad's
+Metal1, M1.b and half a minimum wire, so that a strap can pass a pad on the
+same level. Where that does not finish either, the cell is drawn as the
+earlier generator drew it: columns paired by gate, every gate contacted on
+the gate contact line before routing, and the 0.39 um room beside each
+signal contact.
 
 Routing
 -------
@@ -365,11 +366,11 @@ trial, 18 sites at the lower bound of 8.37 um: the CO inverter, the XOR
 segment (the ``not_B`` inverter, the XOR pair, the ``true_B`` inverter),
 the carry segment (the ``not_A`` inverter, the carry pair, the ``not_CI``
 inverter), the sum segment (the X inverter, the sum pair, the ``not_X``
-inverter) and the S inverter, each row one chain. A call of
-``build_flat`` by hand with staggered gate contacts on that placement
-leaves ten nets unrouted after 4 + 50 passes in each of the three
-negotiations, in 136.1 s of processor time. Trials by hand on a copy of
-the tree, whose scripts were not kept, showed three causes.
+inverter) and the S inverter, each row one chain. A call of ``build_flat``
+outside the flow, with staggered gate contacts on that placement, leaves
+ten nets unrouted after 4 + 50 passes in each of the three negotiations, in
+136.1 s of processor time. Trials on a copy of the tree with changed
+values, whose scripts were not kept, showed three causes.
 
 * Pins. A Metal2 column joins the rows at every inner signal junction,
   0.57 um from the next, and a pin's way keeps Mn.b from each column, so
@@ -398,22 +399,21 @@ With the lanes moved up by 0.05 um (0.87 to 2.23, so that a flat nMOS
 landing at 0.505 um keeps M1.b from the lowest), a Metal2 row at 3.155 um
 under the VDD rail and the pMOS landing lowered to 2.70 um so that the row
 clears the columns, the full adder came down to four clashing nets.
-``not_S`` and ``not_CO`` found no path even alone there, because the
-output inverters lost their gate contact: between a 0.74 um nMOS and a
-1.12 um pMOS finger, Cnt.e puts a contact's centre between 1.29 and 1.54
-um, and the moved lanes run at 1.21 and 1.55. The architecture's hand trial used lanes 0.365 um apart, so that a Via1
-landing beside a wire keeps M1.b, and gate pads at levels of their own,
-which this graph does not hold. The moved template also left ``not_X``
-of ``exvalo_and2_1`` unrouted and broke M1.d on a landing of
-``exvalo_xor2_1``, so it was not taken. Lanes at 0.87, 1.30, 1.64, 1.98
-and 2.32 um, with flat landings at both ends of each column, keep the
-output inverters' contacts and one more lane across the columns, but the
-full adder still left eight nets clashing, and both smaller cells broke
-M1.d on a landing.
-The crossed pair's 0.79 um room of the hand trial, Metal2 joins chosen
-by the router instead of drawn columns, and other negotiation settings
-were each tried on their own too, and each left eight or more nets
-clashing after every pass.
+``not_S`` and ``not_CO`` found no path even alone there, because the output
+inverters lost their gate contact: between a 0.74 um nMOS and a 1.12 um
+pMOS finger, Cnt.e puts a contact's centre between 1.29 and 1.54 um, and
+the moved lanes run at 1.21 and 1.55. The architecture's hand trial used
+lanes 0.365 um apart, so that a Via1 landing beside a wire keeps M1.b, and
+gate pads at levels of their own, which this graph does not hold. The moved
+template also left ``not_X`` of ``exvalo_and2_1`` unrouted and broke M1.d
+on a landing of ``exvalo_xor2_1``, so it was not taken. Lanes at 0.87,
+1.30, 1.64, 1.98 and 2.32 um, with flat landings at both ends of each
+column, keep the output inverters' contacts and one more lane across the
+columns, but the full adder still left eight nets clashing, and both
+smaller cells broke M1.d on a landing. The crossed pair's 0.79 um room of
+the hand trial, Metal2 joins chosen by the router instead of drawn columns,
+and other negotiation settings were each tried on their own too, and each
+left eight or more nets clashing after every pass.
 
 Before the graph router, the join stopped with ``X``, ``not_A`` and
 ``not_X`` unrouted after 5 min 19 s, 17.76 um wide, and runs by hand of
@@ -714,7 +714,11 @@ You regenerate the table below with ``make widths`` after ``make views``.
 The drawn width comes from the committed LEF, the kit cell's width from the
 kit's standard cell LEF, and the area ratio sets the cell's 3.36 um rows
 against the kit's 3.78 um. The targets are the architecture's, Layout
-section, "Targets".
+section, "Targets". A kit reference may be a sum of kit cells, such as
+``2 sg13g2_xor2_1 + sg13g2_mux2_1`` for the full adder, whose widths add
+up (12.48 um, 26 sites). The area ratio leaves out the tap. With
+``tapcell -distance 18`` a row holds one 0.96 um tap for every 36 um, so
+the tap adds 2.7 % to the area of each exvalo cell in a block.
 
 .. include:: widths.rst
 
@@ -722,7 +726,9 @@ The bounds of ``exvalo_and2_1`` (3.81 um, one break in the nMOS row, whose
 chains end at VSS, ``not_A``, the twin's VDD and X) and of
 ``exvalo_xor2_1`` (3.87 um, both rows one chain) equal the architecture's
 hand sums, which ``tests/test_widths.py`` checks. Both cells are drawn at
-their bound and their target.
+their bound and their target. The full adder's bound, 8.37 um or 18 sites,
+is also the width of its placement (``tests/test_full_adder_layout.py``),
+but the router does not finish it yet (see "Large cells in parts").
 
 Before and after
 ----------------
