@@ -361,14 +361,17 @@ passes on Metal1 and 50 with Metal2 in each of the three negotiations, in
 376.3 s of processor time (the layout time study). ``signoff/pending``
 lists the cell.
 
-In one piece the placer now finds the order of the architecture's hand
-trial, 18 sites at the lower bound of 8.37 um: the CO inverter, the XOR
-segment (the ``not_B`` inverter, the XOR pair, the ``true_B`` inverter),
-the carry segment (the ``not_A`` inverter, the carry pair, the ``not_CI``
-inverter), the sum segment (the X inverter, the sum pair, the ``not_X``
-inverter) and the S inverter, each row one chain. A call of ``build_flat``
-outside the flow, with staggered gate contacts on that placement, leaves
-ten nets unrouted after 4 + 50 passes in each of the three negotiations, in
+In one piece the placer now reaches the lower bound, 18 sites or 8.37 um,
+with each row one chain and the two output inverters at the ends, as in the
+architecture's hand trial. From the left it sets the S inverter, the sum
+segment (the ``not_X`` inverter, the sum pair, the X inverter), the carry
+segment (the ``not_CI`` inverter, the carry pair, the ``not_A`` inverter),
+the XOR segment (the ``not_B`` inverter, the XOR pair, the ``true_B``
+inverter) and the CO inverter. The hand trial turns the XOR segment round,
+so that the ``not_A`` and ``not_B`` inverters do not share a supply
+junction; both orders have the same width. A call of ``build_flat`` outside
+the flow, with staggered gate contacts on the placer's order, leaves ten
+nets unrouted after 4 + 50 passes in each of the three negotiations, in
 136.1 s of processor time. Trials on a copy of the tree with changed
 values, whose scripts were not kept, showed three causes.
 
@@ -376,9 +379,10 @@ values, whose scripts were not kept, showed three causes.
   0.57 um from the next, and a pin's way keeps Mn.b from each column, so
   a way clears the columns only over a supply junction or near a cell end,
   where the columns stand 1.14 um apart or more. Each of the five pins
-  needs one of those places. The order that the placer found before the
-  local search gained its new moves put the A and B inverters beside one
-  supply junction.
+  needs one of those places, and the placer's order gives the A and B
+  inverters one supply junction between them. The hand trial's order,
+  forced in the trials with the row shifted so that each pin has a track,
+  still left ten nets unrouted.
 * Lanes. A Metal2 column's raised nMOS Via1 landing blocks the 0.82 lane,
   so Metal1 crosses a column on four lanes (1.16 to 2.18), and Metal2 rows
   cannot cross a column at all. Between the columns of ``not_CI`` and
@@ -633,14 +637,14 @@ routed layout can have more free tracks than this drawing.
      - 2 2 3 3 3 3 3 3 3 3 3 3 3 3 3 3 2 2
 
 Over a middle column the tracks at 1.26, 1.68 and 2.10 stay free. The
-tracks at 0.42 and 2.94 lie within M1.b of the contact straps, whose
+tracks at 0.42, 2.52 and 2.94 lie within M1.b of the contact straps, whose
 contacts span 0.40 to 0.56 and 2.65 to 2.81 um in every column of a chain
-without breaks, and the tracks at 0.84 and 2.52 lie within M1.b of the
-Via1 landings of the Metal2 columns. Narrower rails free 0.42 and 2.94
-only where no contact stands, and the full adder has no such column, so
-the rails stay at 0.44 um and the power grid's followpins keep that width.
-The cell router's own lanes do not depend on the rail width either,
-because its lowest and highest lanes run through the contact rows.
+without breaks, and the track at 0.84 lies within M1.b of the raised nMOS
+Via1 landings of the Metal2 columns (0.40 to 0.715 um). Narrower rails free
+0.42 and 2.94 only where no contact stands, and the full adder has no such
+column, so the rails stay at 0.44 um and the power grid's followpins keep
+that width. The cell router's own lanes do not depend on the rail width
+either, because its lowest and highest lanes run through the contact rows.
 ``tests/test_tracks.py`` checks the count of a middle column and that both
 rail widths give the same counts.
 

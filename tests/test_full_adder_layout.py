@@ -77,9 +77,9 @@ def test_full_adder_layout_repeats_byte_for_byte(tmp_path, work_tree):
 def test_full_adder_placement_reaches_its_lower_bound(template_values):
     from exvalo.layout.place import lower_bound, snap_up
 
-    # The local search moves whole runs of columns, so it finds the order of
-    # the architecture's hand trial: output inverter, XOR, carry and sum
-    # segments, output inverter, each row one chain.
+    # Check that the local search, which moves whole runs of columns,
+    # reaches the bound with each row one chain and the output inverters at
+    # the ends, as the architecture's hand trial does.
     print(f"placing {NAME} with staggered gate contacts", flush=True)
     cell_netlist, fingers = full_adder_fingers(template_values)
     keep = contact_nets(cell_netlist, fingers)

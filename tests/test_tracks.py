@@ -49,9 +49,9 @@ def test_full_adder_placement_keeps_three_tracks_with_either_rail_width(capsys):
     from exvalo import cli
 
     # Hand count over a middle column: of the seven tracks between the rails,
-    # 0.42 and 2.94 lie within M1.b of the contact straps (0.40 to 0.56 and
-    # 2.65 to 2.81 um contacts), 0.84 within M1.b of a Metal2 column's raised
-    # nMOS landing and 2.52 of its pMOS landing, which leaves 1.26, 1.68, 2.10.
+    # 0.42, 2.52 and 2.94 lie within M1.b of the contact straps (0.40 to 0.56
+    # and 2.65 to 2.81 um contacts) and 0.84 within M1.b of a Metal2 column's
+    # raised nMOS landing (0.40 to 0.715 um), which leaves 1.26, 1.68, 2.10.
     print("counting free tracks over exvalo_fa_1 with 0.44 and 0.30 um rails", flush=True)
     counts = {}
     for rails_width in ("0.44", "0.30"):
