@@ -170,8 +170,13 @@ def tracks_command(arguments):
     netlist = Path(arguments.folder) / arguments.name / f"{arguments.name}.spice"
     try:
         values = template.load()
+
+        # check another rail width against the template's rules, as a template file's own
         if arguments.rails is not None:
             values["rails"]["width"] = arguments.rails
+            problems = template.consistency(values)
+            if problems:
+                raise TemplateError(f"rails {arguments.rails} um break the template's rules: " + "; ".join(problems))
         layout = placed(netlist, values)
     except (LayoutError, PlaceError, TemplateError, NetlistError, OSError) as error:
         print(f"exvalo tracks: {arguments.name}: {error}", file=sys.stderr)

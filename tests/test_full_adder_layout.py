@@ -7,10 +7,8 @@ import sys
 import pytest
 
 from exvalo import netlist as netlist_reader
-from exvalo.layout.cell import contact_nets
-from exvalo.layout.fold import fold
+from exvalo.layout.cell import contact_nets, draw_devices, fingers_of
 from exvalo.layout.place import draw, place
-from exvalo.layout.template import widest_finger
 
 from conftest import ROOT
 
@@ -32,10 +30,7 @@ magic.write_tcl(layout, sys.argv[2])
 def full_adder_fingers(template_values):
     """Read the full adder and fold its devices into fingers."""
     cell_netlist = netlist_reader.read(NETLIST)
-    fingers = []
-    for device in cell_netlist.devices:
-        fingers += fold(device, widest_finger(template_values, device.kind))
-    return cell_netlist, fingers
+    return cell_netlist, fingers_of(cell_netlist, template_values)
 
 
 def test_every_full_adder_finger_lies_inside_its_band(template_values):
@@ -82,9 +77,9 @@ def test_full_adder_placement_reaches_its_lower_bound(template_values):
     # the ends, as the architecture's hand trial does.
     print(f"placing {NAME} with staggered gate contacts", flush=True)
     cell_netlist, fingers = full_adder_fingers(template_values)
-    keep = contact_nets(cell_netlist, fingers)
-    placement = place(fingers, template_values, keep, split=True, routed_pads=True, staggered=True)
-    bound, _ = lower_bound(fingers, template_values, keep)
+    pins = [port for port in cell_netlist.ports if port not in ("VDD", "VSS")]
+    placement, _, _ = draw_devices(cell_netlist, template_values, pins, pads="staggered")
+    bound, _ = lower_bound(fingers, template_values, contact_nets(cell_netlist, fingers))
     site = template_values["site"]["width"]
     assert bound == pytest.approx(8.37, abs=1e-6)
     assert placement.width == pytest.approx(snap_up(bound, site)) == pytest.approx(18 * site)

@@ -78,3 +78,16 @@ def test_track_count_refuses_a_garbled_rail_width(text):
     with pytest.raises(SystemExit) as stop:
         cli.main(["tracks", "exvalo_fa_1", "--rails", text])
     assert stop.value.code == 2
+
+
+def test_track_count_refuses_rails_just_past_the_lowest_lane(capsys):
+    from exvalo import cli
+
+    # The lowest lane, 0.48 um, keeps M1.b (0.18) from a rail up to 0.44 um
+    # wide; 0.45 um leaves 0.175 and the template check refuses it.
+    print("counting free tracks over exvalo_inv_1 with 0.44 and 0.45 um rails", flush=True)
+    assert cli.main(["tracks", "exvalo_inv_1", "--rails", "0.44"]) == 0
+    capsys.readouterr()
+    assert cli.main(["tracks", "exvalo_inv_1", "--rails", "0.45"]) == 1
+    error = capsys.readouterr().err
+    assert "lowest lane is closer than M1.b to VSS" in error

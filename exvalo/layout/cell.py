@@ -109,17 +109,23 @@ def build(path, template, functions=None, passes=None):
     are joined (see partition.py). passes caps the router's passes in
     every stage, the router's own counts where None.
     """
-    cell = netlist_reader.read(path)
+    cell = read_logic(path)
     ways = directions(cell, functions)
+    parts = partition.divide(cell)
+    if len(parts) > 1 and len(make_columns(fingers_of(cell, template))) > EXHAUSTIVE_COLUMNS:
+        return build_parts(cell, template, ways, parts, passes)
+    return build_flat(cell, template, ways, passes=passes)
+
+
+def read_logic(path):
+    """Read a logic cell's netlist, refusing one without both supplies or without devices."""
+    cell = netlist_reader.read(path)
     missing = [s for s in SUPPLIES if s not in cell.ports]
     if missing:
         raise LayoutError(f"{path}: subcircuit {cell.name} lacks supply ports {', '.join(missing)}")
     if not cell.devices:
         raise LayoutError(f"{path}: subcircuit {cell.name} has no devices; the tap is drawn by build_tap")
-    parts = partition.divide(cell)
-    if len(parts) > 1 and len(make_columns(fingers_of(cell, template))) > EXHAUSTIVE_COLUMNS:
-        return build_parts(cell, template, ways, parts, passes)
-    return build_flat(cell, template, ways, passes=passes)
+    return cell
 
 
 def fingers_of(cell, template):
@@ -222,9 +228,7 @@ def placed(path, template):
     The free Metal1 tracks of this drawing bound those of any routed
     layout of the cell from above.
     """
-    cell = netlist_reader.read(path)
-    if not cell.devices:
-        raise LayoutError(f"{path}: subcircuit {cell.name} has no devices")
+    cell = read_logic(path)
     pins = [p for p in cell.ports if p not in SUPPLIES]
     placement, shapes, _ = draw_devices(cell, template, pins, pads=PAD_TRIALS[0])
     width = placement.width

@@ -229,9 +229,10 @@ routing and ignores the option.
 
 `exvalo tracks NAME` places and draws a cell's devices without routing
 them and prints the free Metal1 tracks of the block over each site column.
-`--rails W` counts with rails W um wide instead of the template's. It
-needs no layout, so it also counts a cell that the router does not finish
-yet, such as `exvalo_fa_1`.
+`--rails W` counts with rails W um wide instead of the template's, and
+refuses a width that breaks the template's own checks. It needs no
+layout, so it also counts a cell that the router does not finish yet,
+such as `exvalo_fa_1`.
 
 `exvalo check` judges the Liberty that `exvalo char` left in
 `build/lib/typ` and `build/lib/slow`, so characterise the cell first when
