@@ -13,7 +13,7 @@ SIGNOFF_CONFIG ?= signoff/exvalo.toml
 SIGNOFF_OPTIONS ?=
 
 # steps of make check, in their order
-STEPS ?= prove layout cases char test study-check signoff
+STEPS ?= prove layout cases char midpoints test study-check signoff
 
 # environment that make check builds for itself
 VENV := build/venv
@@ -38,7 +38,7 @@ LAYOUT_SOURCES := $(wildcard exvalo/*.py exvalo/layout/*.py) exvalo/layout/templ
 # test cases that show the placer and router on netlists outside the library
 CASES := nand2 inv_narrow folded tgate mux2
 
-.PHONY: all check check-steps venv test layout char cases synth prove study study-check signoff pending views widths clean
+.PHONY: all check check-steps venv test layout char midpoints cases synth prove study study-check signoff pending views widths clean
 
 # Later steps take what was built as it stands. -o keeps make from
 # remaking a prerequisite, so a layout that failed is not tried again and
@@ -103,6 +103,13 @@ $(VENV_READY): pyproject.toml
 char: layout
 	@echo "== exvalo char at typ and slow"
 	$(EXVALO) char --corners typ,slow
+
+# simulate every arc of the extracted cells between index points and
+# compare it with the committed Liberty; a miss fails unless
+# signoff/pending lists it
+midpoints:
+	@echo "== exvalo midpoints at typ and slow"
+	$(EXVALO) midpoints --corners typ,slow
 
 test:
 	@echo "== unit tests"

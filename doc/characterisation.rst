@@ -547,6 +547,60 @@ at 1, and Liberty carries the larger
 signoff's run. The figures above come from the unit test runs of this
 change on the committed views.
 
+Between index points
+--------------------
+
+Static timing reads a table between its index points by bilinear
+interpolation, so a delay or slew that you get between two points must also
+lie within the specification's 5 % or 2 ps of ngspice. signoff's ``arcs``
+check re-simulates each table at one grid point and at sharp bends only, so
+the project checks the points between them itself::
+
+    make midpoints
+
+which calls ``exvalo midpoints --corners typ,slow``. You can name cells and
+corners as for ``exvalo char``.
+
+For every characterised cell and corner the command reads the index of the
+committed Liberty file, ``lib/<corner>/N.lib``, and simulates the extracted
+netlist that ``exvalo char`` left in ``build/extracted`` at every midpoint of
+the index. These are the centre of each table cell and the middle of each of
+its edges, between two slews at an index load or between two loads at an
+index slew. Each arc event runs at every midpoint with the characteriser's
+deck, driver, thresholds, window and step. The slowest side state is taken
+for each figure apart, the greatest delay and the greatest slew, and is
+compared with the table's bilinear value there.
+
+.. list-table:: Results of exvalo midpoints
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File or line
+     - Holds
+   * - ``build/midpoints/points.csv``
+     - Every point with its cell, corner, arc, figure, slew, load, place,
+       side state, ngspice value, table value, error and allowance
+   * - Summary lines
+     - For each cell, corner and figure, the points, the misses and the
+       worst point as a share of its allowance
+   * - ``build/midpoints/<corner>/``
+     - The run folders, as in ``exvalo char``
+
+A point passes when the table's value lies within 5 % of ngspice's value or
+within 2 ps of it. The error is the table's value less ngspice's, so a
+negative error means that the table reads faster than the cell.
+
+A cell and corner with a miss needs the row
+``release1:midpoints:N/<corner>`` in ``signoff/pending``. The command exits
+non-zero when a miss has no row, when a row stands for a cell and corner
+that now passes, or when it cannot read a Liberty file, a netlist or the
+pending list. ``tests/test_midpoints.py`` tests the interpolation against a
+hand calculation, the limit just inside and just past 5 % and 2 ps, the
+choice of side state in both orders and each kind of unreadable input. It
+also runs a 2 by 2 table of exvalo_inv_1 at 1 and 23.4 fF, which the check
+must find reading more than 10 % low at its centre, and simulates that
+centre again with the characteriser's own one-point run.
+
 Special cases
 -------------
 

@@ -159,6 +159,34 @@ def char_command(arguments):
     return 0
 
 
+def midpoints_command(arguments):
+    """Simulate every arc between index points and compare it with the Liberty tables."""
+    from . import library
+    from .char import midpoints
+    from .spice import SpiceError
+    corners = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    try:
+        points, problems = midpoints.check(arguments.names or None, corners, lib=arguments.lib,
+                                           build=arguments.build, folder=arguments.folder,
+                                           pending=arguments.pending)
+    except (SpiceError, library.LibraryError) as error:
+        print(f"exvalo midpoints: {error}", file=sys.stderr)
+        return 1
+
+    # report every point, then each cell's worst
+    path = midpoints.write_points(points, Path(arguments.build) / "midpoints" / "points.csv")
+    print(f"exvalo midpoints: wrote {path}")
+    for line in midpoints.summary(points):
+        print(f"exvalo midpoints: {line}")
+    for problem in problems:
+        print(f"exvalo midpoints: {problem}", file=sys.stderr)
+    misses = sum(1 for point in points if not point.passed)
+    print(f"exvalo midpoints: {len(points)} points, {misses} past the limit, "
+          f"{'every miss listed' if not problems else f'{len(problems)} problems with signoff/pending'}",
+          flush=True)
+    return 1 if problems else 0
+
+
 def tracks_command(arguments):
     """Print the free Metal1 tracks over each site column of a cell's placed devices."""
     from .layout import template
@@ -257,6 +285,16 @@ def main(argv=None):
     char.add_argument("--schematic", action="store_true",
                       help="simulate the schematic netlists, views under build/char/schematic only")
     char.set_defaults(run=char_command)
+
+    # exvalo midpoints [N ...] --corners typ,slow
+    between = commands.add_parser("midpoints", help="simulate every arc between index points against its tables")
+    between.add_argument("names", nargs="*", help="cells (default: every built cell with a function)")
+    between.add_argument("--corners", default="typ,slow", help="corners of the specification, comma-separated")
+    between.add_argument("--lib", default="lib", help="folder that holds CORNER/NAME.lib")
+    between.add_argument("--folder", default="cells", help="folder that holds NAME/NAME.spice")
+    between.add_argument("--build", default="build", help="folder of the extracted netlists and the run")
+    between.add_argument("--pending", default="signoff/pending", help="pending list that names the misses")
+    between.set_defaults(run=midpoints_command)
 
     # exvalo widths --out FILE
     widths = commands.add_parser("widths", help="write the cell width table: lower bound, drawn and kit width")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from exvalo.char import deck, plan, run_corners, tables
+from exvalo.char.liberty import read as read_liberty, subgroups
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "exvalo.limits.toml"
@@ -28,10 +29,6 @@ SENSES = {"+=>": "positive_unate", "-=>": "negative_unate", "=>": "non_unate"}
 
 # largest gap between a specify delay and its Liberty entry, in ns
 SPECIFY_TOLERANCE = 0.0005
-
-# Liberty tokens: strings, words and numbers, punctuation
-LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^\[\]]+|[(){}:;,]')
-
 
 # cells and runs
 
@@ -64,74 +61,7 @@ def characterise_point(cell, corner_name, folder):
     return arc
 
 
-# Liberty reader
-
-def liberty_tokens(text):
-    """Split Liberty text into tokens, without comments and line continuations."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
-    return LIBERTY_TOKEN.findall(text)
-
-
-def read_liberty(text):
-    """Read Liberty text into nested groups.
-
-    A group is a dict with its kind, its name, its simple attributes by
-    name, its complex attributes by name (a list of value lists) and its
-    groups in order.
-    """
-    tokens = liberty_tokens(text)
-    position = 0
-
-    def unquote(token):
-        return token[1:-1] if token.startswith('"') else token
-
-    def arguments():
-        nonlocal position
-        assert tokens[position] == "(", f"expected ( at token {position}"
-        position += 1
-        found = []
-        while tokens[position] != ")":
-            if tokens[position] != ",":
-                found.append(unquote(tokens[position]))
-            position += 1
-        position += 1
-        return found
-
-    def group(kind, name):
-        nonlocal position
-        read = {"kind": kind, "name": name, "simple": {}, "complex": {}, "groups": []}
-        while tokens[position] != "}":
-            word = tokens[position]
-            position += 1
-            if tokens[position] == ":":
-                read["simple"][word] = unquote(tokens[position + 1])
-                assert tokens[position + 2] == ";", f"{word}: no ; after its value"
-                position += 3
-                continue
-            values = arguments()
-            if tokens[position] == "{":
-                position += 1
-                read["groups"].append(group(word, values[0] if values else ""))
-            else:
-                read["complex"].setdefault(word, []).append(values)
-                if tokens[position] == ";":
-                    position += 1
-        position += 1
-        return read
-
-    # read the library group
-    kind = tokens[position]
-    position += 1
-    name = arguments()
-    assert tokens[position] == "{"
-    position += 1
-    return group(kind, name[0])
-
-
-def subgroups(group, kind, name=None):
-    """Return a group's groups of one kind, and of one name where given."""
-    return [child for child in group["groups"] if child["kind"] == kind and (name is None or child["name"] == name)]
-
+# Liberty entries
 
 def table_entry(library, cell, pin, related_pin, table, slew, load):
     """Return one entry of a cell's table as written, with both indices, or fail naming what is missing.

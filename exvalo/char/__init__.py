@@ -68,9 +68,11 @@ def section(text, name, corner_name):
     return "\n".join(lines[starts[0]:ends[-1] + 1])
 
 
-def run_corners(cells, corners, folder, echo=say):
+def run_corners(cells, corners, folder, echo=say, planner=deck.plan_runs, label="exvalo char"):
     """Run every cell at every corner, one ngspice process per corner in parallel.
 
+    planner lists a cell's runs, the characterisation's own by default, and
+    label heads the progress lines.
     Returns each corner's runs and values by cell, and the seconds each
     cell took at each corner.
     """
@@ -83,7 +85,7 @@ def run_corners(cells, corners, folder, echo=say):
         corner_folder.mkdir(parents=True)
         plans, names = {}, []
         for cell in cells:
-            runs = deck.plan_runs(cell)
+            runs = planner(cell)
             plans[cell.name] = runs
             path = corner_folder / f"{cell.name}.cir"
             path.write_text(deck.deck(cell, corner, runs))
@@ -102,10 +104,10 @@ def run_corners(cells, corners, folder, echo=say):
                 if text.endswith(" done"):
                     seconds[cell_name, corner.name] = time.monotonic() - marks[cell_name]
                     count = sum(1 for run in plans[cell_name] if run.kind == "transient")
-                    echo(f"exvalo char: {cell_name} at {corner.name}: {count} transients in "
+                    echo(f"{label}: {cell_name} at {corner.name}: {count} transients in "
                          f"{seconds[cell_name, corner.name]:.1f} s")
                 else:
-                    echo(f"exvalo char: {text}")
+                    echo(f"{label}: {text}")
 
         try:
             text = run_corner(corner_folder, "run.cir", corner.name, echo=progress)

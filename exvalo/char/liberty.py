@@ -1,5 +1,6 @@
-"""Liberty writer"""
+"""Liberty writer and reader"""
 
+import re
 from pathlib import Path
 
 from .. import logic
@@ -10,6 +11,13 @@ NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 # function syntax
 SYNTAX = {"not": "!", "and": "&", "or": "|", "xor": "^", "1": "1", "0": "0"}
+
+# Liberty tokens: strings, words and numbers, punctuation
+TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^\[\]]+|[(){}:;,]')
+
+
+class LibertyError(ValueError):
+    """Liberty text that the reader cannot follow, with the place where it stopped."""
 
 
 def number(value):
@@ -205,3 +213,98 @@ def merge(paths, corner, path, generator):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+# Reading
+
+def tokens(text):
+    """Split Liberty text into tokens, without comments and line continuations."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
+    leftover = TOKEN.sub(" ", text).split()
+    if leftover:
+        raise LibertyError(f"unreadable text {leftover[0]!r}")
+    return TOKEN.findall(text)
+
+
+def read(text):
+    """Read Liberty text into nested groups.
+
+    A group is a dict with its kind, its name, its simple attributes by
+    name, its complex attributes by name (a list of value lists) and its
+    groups in order. Text that breaks the group syntax, or that goes on
+    after the library group, fails with the token where reading stopped.
+    """
+    found = tokens(text)
+    position = 0
+
+    def expect(token):
+        nonlocal position
+        if position >= len(found) or found[position] != token:
+            seen = found[position] if position < len(found) else "the end"
+            raise LibertyError(f"expected {token} at token {position}, found {seen}")
+        position += 1
+
+    def peek():
+        if position >= len(found):
+            raise LibertyError("text ends inside a group")
+        return found[position]
+
+    def unquote(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def arguments():
+        nonlocal position
+        expect("(")
+        values = []
+        while peek() != ")":
+            if found[position] in ("(", "{", "}", ";", ":"):
+                raise LibertyError(f"unexpected {found[position]} in a list at token {position}")
+            if found[position] != ",":
+                values.append(unquote(found[position]))
+            position += 1
+        position += 1
+        return values
+
+    def group(kind, name):
+        nonlocal position
+        read_group = {"kind": kind, "name": name, "simple": {}, "complex": {}, "groups": []}
+        while peek() != "}":
+            word = found[position]
+            position += 1
+
+            # simple attribute
+            if peek() == ":":
+                position += 1
+                read_group["simple"][word] = unquote(peek())
+                position += 1
+                expect(";")
+                continue
+
+            # complex attribute or group
+            values = arguments()
+            if peek() == "{":
+                position += 1
+                read_group["groups"].append(group(word, values[0] if values else ""))
+            else:
+                read_group["complex"].setdefault(word, []).append(values)
+                if peek() == ";":
+                    position += 1
+        position += 1
+        return read_group
+
+    # read the library group and nothing after it
+    if not found:
+        raise LibertyError("no library group")
+    kind = found[position]
+    position += 1
+    name = arguments()
+    expect("{")
+    library = group(kind, name[0] if name else "")
+    if position != len(found):
+        raise LibertyError(f"text after the library group at token {position}")
+    return library
+
+
+def subgroups(group, kind, name=None):
+    """Return a group's groups of one kind, and of one name where given."""
+    return [child for child in group["groups"] if child["kind"] == kind and (name is None or child["name"] == name)]

@@ -162,8 +162,13 @@ def state_key(state):
     return tuple(sorted(state))
 
 
-def build(cell, corner, runs, values):
-    """Turn one cell's measured values at one corner into its tables."""
+def figures_of(cell, corner, runs, values):
+    """Return the figures of every transient run, and the power in every input state.
+
+    The runs must hold a leakage run of every state that a transient
+    starts or ends in, because each transient's energy is taken less its
+    leakage.
+    """
 
     # supply current and power from all sources in every input state
     leakage, power = {}, {}
@@ -180,6 +185,12 @@ def build(cell, corner, runs, values):
     # figures of every transient
     figures = {run: transient(values, cell, corner, run, leakage_by_state)
                for run in runs if run.kind == "transient"}
+    return figures, power
+
+
+def build(cell, corner, runs, values):
+    """Turn one cell's measured values at one corner into its tables."""
+    figures, power = figures_of(cell, corner, runs, values)
 
     # pin capacitance: the largest over side states at the nominal point, rise and fall apart
     capacitance = {}

@@ -78,9 +78,11 @@ a layout, and `make` exits non-zero.
 widths, an inverter folded into two fingers, a transmission gate with
 its control and data inverters, and two transmission gates into one output
 pin with their gates crossed) and runs `exvalo check` on them for DRC and
-LVS, and characterises the cells at both corners. The unit tests run after
-that, because some of them simulate the extracted netlists that
-characterisation leaves in `build/extracted`. Last, `make check` re-runs the
+LVS, and characterises the cells at both corners. `exvalo midpoints` then
+simulates every arc between the index points of the committed Liberty (see
+Characterisation). The unit tests run after that, because some of them
+simulate the extracted netlists that characterisation leaves in
+`build/extracted`. Last, `make check` re-runs the
 sizing study into `build/sizing` and compares its ratios with
 `studies/sizing/ratios.toml`, runs `signoff run signoff/exvalo.toml` over
 the whole library and prints `signoff/pending`.
@@ -110,7 +112,7 @@ These variables change a run, as in `make check PASSES=4` or
 | `PASSES` | empty | adds `--passes PASSES` to every `exvalo layout` call, which caps the router's passes; empty leaves the router's own count |
 | `SIGNOFF_CONFIG` | `signoff/exvalo.toml` | the configuration that the signoff step runs |
 | `SIGNOFF_OPTIONS` | empty | options added to `signoff run`, such as `--only drc,lvs -v` |
-| `STEPS` | `prove layout cases char test study-check signoff` | the steps of `make check`, in their order |
+| `STEPS` | `prove layout cases char midpoints test study-check signoff` | the steps of `make check`, in their order |
 | `PYTHON` | `python3` | the interpreter that the environment is built from |
 
 `tests/test_keep_going.py` runs the layout, char and signoff steps in a
@@ -201,6 +203,20 @@ The committed views are `lib/typ/`, `lib/slow/` and `cells/NAME/NAME.v`.
 `rebuilt` check compares each committed view with the one just built, so
 run `make views` and commit its output whenever a change is meant to move
 the figures.
+
+Check the committed Liberty between its index points:
+
+    python3 -m exvalo.cli midpoints --corners typ,slow
+
+`exvalo midpoints` simulates each characterised cell's extracted netlist at
+the middle of every table cell and of its edges, and compares the slowest
+side state's delay and slew with what static timing reads there by
+bilinear interpolation. A point passes within 5 % or 2 ps of ngspice. It
+writes every point to `build/midpoints/points.csv`, prints each cell's
+worst point, and exits non-zero when a cell and corner misses without a
+`release1:midpoints:NAME/CORNER` row in `signoff/pending`, or has such a
+row and passes. Run `exvalo char` first, which leaves the extracted
+netlists.
 
 `make widths` then writes `doc/widths.rst`, the width table of
 `doc/template.rst`. It gives each release cell's lower bound, the shortest
