@@ -121,18 +121,19 @@ given where a constant holds it.
        (``deck.OPTIONS``), the options of signoff's own decks, with
        ``abstol`` at 1 nA per volt of supply (``deck.ABSTOL_PER_VOLT``)
    * - Slew index
-     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, the
-       kit's index points (``plan.SLEWS``)
+     - 0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns
+       (``plan.SLEWS``), the kit's seven index points with 0.05 ns added
    * - Load index
-     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF, the kit's index
-       points (``plan.LOADS``), times the cell's drive from
+     - 0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108,
+       0.18 and 0.3 pF (``plan.LOADS``), the kit's seven index points with
+       2, 4, 8 and 15 fF added, times the cell's drive from
        ``cells/library.toml``
    * - Grid
-     - 7 by 7 for a cell of at most 10 devices in its schematic
-       (``plan.DEVICE_LIMIT``). A larger cell gets 5 by 5, the points 1, 3,
-       5, 6 and 7 of each index (``plan.COARSE``), which are 0.0186, 0.174,
-       0.6408, 1.263 and 2.5074 ns and 0.001, 0.039, 0.108, 0.18 and 0.3 pF
-       times drive.
+     - 8 by 11 for a cell of at most 10 devices in its schematic
+       (``plan.DEVICE_LIMIT``). A larger cell gets 6 by 6
+       (``plan.COARSE_SLEWS`` and ``plan.COARSE_LOADS``), which is 0.0186,
+       0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns by 0.001, 0.004, 0.015,
+       0.039, 0.108 and 0.3 pF times drive.
    * - Nominal point
      - 0.174 ns and 0.039 pF times drive, in both grids
    * - Side states
@@ -141,8 +142,8 @@ given where a constant holds it.
        switches none runs at the nominal point only, for the pin
        capacitance.
    * - Delay and slew tables
-     - The slowest side state at each point. The slew entry comes from the
-       same run as the delay entry.
+     - At each point the delay of the slowest side state and the largest
+       slew over the side states, each taken apart
    * - Transient window
      - From ``deck.window``. The run ends at 0.02 ns + ramp +
        3 × (1.2 V / VDD) × (0.25 ns + 25 ns/pF × load / drive + ramp). At
@@ -182,6 +183,22 @@ A load whose charge differs from its capacitance times VDD by more than
 because a power tool adds one internal energy entry for each output that
 toggles. The table holds the mean over the side states at each point.
 Liberty's ``rise_power`` and ``fall_power`` are keyed by the output's edge.
+
+The index adds points to the kit's where an output inverter's delay and
+slew bend too sharply for a straight line. Below about 20 fF and 0.1 ns
+they bend most, and exvalo_inv_1's delay between the kit's 1 fF and
+23.4 fF read up to 15 % low. The added points keep bilinear interpolation
+within the specification's 5 % or 2 ps for every characterised cell, and
+``exvalo midpoints`` shows it at every midpoint of every table (see
+Between index points). The larger cells have a longer intrinsic delay, so
+the same bends are a smaller share of their figures and the coarse grid
+serves them.
+
+The slew is taken apart from the delay. The slowest side state can change
+between two index points, and a slew taken from its run then jumps, in
+exvalo_xor2_1 by more than two times at 1 fF, which no index can
+interpolate. The largest slew over the side states is also the safe value
+for the stage that the output drives.
 
 Outputs
 -------
@@ -225,10 +242,12 @@ the ones CI has just built.
 Run times
 ---------
 
-Each time below is the cell's time at one corner as ``exvalo char`` prints
-it. It runs from the cell's first progress line to its last, so it leaves
-out Python and the reading of the deck. The corners ran at the same time, one
-ngspice process each on one thread.
+Each time below is the cell's time at one corner as ``exvalo char`` or
+``exvalo midpoints`` prints it. It runs from the cell's first progress line
+to its last, so it leaves out Python and the reading of the deck. The
+corners ran at the same time, one ngspice process each on one thread. The
+runs were made one after another on one machine, with nothing else running
+on it.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -239,19 +258,23 @@ ngspice process each on one thread.
      - Whole command
    * - A
      - ``exvalo char``, the default cells and corners, on the extracted
-       netlists
-     - 58.4 s for 3 cells at 2 corners
+       netlists (2026-12-22, ngspice-45)
+     - 48.5 s for 3 cells at 2 corners
+   * - M
+     - ``exvalo midpoints``, the default cells and corners, on the
+       committed views and the netlists of run A (2026-12-22, ngspice-45)
+     - 109.3 s for 3 cells at 2 corners
    * - B
      - ``exvalo char exvalo_fa_1 --schematic --corners typ --build
        /tmp/fa_typ``, and the same with ``--corners slow --build
-       /tmp/fa_slow``, both at once (2026-12-21, ngspice-45)
-     - 359.7 s at typ and 358.7 s at slow
+       /tmp/fa_slow``, both at once (2026-12-22, ngspice-45)
+     - 180.2 s at typ and 172.6 s at slow
    * - C
      - ``exvalo char exvalo_inv_1 exvalo_and2_1 exvalo_xor2_1 --schematic
        --corners typ --build /tmp/small_typ``, and the same with
        ``--corners slow --build /tmp/small_slow``, both at once
-       (2026-12-21, ngspice-45)
-     - 62.1 s at typ and 56.0 s at slow
+       (2026-12-22, ngspice-45)
+     - 46.4 s at typ and 42.8 s at slow
 
 .. list-table:: Measured time per cell and corner
    :header-rows: 1
@@ -268,67 +291,97 @@ ngspice process each on one thread.
    * - exvalo_inv_1
      - extracted
      - 2
-     - 7 by 7
-     - 98
-     - 3.5
-     - 2.1
+     - 8 by 11
+     - 176
+     - 2.6
+     - 3.3
      - A
    * - exvalo_and2_1
      - extracted
      - 10
-     - 7 by 7
-     - 200
-     - 26.9
-     - 25.3
+     - 8 by 11
+     - 356
+     - 21.6
+     - 22.6
      - A
    * - exvalo_xor2_1
      - extracted
      - 12
-     - 5 by 5
-     - 200
-     - 25.4
-     - 27.5
+     - 6 by 6
+     - 288
+     - 22.6
+     - 20.6
      - A
    * - exvalo_fa_1
      - schematic
-     - 39
-     - 5 by 5
-     - 600
-     - 358.5
-     - 357.8
+     - 28
+     - 6 by 6
+     - 864
+     - 180.0
+     - 172.4
      - B
    * - exvalo_inv_1
      - schematic
      - 2
-     - 7 by 7
-     - 98
-     - 3.0
-     - 3.0
+     - 8 by 11
+     - 176
+     - 3.2
+     - 2.6
      - C
    * - exvalo_and2_1
      - schematic
      - 10
-     - 7 by 7
-     - 200
-     - 25.7
-     - 24.8
+     - 8 by 11
+     - 356
+     - 22.3
+     - 20.3
      - C
    * - exvalo_xor2_1
      - schematic
      - 12
-     - 5 by 5
-     - 200
-     - 32.9
-     - 27.7
+     - 6 by 6
+     - 288
+     - 20.6
+     - 19.7
      - C
 
-The full adder's 600 transients are its 24 events (three inputs, four side
-states, two edges) at 25 points each. Every event switches S, and 12 of
-them switch CO as well. It took about 0.6 s per transient at either corner.
+.. list-table:: Measured time per cell and corner of exvalo midpoints, run M
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - Cell
+     - Index
+     - Transients
+     - typ (s)
+     - slow (s)
+   * - exvalo_inv_1
+     - 8 by 11
+     - 454
+     - 7.7
+     - 5.6
+   * - exvalo_and2_1
+     - 8 by 11
+     - 908
+     - 51.7
+     - 52.1
+   * - exvalo_xor2_1
+     - 6 by 6
+     - 680
+     - 49.2
+     - 50.0
+
+The full adder's 864 transients are its 24 events (three inputs, four side
+states, two edges) at 36 points each. Every event switches S, and 12 of
+them switch CO as well. It took about 0.21 s per transient at either
+corner.
+
+An 8 by 11 index has 227 midpoints and a 6 by 6 index 85, so
+``exvalo midpoints`` runs about 2.6 times as many transients as ``exvalo
+char`` on the fine grid and 2.4 times as many on the coarse one.
 
 The full adder is not laid out yet, so its time is the schematic's. Runs A
 and C put the same three cells through both netlists. The schematic took
-from 14 % less to 43 % more time than the extracted netlist, with no steady
+from 21 % less to 23 % more time than the extracted netlist, with no steady
 sign, so the extracted capacitors cost less than the spread between runs.
 The projection below takes the full adder's extracted time as equal to its
 schematic time.
@@ -337,110 +390,135 @@ Projection for CI
 ~~~~~~~~~~~~~~~~~
 
 The projection covers the release cells with arcs, at both corners in
-parallel on two cores. It takes the greater of the two corners where both
-were measured. An estimate scales with device count times transient count
-at 15.3 ms per device and transient, the full adder's rate in run B and
-the highest of the measured cells with more than two devices (10.6 to
-13.5 ms for and2 and xor2 in run A). Transient counts of exvalo_f3_1 and
-exvalo_maj3_1 come from ``deck.plan_runs`` on their committed schematics.
-Device counts of exvalo_inv_4 and exvalo_buf_2, whose netlists are not
-written yet, are those of their kit references.
+parallel on two cores, for ``exvalo char`` and ``exvalo midpoints``
+together. It takes the greater of the two corners where both were
+measured. An estimate scales with device count times transient count at
+7.44 ms per device and transient, the full adder's rate in run B and the
+highest of the measured cells with more than two devices (6.3 to 6.5 ms
+for and2 and xor2 in run A). Transient counts of exvalo_f3_1,
+exvalo_maj3_1 and exvalo_fa_1 come from ``deck.plan_runs`` and
+``midpoints.planner`` on their committed schematics. Device counts of
+exvalo_inv_4 and exvalo_buf_2, whose netlists are not written yet, are
+those of their kit references.
 
-.. list-table:: Characterisation time per corner, release cells
+.. list-table:: Characterisation and midpoint time per corner, release cells
    :header-rows: 1
-   :widths: 16 10 16 14 12 32
+   :widths: 16 8 10 12 10 12 10 22
 
    * - Cell
      - Devices
      - Grid
-     - Transients
-     - Time (s)
+     - Transients, char
+     - char (s)
+     - Transients, midpoints
+     - midpoints (s)
      - Basis
    * - exvalo_inv_1
      - 2
-     - 7 by 7
-     - 98
-     - 3.5
-     - Measured, run A, typ
+     - 8 by 11
+     - 176
+     - 3.3
+     - 454
+     - 7.7
+     - Measured, runs A and M
    * - exvalo_inv_4
      - 2
-     - 7 by 7
-     - 98
-     - 3.5
+     - 8 by 11
+     - 176
+     - 3.3
+     - 454
+     - 7.7
      - Estimate, as exvalo_inv_1. The loads scale with drive, so the
        windows do not grow.
    * - exvalo_buf_2
      - 4
-     - 7 by 7
-     - 98
-     - 6.0
+     - 8 by 11
+     - 176
+     - 5.2
+     - 454
+     - 13.5
      - Estimate, by device and transient count
    * - exvalo_and2_1
      - 10
-     - 7 by 7
-     - 200
-     - 26.9
-     - Measured, run A, typ
+     - 8 by 11
+     - 356
+     - 22.6
+     - 908
+     - 52.1
+     - Measured, runs A and M
    * - exvalo_xor2_1
      - 12
-     - 5 by 5
-     - 200
-     - 27.5
-     - Measured, run A, slow
+     - 6 by 6
+     - 288
+     - 22.6
+     - 680
+     - 50.0
+     - Measured, runs A and M
    * - exvalo_f3_1
      - 16
-     - 5 by 5
-     - 168
-     - 41.2
+     - 6 by 6
+     - 234
+     - 27.9
+     - 510
+     - 60.7
      - Estimate, by device and transient count
    * - exvalo_maj3_1
      - 23
-     - 5 by 5
-     - 312
-     - 109.9
+     - 6 by 6
+     - 444
+     - 76.0
+     - 1,020
+     - 174.5
      - Estimate, by device and transient count
    * - exvalo_fa_1
-     - 39
-     - 5 by 5
-     - 600
-     - 358.5
-     - Measured on the schematic, run B, typ
+     - 28
+     - 6 by 6
+     - 864
+     - 180.0
+     - 2,040
+     - 425.0
+     - Measured on the schematic, run B, typ; midpoints by transient count
    * - exvalo_dff_1
      - 32
-     - 5 by 5 clock to Q, 3 by 3 setup and hold
-     - about 430, each two edges long
-     - 421.6
+     - 6 by 6 clock to Q, 3 by 3 setup and hold
+     - about 450, each two edges long
+     - 215.2
+     - 170, each two edges long
+     - 80.9
      - Estimate, by device and transient count, each transient counted
        twice
    * - Total
      -
      -
-     - about 2,200
-     - 998.6
-     - 16.6 min per corner
+     - about 3,600
+     - 556.1
+     - about 6,900
+     - 872.1
+     - 23.8 min per corner
 
-The flip-flop's netlist and its setup and hold runs are not written yet.
-Its estimate takes the 32 devices of the kit's ``sg13g2_dfrbpq_1``, which
-has a reset that exvalo_dff_1 does not, so it errs long. Its runs are 50
-clock-to-Q transients (two edges at 25 points), 360 setup and hold steps
-(four tables at 9 points with an assumed 10 bisection steps each) and 20
-minimum pulse width steps. Each holds a data edge and a clock edge, so each
-is counted as two transients.
+The flip-flop's netlist, its setup and hold runs and its midpoint runs are
+not written yet. Its estimate takes the 32 devices of the kit's
+``sg13g2_dfrbpq_1``, which has a reset that exvalo_dff_1 does not, so it
+errs long. Its runs are 72 clock-to-Q transients (two edges at 36 points),
+360 setup and hold steps (four tables at 9 points with an assumed 10
+bisection steps each) and 20 minimum pulse width steps, and its midpoint
+runs are the clock-to-Q tables' 85 midpoints of two edges. Each holds a
+data edge and a clock edge, so each is counted as two transients.
 
-With both corners in parallel, the command takes about as long as its
+With both corners in parallel, each command takes about as long as its
 slower corner, plus a few seconds for extraction and Python (run A took
-58.4 s against 55.8 s for its slower corner). The projection is therefore
-about 17 minutes against the 25 minutes that the CI budget gives
-characterisation. If every figure were 30 % slower, the widest spread
-between runs A and C on and2 and xor2, it would be about 22 minutes.
-Neither figure passes the 25-minute line, so CI stays within its 60 minutes
-as long as the other steps keep to their budgets, and no point is cut. The
-projection assumes that CI's cores are as fast as those that ran A, B and
-C.
+48.5 s against 46.8 s for its slower corner). The projection is therefore
+about 24 minutes against the 25 minutes that the CI budget gives
+characterisation, and it assumes that CI's cores are as fast as those that
+ran A, B, C and M. The machine of this page's earlier runs took 36 ms for
+each of exvalo_inv_1's transients where run A took 15 ms. At that speed
+the projection would be about 57 minutes, past CI's whole budget, so CI's
+printed step times are the check as each cell joins.
 
-If a later measurement passes the line, you cut points, never a table or an
-arc. The first cut would be the full adder's and the flip-flop's, because
-together they are 78 % of the total.
+If a measurement passes the line, you cut points, never a table or an arc.
+The first cut would be the full adder's and the flip-flop's, because
+together they are 63 % of the total, and ``exvalo midpoints`` must then
+still pass on the coarser index.
 
 Full adder schematic at typ
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -460,38 +538,38 @@ states and leaves out the load's CV^2.
      - Energy, output rising (fJ)
      - Energy, output falling (fJ)
    * - A to S
-     - 390.0
-     - 408.8
-     - 9.26
-     - 13.22
+     - 467.3
+     - 456.7
+     - 13.29
+     - 15.07
    * - B to S
-     - 424.1
-     - 455.3
-     - 14.91
-     - 19.24
+     - 466.2
+     - 461.6
+     - 11.39
+     - 12.04
    * - CI to S
-     - 573.5
-     - 589.1
-     - 17.01
-     - 20.11
+     - 340.2
+     - 338.0
+     - 6.07
+     - 7.17
    * - A to CO
-     - 261.5
-     - 264.0
-     - 8.83
-     - 15.88
+     - 446.0
+     - 428.3
+     - 8.81
+     - 9.76
    * - B to CO
-     - 316.2
-     - 293.7
-     - 10.24
-     - 18.14
+     - 473.0
+     - 476.0
+     - 9.54
+     - 9.87
    * - CI to CO
-     - 315.8
-     - 305.8
-     - 13.16
-     - 18.79
+     - 322.3
+     - 338.5
+     - 6.33
+     - 7.41
 
-The same run gives pin capacitances of 9.87 fF on A, 10.35 fF on B and
-5.99 fF on CI, and a mean leakage of 649 pW.
+The same run gives pin capacitances of 2.41 fF on A, 1.21 fF on B and
+2.41 fF on CI, and a mean leakage of 301 pW.
 
 Own checks
 ----------
@@ -600,6 +678,51 @@ choice of side state in both orders and each kind of unreadable input. It
 also runs a 2 by 2 table of exvalo_inv_1 at 1 and 23.4 fF, which the check
 must find reading more than 10 % low at its centre, and simulates that
 centre again with the characteriser's own one-point run.
+
+Run M of "Run times" gave the results below on the committed views. No
+point misses, so ``signoff/pending`` holds no ``release1:midpoints`` row.
+Each worst point is given as its error and as a share of its allowance.
+
+.. list-table:: exvalo midpoints on the committed views, run M
+   :header-rows: 1
+   :widths: 14 8 10 34 34
+
+   * - Cell
+     - Corner
+     - Points per figure
+     - Worst delay
+     - Worst slew
+   * - exvalo_inv_1
+     - typ
+     - 454
+     - -2.7 %, 0.54 of the allowance, A to Y rise at 0.4851 ns and
+       11.5 fF
+     - +2.5 %, 0.50, A to Y fall at 0.9519 ns and 144 fF
+   * - exvalo_inv_1
+     - slow
+     - 454
+     - -2.9 %, 0.58, A to Y rise at 1.8852 ns and 11.5 fF
+     - +2.8 %, 0.56, A to Y fall at 0.0733 ns and 6 fF
+   * - exvalo_and2_1
+     - typ
+     - 908
+     - -1.8 %, 0.36, A to X fall at 1.8852 ns and 11.5 fF
+     - -1.9 %, 0.37, A to X fall at 1.8852 ns and 6 fF
+   * - exvalo_and2_1
+     - slow
+     - 908
+     - -1.9 %, 0.38, A to X fall at 1.8852 ns and 6 fF
+     - +3.6 %, 0.70, A to X fall at 0.2517 ns and 1 fF
+   * - exvalo_xor2_1
+     - typ
+     - 340
+     - -2.2 %, 0.44, A to X fall at 1.8852 ns and 9.5 fF
+     - -3.1 %, 0.62, A to X rise at 1.8852 ns and 9.5 fF
+   * - exvalo_xor2_1
+     - slow
+     - 340
+     - -2.0 %, 0.39, B to X rise at 1.8852 ns and 9.5 fF
+     - +2.3 %, 0.47, A to X rise at 0.2517 ns and 1 fF
 
 Special cases
 -------------

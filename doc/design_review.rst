@@ -260,9 +260,10 @@ Findings R1 to R15
        to 15 minutes, and the comparison study got its own 5 minutes.
      - ``doc/characterisation.rst`` ("Run times") gives the measured time
        per cell and corner, with the full adder's schematic timed first at
-       both corners (about 360 s per corner on a 5 by 5 grid), and projects
-       about 17 minutes for the release's cells at two corners on two
-       cores, against the 25 minutes that the architecture now budgets.
+       both corners (about 180 s per corner on a 6 by 6 grid), and projects
+       about 24 minutes for the release's cells at two corners on two
+       cores, ``exvalo midpoints`` included, against the 25 minutes that
+       the architecture now budgets.
        Windows are sized per point and every output must have settled at
        the window's end. CI's printed total is the check.
    * - R13
@@ -322,11 +323,13 @@ covers R16 to R19, and the synthesiser R20.
      - The full adder's tables and the rest of the library would take 30
        to 50 minutes of characterisation against a 15-minute budget.
      - high
-     - Grids by cell size, 7 by 7 up to ten devices and 5 by 5 above, a
+     - Grids by cell size, finer up to ten devices and coarser above, a
        measured time per cell and corner, and a 25-minute budget.
-     - ``exvalo/char/plan.py`` picks the grid by device count.
-       ``doc/characterisation.rst`` gives the measured times and the
-       projection of about 17 minutes.
+     - ``exvalo/char/plan.py`` picks the grid by device count, 8 by 11 or
+       6 by 6. The kit's 7 by 7 read exvalo_inv_1 15 % low between points,
+       so both add points, and ``exvalo midpoints`` checks every table
+       between its points in CI. ``doc/characterisation.rst`` gives the
+       measured times and the projection of about 24 minutes.
    * - R17
      - In a full adder transient where S falls and CO rises, subtracting
        only the arc's own load leaves CO's CV^2 in the A to S entry.
@@ -589,8 +592,8 @@ shows it today.
        the check.
      - ``exvalo char`` simulates each input edge in each side state once
        and measures every output that it moves, so the full adder's S and
-       CO share their 24 transients per point (12 cases, two edges) on a 5
-       by 5 grid. ``doc/characterisation.rst`` gives its measured time on
+       CO share their 24 transients per point (12 cases, two edges) on a 6
+       by 6 grid. ``doc/characterisation.rst`` gives its measured time on
        the schematic at both corners and the projection for CI.
 
 

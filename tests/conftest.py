@@ -63,3 +63,40 @@ def layouts(template_values):
 def make_layout(template_values):
     """Return a function that builds a fresh layout that a test may change."""
     return lambda name: build_cell(name, template_values)
+
+
+def made_up_values(cell, at, runs, figures):
+    """Return made-up measures of runs of a cell, as ngspice would print them.
+
+    figures maps an event to its delay and slew in s and its input
+    capacitance in F. Every output ends on its rail and every rising
+    output's load takes a full swing's charge.
+    """
+    from exvalo.char import deck
+
+    values = {}
+    for run in runs:
+        prefix = run.prefix
+        if run.kind == "leakage":
+            values[f"{prefix}_leak"] = -2e-11
+            values[f"{prefix}_power"] = -2.4e-11
+            continue
+
+        # set settled outputs, then delay, slew and load charge
+        event = run.event
+        final = cell.outputs_at(event.side + ((event.pin, event.edge == "rise"),))
+        for output in cell.outputs:
+            values[f"{prefix}_v_{deck.node(output)}"] = at.vdd if final[output] else 0.0
+        delay, slew, capacitance = figures(event)
+        for output, edge in event.outputs:
+            out = deck.node(output)
+            values[f"{prefix}_d_{out}"] = delay
+            values[f"{prefix}_a_{out}"] = 1e-10
+            values[f"{prefix}_b_{out}"] = 1e-10 + slew
+            if edge == "rise":
+                values[f"{prefix}_l_{out}"] = cell.loads[run.load] * 1e-12 * at.vdd
+
+        # set supply and input charge
+        values[f"{prefix}_q"] = -5e-15
+        values[f"{prefix}_qin"] = capacitance * at.vdd * (1 if event.edge == "rise" else -1)
+    return values

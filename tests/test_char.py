@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import made_up_values
 from exvalo import logic
 from exvalo.char import deck, liberty, plan, run_corners, tables, verilog
 from exvalo.char.plan import PlanError
@@ -312,49 +313,13 @@ def test_choice_from_nothing_fails():
         tables.largest([])
 
 
-def hand_values(cell, at, figures):
-    """Return made-up measures of every run of a one-point cell.
-
-    figures maps an event to its delay and slew in s and its input
-    capacitance in F; every output ends on its rail.
-    """
-    load = cell.loads[0] * 1e-12
-    values = {}
-    for run in deck.plan_runs(cell):
-        prefix = run.prefix
-        if run.kind == "leakage":
-            values[f"{prefix}_leak"] = -2e-11
-            values[f"{prefix}_power"] = -2.4e-11
-            continue
-
-        # set settled outputs, then delay, slew and load charge
-        event = run.event
-        final = cell.outputs_at(event.side + ((event.pin, event.edge == "rise"),))
-        for output in cell.outputs:
-            values[f"{prefix}_v_{deck.node(output)}"] = at.vdd if final[output] else 0.0
-        delay, slew, capacitance = figures(event)
-        for output, edge in event.outputs:
-            out = deck.node(output)
-            values[f"{prefix}_d_{out}"] = delay
-            values[f"{prefix}_a_{out}"] = 1e-10
-            values[f"{prefix}_b_{out}"] = 1e-10 + slew
-            if edge == "rise":
-                values[f"{prefix}_l_{out}"] = load * at.vdd
-
-        # set supply and input charge
-        values[f"{prefix}_q"] = -5e-15
-        values[f"{prefix}_qin"] = capacitance * at.vdd * (1 if event.edge == "rise" else -1)
-    return values
-
-
 @pytest.mark.parametrize("slower", [False, True], ids=["B=0_slower", "B=1_slower"])
-def test_build_keeps_slower_side_state_and_larger_capacitance(slower):
+def test_build_keeps_slower_delay_larger_slew_and_larger_capacitance(slower):
     cell = small_cell("exvalo_xor2_1", schematic("exvalo_xor2_1"), 0.174, 0.039)
     typ = corner("typ")
-    print(f"xor2 pin A slower with B={int(slower)}, larger capacitance with B={int(not slower)}")
+    print(f"xor2 pin A slower with B={int(slower)}, larger slew and capacitance with B={int(not slower)}")
 
-    # Make the slower state's slew the smaller, so that a table taking the
-    # largest slew apart from the delay shows.
+    # make the slower state's slew the smaller, so that a slew taken from the delay's run shows
     def figures(event):
         if event.pin != "A":
             return 4e-11, 4e-11, 1.5e-15
@@ -362,12 +327,13 @@ def test_build_keeps_slower_side_state_and_larger_capacitance(slower):
             return 8e-11, 3e-11, 2.0e-15
         return 5e-11, 6e-11, 2.6e-15
 
-    built = tables.build(cell, typ, deck.plan_runs(cell), hand_values(cell, typ, figures))
+    runs = deck.plan_runs(cell)
+    built = tables.build(cell, typ, runs, made_up_values(cell, typ, runs, figures))
     arc = next(arc for arc in built.arcs if arc.pin == "A" and arc.output == "X")
     assert arc.sense == "non_unate"
     for edge in ("rise", "fall"):
         assert arc.delay[edge][0, 0] == 8e-11, f"{edge}: delay of the faster state"
-        assert arc.slew[edge][0, 0] == pytest.approx(3e-11, rel=1e-9), f"{edge}: slew not of the slower state"
+        assert arc.slew[edge][0, 0] == pytest.approx(6e-11, rel=1e-9), f"{edge}: slew not the larger"
         assert dict(arc.states[edge][0, 0].side)["B"] == slower
         assert built.capacitance["A"][edge] == pytest.approx(2.6e-15, rel=1e-12)
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from exvalo.char import deck, liberty, midpoints, plan, run_corners, tables
+from conftest import made_up_values
+from exvalo.char import liberty, midpoints, plan, run_corners, tables
 from exvalo.char.midpoints import MidpointError, Point
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,33 +116,6 @@ def test_worst_of_nothing_fails():
 
 # side states
 
-def made_up_values(cell, at, figures):
-    """Return made-up measures of every run that the planner lists; figures maps an event to delay and slew."""
-    values = {}
-    for run in midpoints.planner(cell):
-        prefix = run.prefix
-        if run.kind == "leakage":
-            values[f"{prefix}_leak"] = -2e-11
-            values[f"{prefix}_power"] = -2.4e-11
-            continue
-
-        # set settled outputs, delay, slew and the load's charge
-        event = run.event
-        final = cell.outputs_at(event.side + ((event.pin, event.edge == "rise"),))
-        for output in cell.outputs:
-            values[f"{prefix}_v_{deck.node(output)}"] = at.vdd if final[output] else 0.0
-        delay, slew = figures(event)
-        for output, edge in event.outputs:
-            values[f"{prefix}_d_{deck.node(output)}"] = delay
-            values[f"{prefix}_a_{deck.node(output)}"] = 1e-10
-            values[f"{prefix}_b_{deck.node(output)}"] = 1e-10 + slew
-            if edge == "rise":
-                values[f"{prefix}_l_{deck.node(output)}"] = cell.loads[run.load] * 1e-12 * at.vdd
-        values[f"{prefix}_q"] = -5e-15
-        values[f"{prefix}_qin"] = 2e-15 * at.vdd
-    return values
-
-
 @pytest.mark.parametrize("slower", [False, True], ids=["B=0_slower", "B=1_slower"])
 def test_judge_takes_the_greatest_delay_and_the_greatest_slew_apart(slower):
     typ = corner("typ")
@@ -152,14 +126,15 @@ def test_judge_takes_the_greatest_delay_and_the_greatest_slew_apart(slower):
     # give the slower state the smaller slew
     def figures(event):
         if event.pin != "A":
-            return 4e-11, 4e-11
+            return 4e-11, 4e-11, 1.5e-15
         if dict(event.side)["B"] == slower:
-            return 8e-11, 3e-11
-        return 5e-11, 6e-11
+            return 8e-11, 3e-11, 2e-15
+        return 5e-11, 6e-11, 2e-15
 
     flat = {(pin, "X", edge, figure): [[1e-11, 1e-11], [1e-11, 1e-11]]
             for pin in ("A", "B") for edge in ("rise", "fall") for figure in ("delay", "slew")}
-    points = midpoints.judge(cell, typ, midpoints.planner(cell), made_up_values(cell, typ, figures), flat)
+    runs = midpoints.planner(cell)
+    points = midpoints.judge(cell, typ, runs, made_up_values(cell, typ, runs, figures), flat)
     chosen = [found for found in points if found.pin == "A"]
     assert len(chosen) == 2 * 2 * 5
     for found in chosen:

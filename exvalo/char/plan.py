@@ -7,17 +7,22 @@ from pathlib import Path
 from .. import library, logic, netlist
 from ..spice import Corner, SpiceError, read_corners  # noqa: F401
 
-# Liberty indices of the kit's tables, in ns and pF at drive 1
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# Library index, in ns and pF at drive 1: the kit's seven points of each,
+# with 0.05 ns and 2, 4, 8 and 15 fF added. Between the kit's points a
+# straight line reads exvalo_inv_1's delay and slew up to 20 % low, because
+# both bend sharply below about 20 fF and 0.1 ns.
+SLEWS = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# points of the coarse grid, for cells above DEVICE_LIMIT devices
-COARSE = (0, 2, 4, 5, 6)
+# Points of the coarse grid, for cells above DEVICE_LIMIT devices. Their
+# longer intrinsic delay makes the bends a smaller share of the figures.
+COARSE_SLEWS = (0, 3, 4, 5, 6, 7)
+COARSE_LOADS = (0, 2, 4, 6, 8, 10)
 DEVICE_LIMIT = 10
 
-# nominal point of the Verilog delays, in both grids
-NOMINAL_SLEW = 2
-NOMINAL_LOAD = 2
+# nominal point of the Verilog delays, in both grids: 0.174 ns and 0.039 pF
+NOMINAL_SLEW = 3
+NOMINAL_LOAD = 6
 
 # share of the swing that the 20 to 80 % slew spans, so a ramp lasts slew / 0.6
 SLEW_SHARE = 0.6
@@ -197,9 +202,9 @@ def make_cell(name, simulated, schematic, lef, root="."):
 
     # grid by size, loads by drive
     drive = int(entry.get("drive", 1))
-    points = range(len(SLEWS)) if len(schematic_devices) <= DEVICE_LIMIT else COARSE
-    slews = tuple(SLEWS[index] for index in points)
-    loads = tuple(round(LOADS[index] * drive, 6) for index in points)
+    fine = len(schematic_devices) <= DEVICE_LIMIT
+    slews = tuple(SLEWS[index] for index in (range(len(SLEWS)) if fine else COARSE_SLEWS))
+    loads = tuple(round(LOADS[index] * drive, 6) for index in (range(len(LOADS)) if fine else COARSE_LOADS))
     nominal = (slews.index(SLEWS[NOMINAL_SLEW]), loads.index(round(LOADS[NOMINAL_LOAD] * drive, 6)))
     return Cell(name=name, inputs=inputs, outputs=outputs,
                 functions={function.name: function for function in functions},

@@ -202,7 +202,10 @@ def build(cell, corner, runs, values):
                       and (run.slew, run.load) == cell.nominal]
             capacitance[pin][edge] = largest(chosen)
 
-    # arcs: the slowest side state per point, energy as the mean over side states
+    # Take the slowest side state's delay and the largest slew over the side
+    # states at each point, apart. The slew of the delay's own run jumps
+    # where another side state becomes the slowest, which no index can
+    # interpolate. Energy is the mean over the side states.
     arcs = []
     for output in cell.outputs:
         for pin in cell.inputs:
@@ -224,7 +227,7 @@ def build(cell, corner, runs, values):
                             raise RunError(f"{cell.name} at {corner.name}: no run gives {output} {edge} "
                                            f"from {pin} at slew {cell.slews[s]:g} ns, load {cell.loads[l]:g} pF")
                         chosen = slowest(candidates)
-                        delay[s, l], slew[s, l] = chosen[0], chosen[1]
+                        delay[s, l], slew[s, l] = chosen[0], largest(candidate[1] for candidate in candidates)
                         energy[s, l] = sum(candidate[2] for candidate in candidates) / len(candidates)
                         states[s, l] = chosen[3]
                 arc.delay[edge], arc.slew[edge], arc.energy[edge], arc.states[edge] = delay, slew, energy, states
