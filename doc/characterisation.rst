@@ -186,8 +186,8 @@ Liberty's ``rise_power`` and ``fall_power`` are keyed by the output's edge.
 
 The index adds points to the kit's where an output inverter's delay and
 slew bend too sharply for a straight line. Below about 20 fF and 0.1 ns
-they bend most, and exvalo_inv_1's delay between the kit's 1 fF and
-23.4 fF read up to 15 % low. The added points keep bilinear interpolation
+they bend most, and at the midpoints of the kit's index static timing
+read exvalo_inv_1's delay up to 14 % low, between 1 fF and 23.4 fF. The added points keep bilinear interpolation
 within the specification's 5 % or 2 ps for every characterised cell, and
 ``exvalo midpoints`` shows it at every midpoint of every table (see
 Between index points). The larger cells have a longer intrinsic delay, so

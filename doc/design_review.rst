@@ -326,7 +326,7 @@ covers R16 to R19, and the synthesiser R20.
      - Grids by cell size, finer up to ten devices and coarser above, a
        measured time per cell and corner, and a 25-minute budget.
      - ``exvalo/char/plan.py`` picks the grid by device count, 8 by 11 or
-       6 by 6. The kit's 7 by 7 read exvalo_inv_1 15 % low between points,
+       6 by 6. The kit's 7 by 7 read exvalo_inv_1 14 % low between points,
        so both add points, and ``exvalo midpoints`` checks every table
        between its points in CI. ``doc/characterisation.rst`` gives the
        measured times and the projection of about 24 minutes.

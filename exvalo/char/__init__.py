@@ -73,6 +73,7 @@ def run_corners(cells, corners, folder, echo=say, planner=deck.plan_runs, label=
 
     planner lists a cell's runs, the characterisation's own by default, and
     label heads the progress lines.
+
     Returns each corner's runs and values by cell, and the seconds each
     cell took at each corner.
     """

@@ -8,9 +8,9 @@ from .. import library, logic, netlist
 from ..spice import Corner, SpiceError, read_corners  # noqa: F401
 
 # Library index, in ns and pF at drive 1: the kit's seven points of each,
-# with 0.05 ns and 2, 4, 8 and 15 fF added. Between the kit's points a
-# straight line reads exvalo_inv_1's delay and slew up to 20 % low, because
-# both bend sharply below about 20 fF and 0.1 ns.
+# with 0.05 ns and 2, 4, 8 and 15 fF added. At the midpoints of the kit's
+# points a straight line reads exvalo_inv_1's delay up to 14 % low, because
+# its delay and slew bend sharply below about 20 fF and 0.1 ns.
 SLEWS = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.002, 0.004, 0.008, 0.015, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
