@@ -275,6 +275,11 @@ on it.
        ``--corners slow --build /tmp/small_slow``, both at once
        (2026-12-22, ngspice-45)
      - 46.4 s at typ and 42.8 s at slow
+   * - F
+     - ``exvalo midpoints exvalo_fa_1`` on the Liberty of run B, with the
+       committed schematic in place of the extracted netlist
+       (2026-12-22, ngspice-45)
+     - 374.0 s at 2 corners
 
 .. list-table:: Measured time per cell and corner
    :header-rows: 1
@@ -345,7 +350,7 @@ on it.
      - 19.7
      - C
 
-.. list-table:: Measured time per cell and corner of exvalo midpoints, run M
+.. list-table:: Measured time per cell and corner of exvalo midpoints, runs M and F
    :header-rows: 1
    :widths: 25 15 20 20 20
 
@@ -369,6 +374,11 @@ on it.
      - 680
      - 49.2
      - 50.0
+   * - exvalo_fa_1, schematic, run F
+     - 6 by 6
+     - 2,040
+     - 372.9
+     - 373.2
 
 The full adder's 864 transients are its 24 events (three inputs, four side
 states, two edges) at 36 points each. Every event switches S, and 12 of
@@ -476,8 +486,8 @@ those of their kit references.
      - 864
      - 180.0
      - 2,040
-     - 425.0
-     - Measured on the schematic, run B, typ; midpoints by transient count
+     - 373.2
+     - Measured on the schematic, runs B and F
    * - exvalo_dff_1
      - 32
      - 6 by 6 clock to Q, 3 by 3 setup and hold
@@ -493,8 +503,8 @@ those of their kit references.
      - about 3,600
      - 556.1
      - about 6,900
-     - 872.1
-     - 23.8 min per corner
+     - 820.3
+     - 22.9 min per corner
 
 The flip-flop's netlist, its setup and hold runs and its midpoint runs are
 not written yet. Its estimate takes the 32 devices of the kit's
@@ -508,16 +518,16 @@ data edge and a clock edge, so each is counted as two transients.
 With both corners in parallel, each command takes about as long as its
 slower corner, plus a few seconds for extraction and Python (run A took
 48.5 s against 46.8 s for its slower corner). The projection is therefore
-about 24 minutes against the 25 minutes that the CI budget gives
+about 23 minutes against the 25 minutes that the CI budget gives
 characterisation, and it assumes that CI's cores are as fast as those that
-ran A, B, C and M. The machine of this page's earlier runs took 36 ms for
+ran A, B, C, M and F. The machine of this page's earlier runs took 36 ms for
 each of exvalo_inv_1's transients where run A took 15 ms. At that speed
-the projection would be about 57 minutes, past CI's whole budget, so CI's
+the projection would be about 55 minutes, past CI's whole budget, so CI's
 printed step times are the check as each cell joins.
 
 If a measurement passes the line, you cut points, never a table or an arc.
 The first cut would be the full adder's and the flip-flop's, because
-together they are 63 % of the total, and ``exvalo midpoints`` must then
+together they are 62 % of the total, and ``exvalo midpoints`` must then
 still pass on the coarser index.
 
 Full adder schematic at typ
@@ -680,7 +690,8 @@ must find reading more than 10 % low at its centre, and simulates that
 centre again with the characteriser's own one-point run.
 
 Run M of "Run times" gave the results below on the committed views. No
-point misses, so ``signoff/pending`` holds no ``release1:midpoints`` row.
+point misses, so ``signoff/pending`` holds no ``release1:midpoints`` row
+for these cells.
 Each worst point is given as its error and as a share of its allowance.
 
 .. list-table:: exvalo midpoints on the committed views, run M
@@ -723,6 +734,14 @@ Each worst point is given as its error and as a share of its allowance.
      - 340
      - -2.0 %, 0.39, B to X rise at 1.8852 ns and 9.5 fF
      - +2.3 %, 0.47, A to X rise at 0.2517 ns and 1 fF
+
+The full adder is not laid out, so run F put its schematic through the
+check with the Liberty of run B. Its delays hold at every midpoint, worst
+0.43 of the allowance, but 6 slew points at typ and 7 at slow miss, all
+reading high. A to CO fall reads up to 10.3 % high at 27 fF, between the
+coarse grid's 15 and 39 fF, and at slow CI to S fall reads 5.5 % high at
+0.4851 ns and 1 fF. The rows ``release1:midpoints:exvalo_fa_1/typ`` and
+``/slow`` stand in ``signoff/pending`` until the laid-out cell passes.
 
 Special cases
 -------------

@@ -261,7 +261,7 @@ Findings R1 to R15
      - ``doc/characterisation.rst`` ("Run times") gives the measured time
        per cell and corner, with the full adder's schematic timed first at
        both corners (about 180 s per corner on a 6 by 6 grid), and projects
-       about 24 minutes for the release's cells at two corners on two
+       about 23 minutes for the release's cells at two corners on two
        cores, ``exvalo midpoints`` included, against the 25 minutes that
        the architecture now budgets.
        Windows are sized per point and every output must have settled at
@@ -329,7 +329,7 @@ covers R16 to R19, and the synthesiser R20.
        6 by 6. The kit's 7 by 7 read exvalo_inv_1 14 % low between points,
        so both add points, and ``exvalo midpoints`` checks every table
        between its points in CI. ``doc/characterisation.rst`` gives the
-       measured times and the projection of about 24 minutes.
+       measured times and the projection of about 23 minutes.
    * - R17
      - In a full adder transient where S falls and CO rises, subtracting
        only the arc's own load leaves CO's CV^2 in the A to S entry.
