@@ -66,6 +66,7 @@ class Point:
 
     @property
     def passed(self):
+        """Return whether the error lies within the allowance."""
         return abs(self.error) <= self.allowance
 
     def text(self):
@@ -280,8 +281,9 @@ def summary(points):
     for cell, corner, figure in keys:
         chosen = [point for point in points if (point.cell, point.corner, point.figure) == (cell, corner, figure)]
         misses = sum(1 for point in chosen if not point.passed)
+        furthest = worst(chosen)
         lines.append(f"{cell} at {corner}, {figure}: {len(chosen)} points, {misses} past the limit; worst "
-                     f"{worst(chosen).share:.2f} of the allowance: {worst(chosen).text()}")
+                     f"{furthest.share:.2f} of the allowance: {furthest.text()}")
     return lines
 
 
